@@ -1,0 +1,43 @@
+# ----------------------------------------------------------------------------
+# Makefile   Luzpar channel build, tests and sign-off
+# ----------------------------------------------------------------------------
+
+VENV    := .venv
+PYTHON  := $(VENV)/bin/python
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+# benches call python3 -m luzpar..., which must find numpy and scipy
+export PATH := $(abspath $(VENV))/bin:$(PATH)
+
+.PHONY: all channel test pytest signoff clean
+
+all: clockgen
+
+include mk/clockgen.mk
+
+# ----------------------------------------------------------------------------
+# Python environment
+# ----------------------------------------------------------------------------
+
+$(PYTHON): requirements.txt
+	python3 -m venv $(VENV)
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $(PYTHON)
+
+# ----------------------------------------------------------------------------
+# Main job and tests
+# ----------------------------------------------------------------------------
+
+channel: all $(PYTHON)
+	signoff sim signoff/luzpar.toml channel --corner tt
+
+pytest: $(PYTHON)
+	$(PYTHON) -m pytest -q tests
+
+signoff: all $(PYTHON)
+	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done
+
+test: pytest signoff
+
+clean: clockgen-clean
+	rm -rf build/signoff

@@ -1,0 +1,33 @@
+* caps.sp   Cin/Cf and the positive-feedback loop gain from the MIM model
+* ----------------------------------------------------------------------------
+* Each capacitor is driven by 1 V at 100 Hz from a node of its own, and its
+* capacitance is taken from the current. The plate parasitic is the chopper
+* plate's estimated wire load.
+
+.include ../spice/luzpar.spice
+
+.param plate = 200f
+
+vdrive    drive   0     dc 0 ac 1
+vcin      drive   n_cin dc 0
+vcf       drive   n_cf  dc 0
+vcpf      drive   n_cpf dc 0
+xcin      n_cin   0     cap_bank100
+xcin2     n_cin   0     cap_bank100
+xcf       n_cf    0     cap_unit
+xcf2      n_cf    0     cap_unit
+xcpf      n_cpf   0     sky130_fd_pr__cap_mim_m3_1 w=6.55 l=6.55
+
+.control
+ac lin 1 100 100
+let cin  = mag(i(vcin)) / (2*pi*100)
+let cf   = mag(i(vcf)) / (2*pi*100)
+let cpf  = mag(i(vcpf)) / (2*pi*100)
+let cin_pf = cin * 1e12
+let cf_ff  = cf * 1e15
+let cpf_ff = cpf * 1e15
+let cin_cf_db = 20 * log10(cin / cf)
+let pfl_loop_gain = cpf * cin / (cf * (cin + 200e-15 + cpf))
+print cin_pf cf_ff cpf_ff cin_cf_db pfl_loop_gain
+.endc
+.end

@@ -1,0 +1,1 @@
+"""Luzpar ECG channel: measurements, trim procedure and noise estimate."""

@@ -1,0 +1,182 @@
+// ---------------------------------------------------------------------------
+// clockgen.sv   Chopper phases, demodulator phases and settle
+// ---------------------------------------------------------------------------
+
+module clockgen (
+    input  logic       clk,
+    input  logic       rst_n,
+    input  logic [3:0] trim,
+    output logic       ch1,
+    output logic       ch1_b,
+    output logic       ch2,
+    output logic       ch2_b,
+    output logic       p1,
+    output logic       p1_b,
+    output logic       p2,
+    output logic       p2_b,
+    output logic       p3,
+    output logic       p3_b,
+    output logic       p4,
+    output logic       p4_b,
+    output logic       settle,
+    output logic       settle_b
+);
+
+    // -----------------------------------------------------------------------
+    // Clock buffer
+    // -----------------------------------------------------------------------
+
+    // The pad clock arrives with edges of several ns, slow enough for the
+    // phase flops to change the count flops' D inside their hold window, so
+    // every flop is clocked from a buffered copy.
+    logic clk_core;
+
+    (* keep *) sky130_fd_sc_hd__clkbuf_2 clock_buffer (.A(clk), .X(clk_core));
+
+    // -----------------------------------------------------------------------
+    // Phase counter
+    // -----------------------------------------------------------------------
+
+    // Johnson sequence 00, 01, 11, 10 for p1 to p4. One bit changes per
+    // edge, so every phase is a two-input gate and cannot glitch.
+    logic run;
+    logic phase0, phase1;
+
+    always_ff @(posedge clk_core or negedge rst_n) begin
+        if (!rst_n) begin
+            run    <= 1'b0;
+            phase0 <= 1'b0;
+            phase1 <= 1'b0;
+        end else begin
+            run    <= 1'b1;
+            phase0 <= run & ~phase1;
+            phase1 <= phase0;
+        end
+    end
+
+    // p1 and p3 close no switch, so the p phases change on the clock edge
+    // itself. p2 and p4 are a whole period apart.
+    logic p1_raw, p2_raw, p3_raw, p4_raw;
+
+    assign p1_raw = run & ~phase0 & ~phase1;
+    assign p2_raw = phase0 & ~phase1;
+    assign p3_raw = phase0 & phase1;
+    assign p4_raw = ~phase0 & phase1;
+
+    // -----------------------------------------------------------------------
+    // Chopper phases
+    // -----------------------------------------------------------------------
+
+    // phase1 is high in p3 and p4. Its two delayed copies give each chopper
+    // phase a fall one delay and a rise two delays after the clock edge, so
+    // at every chopper edge the demodulator phase falls first, the closing
+    // chopper phase next, and the opening one last. The line toggles only at
+    // the chopping rate.
+    logic chop_late, chop_later;
+
+    delay_line delay_first  (.a(phase1),    .y(chop_late));
+    delay_line delay_second (.a(chop_late), .y(chop_later));
+
+    logic ch1_raw, ch2_raw;
+
+    assign ch1_raw = ~(chop_late | chop_later);
+    assign ch2_raw = chop_late & chop_later;
+
+    // -----------------------------------------------------------------------
+    // Trim synchroniser and settle counter
+    // -----------------------------------------------------------------------
+
+    logic [3:0] trim_meta, trim_sync;
+    logic       trim_change;
+
+    // The first stage is compared with the second, so the restart happens on
+    // the edge where the synchronised code changes.
+    assign trim_change = |(trim_meta ^ trim_sync);
+
+    always_ff @(posedge clk_core or negedge rst_n) begin
+        if (!rst_n) begin
+            trim_meta <= 4'd0;
+            trim_sync <= 4'd0;
+        end else begin
+            trim_meta <= trim;
+            trim_sync <= trim_meta;
+        end
+    end
+
+    // Chopping periods since reset, counted at the end of p4 up to 8, which
+    // is 32 clk periods. A code change sets the count back to 6 at most, so
+    // settle rises again for the rest of the period and one more, and a
+    // change during start-up never shortens settle.
+    logic [3:0] count;
+
+    always_ff @(posedge clk_core or negedge rst_n) begin
+        if (!rst_n)
+            count <= 4'd0;
+        else if (trim_change && count > 4'd6)
+            count <= 4'd6;
+        else if (!count[3] && p4_raw)
+            count <= count + 4'd1;
+    end
+
+    logic settle_raw;
+
+    assign settle_raw = ~count[3];
+
+    // -----------------------------------------------------------------------
+    // Output drivers
+    // -----------------------------------------------------------------------
+
+    phase_driver drive_ch1    (.a(ch1_raw),    .y(ch1),    .y_b(ch1_b));
+    phase_driver drive_ch2    (.a(ch2_raw),    .y(ch2),    .y_b(ch2_b));
+    phase_driver drive_p2     (.a(p2_raw),     .y(p2),     .y_b(p2_b));
+    phase_driver drive_p4     (.a(p4_raw),     .y(p4),     .y_b(p4_b));
+    phase_driver drive_settle (.a(settle_raw), .y(settle), .y_b(settle_b));
+
+    // p1 and p3 load nothing in the channel
+    assign p1   = p1_raw;
+    assign p1_b = ~p1_raw;
+    assign p3   = p3_raw;
+    assign p3_b = ~p3_raw;
+
+endmodule
+
+// ---------------------------------------------------------------------------
+// Delay line of kit delay cells
+// ---------------------------------------------------------------------------
+
+// Each dlygate4sd3_1 gives 0.25 ns to 0.27 ns at ff_hot on the schematic,
+// and 20 stages measured 4.9 ns, so 24 stages leave about 1 ns of margin.
+module delay_line #(
+    parameter int STAGES = 24
+) (
+    input  logic a,
+    output logic y
+);
+
+    logic [STAGES:0] tap;
+
+    assign tap[0] = a;
+
+    for (genvar i = 0; i < STAGES; i++) begin : stage
+        (* keep *)
+        sky130_fd_sc_hd__dlygate4sd3_1 delay_cell (.A(tap[i]), .X(tap[i+1]));
+    end
+
+    assign y = tap[STAGES];
+
+endmodule
+
+// ---------------------------------------------------------------------------
+// Output pair from one node
+// ---------------------------------------------------------------------------
+
+module phase_driver (
+    input  logic a,
+    output logic y,
+    output logic y_b
+);
+
+    (* keep *) sky130_fd_sc_hd__buf_2 true_buffer    (.A(a), .X(y));
+    (* keep *) sky130_fd_sc_hd__inv_2 inverse_buffer (.A(a), .Y(y_b));
+
+endmodule

@@ -1,0 +1,48 @@
+* ---------------------------------------------------------------------------
+* cmfb.spice   OTA common-mode loop through sf_in replicas
+* ---------------------------------------------------------------------------
+
+.subckt cmfb out_p out_m vcm vcmfb vbn vbp vdd vss
+
+* ---------------------------------------------------------------------------
+* Replica followers
+* ---------------------------------------------------------------------------
+
+* sf_in's follower at sf_in's 50 nA, isolated p-well
+xmfp    vdd    out_p  rep_p  rep_p  sky130_fd_pr__nfet_01v8     w=2 l=1 as=0.58 ad=0.58 ps=4.58  pd=4.58
+xmfm    vdd    out_m  rep_m  rep_m  sky130_fd_pr__nfet_01v8     w=2 l=1 as=0.58 ad=0.58 ps=4.58  pd=4.58
+
+* two bias units in series give half the 100 nA unit current
+xmsp0   rep_p  vbn    sp1    vss    sky130_fd_pr__nfet_01v8     w=4 l=4 as=1.16 ad=1.16 ps=8.58  pd=8.58
+xmsp1   sp1    vbn    vss    vss    sky130_fd_pr__nfet_01v8     w=4 l=4 as=1.16 ad=1.16 ps=8.58  pd=8.58
+xmsm0   rep_m  vbn    sm1    vss    sky130_fd_pr__nfet_01v8     w=4 l=4 as=1.16 ad=1.16 ps=8.58  pd=8.58
+xmsm1   sm1    vbn    vss    vss    sky130_fd_pr__nfet_01v8     w=4 l=4 as=1.16 ad=1.16 ps=8.58  pd=8.58
+
+* ---------------------------------------------------------------------------
+* Error pair
+* ---------------------------------------------------------------------------
+
+* both replicas against two vcm devices, so the sensed level is the mean
+xmep    vdd    rep_p  csrc   vss    sky130_fd_pr__nfet_01v8_lvt w=1 l=1 as=0.29 ad=0.29 ps=2.58  pd=2.58
+xmem    vdd    rep_m  csrc   vss    sky130_fd_pr__nfet_01v8_lvt w=1 l=1 as=0.29 ad=0.29 ps=2.58  pd=2.58
+xmrp    vcmfb  vcm    csrc   vss    sky130_fd_pr__nfet_01v8_lvt w=1 l=1 as=0.29 ad=0.29 ps=2.58  pd=2.58
+xmrm    vcmfb  vcm    csrc   vss    sky130_fd_pr__nfet_01v8_lvt w=1 l=1 as=0.29 ad=0.29 ps=2.58  pd=2.58
+
+* 50 nA tail
+xmet0   csrc   vbn    et1    vss    sky130_fd_pr__nfet_01v8     w=4 l=4 as=1.16 ad=1.16 ps=8.58  pd=8.58
+xmet1   et1    vbn    vss    vss    sky130_fd_pr__nfet_01v8     w=4 l=4 as=1.16 ad=1.16 ps=8.58  pd=8.58
+
+* ---------------------------------------------------------------------------
+* Tail replica
+* ---------------------------------------------------------------------------
+
+* A fixed 100 nA sink carries most of the replica current, so the pair
+* moves the OTA tail by 20 % at most and the loop gain stays low.
+xmfix   vcmfb  vbn    vss    vss    sky130_fd_pr__nfet_01v8     w=4 l=4 as=1.16 ad=1.16 ps=8.58  pd=8.58
+
+* The replica runs at the OTA tail Vsd because the device below it copies
+* the pMOS input density and gate, so the 1:16 mirror holds at short L.
+xmtd    tsrc   vcmfb  vdd    vdd    sky130_fd_pr__pfet_01v8     w=7  l=0.5 as=2.03 ad=2.03 ps=14.58 pd=14.58
+xmti    vcmfb  vbp    tsrc   vdd    sky130_fd_pr__pfet_01v8     w=10 l=2   as=2.9  ad=2.9  ps=20.58 pd=20.58
+
+.ends cmfb
