@@ -9,7 +9,7 @@ vss     vss       0  0
 
 * clk rises at 31.25 us and every 62.5 us after, so the first edge after
 * reset release is 11.25 us later
-vclk    clk_src   0  pulse(0 {vdd} 31.25u 5n 5n 31.245u 62.5u)
+vclk    clk_src   0  pulse(0 {vdd} 31.25u 1n 1n 31.249u 62.5u)
 rclk    clk_src   clk  1k
 
 vrst    rst_src   0  pwl(0 0 20u 0 20.005u {vdd})

@@ -58,16 +58,16 @@ set nmos = ( $nmos xota.xmtn18 xota.xmtn19 xota.xmin_p xota.xmin_m )
 set lvt  = ( xota.xmcn_p xota.xmcn_m )
 
 * cmfb replicas, pair, tails and mirrors
-set nmos = ( $nmos xcmfb.xmfp xcmfb.xmfm xcmfb.xmsp0 xcmfb.xmsm0 xcmfb.xmet0 xcmfb.xmfix )
-set lvt  = ( $lvt xcmfb.xmep xcmfb.xmem xcmfb.xmrp xcmfb.xmrm )
-set pmos = ( $pmos xcmfb.xmtd xcmfb.xmti )
+set nmos = ( $nmos xcmfb.xmfp xcmfb.xmfm xcmfb.xmsp0 xcmfb.xmsm0 xcmfb.xmnd xcmfb.xmnm xcmfb.xmfix )
+set pmos = ( $pmos xcmfb.xmet xcmfb.xmtd xcmfb.xmti )
+set plvt = ( xcmfb.xmep xcmfb.xmem xcmfb.xmrp xcmfb.xmrm )
 
 * bias diodes and mirrors
 set nmos = ( $nmos xbias.xmd xbias.xmdn0 xbias.xmsp0 xbias.xmsc0 )
 set pmos = ( $pmos xbias.xmbp xbias.xmbc1 xbias.xmpn xbias.xmo1 xbias.xmo2 xbias.xmo3 xbias.xmo4 xbias.xmo5 xbias.xmo6 )
 
 * followers and sinks
-set nmos = ( $nmos xsfin.xfp1 xsfin.xfp2 xsfin.xfm1 xsfin.xfm2 xsfin.xdi xsfin.xsp xsfin.xsm )
+set nmos = ( $nmos xsfin.xfp xsfin.xfm xsfin.xdi xsfin.xsp xsfin.xsm )
 set lvt  = ( $lvt xsfout.xfp xsfout.xfm )
 set nmos = ( $nmos xsfout.xdi xsfout.xsp1 xsfout.xsp2 xsfout.xsp3 xsfout.xsp4 )
 set nmos = ( $nmos xsfout.xsm1 xsfout.xsm2 xsfout.xsm3 xsfout.xsm4 )
@@ -85,6 +85,9 @@ foreach stem $nmos
 end
 foreach stem $lvt
   set devices = ( $devices {$stem}.msky130_fd_pr__nfet_01v8_lvt )
+end
+foreach stem $plvt
+  set devices = ( $devices {$stem}.msky130_fd_pr__pfet_01v8_lvt )
 end
 
 * ----------------------------------------------------------------------------

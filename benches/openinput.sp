@@ -36,8 +36,16 @@ ckick_p   kick_p     xdut.xcore.cp  1f
 ckick_m   kick_m     xdut.xcore.cm  1f
 
 .control
-save v(out_p) v(out_m) v(xdut.xcore.ota_p) v(xdut.xcore.ota_m) v(xdut.xcore.cp) v(xdut.xcore.cm)
+save v(vdd) v(xdut.settle) v(out_p) v(out_m) v(xdut.xcore.ota_p) v(xdut.xcore.ota_m) v(xdut.xcore.cp) v(xdut.xcore.cm)
 tran 0.5u 6m 0 1u
+
+* settle release
+* Both windows assume the OTA is out of settle. If settle never falls, this
+* measure fails and the run reports an error instead of a quiet plate.
+let settle_level = v(xdut.settle) / v(vdd)
+meas tran settle_fall when settle_level=0.5 fall=1
+let settle_fall_ms = 1e3 * settle_fall
+print settle_fall_ms
 
 * ----------------------------------------------------------------------------
 * Boundedness, last 2 ms

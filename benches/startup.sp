@@ -13,7 +13,7 @@
 
 vdd       vdd     0     pwl(0 {vdd*(1 - ramp)} 100u {vdd})
 iibias    vdd     ibias 100n
-vclk      clk_src 0     pulse(0 {vdd} 10u 5n 5n 31.245u 62.5u)
+vclk      clk_src 0     pulse(0 {vdd} 10u 1n 1n 31.249u 62.5u)
 rclk      clk_src clk   1k
 vrst      rst_src 0     pwl(0 0 {reset_release} 0 {reset_release + 5n} {vdd})
 rrst      rst_src rst_n 1k

@@ -7,8 +7,10 @@
 vdd       vdd     0     {vdd}
 iibias    vdd     ibias 100n
 
-* clock, 16 kHz, through the pad driver's resistance
-vclk      clk_src 0     pulse(0 {vdd} 10u 5n 5n 31.245u 62.5u)
+* clock, 16 kHz, through the pad driver's resistance. With 5 ns edges
+* ngspice stepped across the clock buffer's edge in one 0.8 ns step at
+* ss_cold and the flip-flops took wrong states, so the edges are 1 ns.
+vclk      clk_src 0     pulse(0 {vdd} 10u 1n 1n 31.249u 62.5u)
 rclk      clk_src clk   1k
 
 * reset

@@ -20,13 +20,28 @@ Each failure met while building the channel is kept here with its cause and its 
 
 **Kit limits.** L = 40 um has no model bin, so long devices are two L = 20 um devices in series. nfet_01v8_lvt at l = 0.5 um stops the ss corner (Pclm below zero), so lvt devices use l = 1 um or more, except the settle switches at l = 0.35 um.
 
+**cmfb error pair out of room at the low codes.** The first error pair was an nfet_01v8_lvt pair with its gates at vcm and at the replica outputs, 0.24 V to 0.42 V at codes 0 and 8. Its common source then sat within 25 mV of ground, the two-unit tail left saturation, and at code 0 the tail carried about 2 nA, so the common-mode loop was lost and the OTA output sat at 0.58 V (headroom bench, schematic, tt). The pair is now a pfet_01v8_lvt pair with a 50 nA tail from vdd. Its replica side is folded onto vcmfb through an nMOS mirror, which keeps the loop's sign. A plain pfet_01v8 pair left its tail 80 mV out of saturation at ss_cold and code 15, hence the lvt devices. The smallest margin in cmfb is now above 42 mV at every corner and code, and the common-mode loop keeps 59.9 degrees at tt (cmloop bench). The price is a larger systematic error of the sensed common mode, 17 mV at tt against 6.5 mV before, which the trim absorbs.
+
 1.2 Demodulator path
 --------------------
 
 **Varactor terminals swapped.** The first varactors had gate and drain exchanged (the kit's order is d g s b), so the gain read about -23 dB and the boosted level sat at 1.4 V for every vcm. The varactor is now connected as source, gate, source, vss.
 
-**sf_in bandwidth twice too wide.** With 240 um varactors sf_in reached 41.5 kHz at the mid common mode. Each varactor is now 500 um wide (four units of 125 um), which gives 20.1 kHz (sfin_bw bench, schematic, tt).
+**sf_in bandwidth twice too wide.** With 240 um varactors sf_in reached 41.5 kHz at the mid common mode. The varactors were widened to 500 um, and later set to 416 um (four units of 104 um) when sf_in changed device, which gives 21.1 kHz (sfin_bw bench, schematic, tt).
 
 **No tap could reach the low common modes.** In the kit's models the useful track common mode is about 0.26 V to 0.54 V at tt, below the Vgs of any diode at 200 nA (0.38 V to 0.53 V). The ladder now hangs across the diode, so every tap is a fixed fraction of the diode's Vgs and follows the varactor threshold, while resistor ratios set the fractions.
 
 **No room for an nfet_01v8 output follower.** At code 0 and ss_cold the hold node sits near 0.43 V while an nfet_01v8 needs about 0.47 V of Vgs. sf_out uses a wide nfet_01v8_lvt follower above a deep weak-inversion sink.
+
+**OTA nMOS tail out of room at the low codes.** With the varactor common mode as low as 0.26 V at code 0 (0.235 V at ff_hot), an nfet_01v8_lvt follower put the OTA output common mode near 0.59 V, while the OTA's nMOS input needs 0.57 V of Vgs above its tail. sf_in and the cmfb replicas now use an nfet_01v8 of w = 2 um, l = 1 um, whose Vgs is 0.48 V at tt, 0.52 V at ss_cold and 0.42 V at ff_hot at 50 nA (operating point, schematic). The lower gm of this device cut the sf_in bandwidth to 17.5 kHz, so the varactors were narrowed from 500 um to 416 um. A first try with two parallel 1 um fingers stalled the demod bench's transient, and the single 2 um device does not.
+
+1.3 Chopper and clock generator
+-------------------------------
+
+**Chopper Ron of 180 kOhm at ss_cold.** With W = 0.84 um both devices sit near threshold at 0.81 V of drive. Both are now 6 um wide, which gives 12.2 kOhm (chopper bench, schematic, ss_cold).
+
+**Isolation cells in the mapped netlist.** Yosys mapped gates to lpflow isolation cells, which need a switched supply. abc is run with the lpflow cells excluded.
+
+**settle never fell in the transistor netlist.** The settle count wrapped from 7 to 0 instead of reaching 8, while the RTL and the mapped Verilog counted correctly. The pad clock's 5 ns edges let the phase flops change the count flops' D inside their hold window. Every flop is now clocked from a kit clock buffer on the clk pin.
+
+**Clock generator cost in simulation.** Three 20-stage delay lines (125 cells) cost about 112 s of CPU for each simulated ms on their own. The p phases now change on the clock edge itself, because p1 and p3 close no switch and p2 and p4 are a whole clock period apart, so only the chopper phases need delayed edges. One delay line of two 24-stage halves, toggling at the chopping rate, gives both chopper edges. The netlist is 103 cells.

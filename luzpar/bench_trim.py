@@ -17,7 +17,9 @@ from luzpar.simulate import SimulationError
 
 TRIM_TEMP = 27.0
 TRIM_VDD = 1.8
-SLOT = 2e-3
+SLOT = post.SLOT
+ZERO = post.ZERO
+HOLD = post.HOLD
 FIRST = 2e-3
 STEP = 0.5e-3
 EDGE = 1e-6
@@ -55,10 +57,10 @@ def reading_deck(corner, codes):
 {trim_sources(codes)}
 vcm_p    cm_p  0     {{vdd/2}}
 vcm_m    cm_m  0     {{vdd/2}}
-vplus_p  mid_p cm_p  pulse(0 {STEP / 2:g}  {FIRST + SLOT / 2:g}     10u 10u {SLOT / 4 - 10e-6:g} {SLOT:g})
-vminus_p src_p mid_p pulse(0 {-STEP / 2:g} {FIRST + 3 * SLOT / 4:g} 10u 10u {SLOT / 4 - 10e-6:g} {SLOT:g})
-vplus_m  mid_m cm_m  pulse(0 {-STEP / 2:g} {FIRST + SLOT / 2:g}     10u 10u {SLOT / 4 - 10e-6:g} {SLOT:g})
-vminus_m src_m mid_m pulse(0 {STEP / 2:g}  {FIRST + 3 * SLOT / 4:g} 10u 10u {SLOT / 4 - 10e-6:g} {SLOT:g})
+vplus_p  mid_p cm_p  pulse(0 {STEP / 2:g}  {FIRST + ZERO:g}        10u 10u {HOLD - 10e-6:g} {SLOT:g})
+vminus_p src_p mid_p pulse(0 {-STEP / 2:g} {FIRST + ZERO + HOLD:g} 10u 10u {HOLD - 10e-6:g} {SLOT:g})
+vplus_m  mid_m cm_m  pulse(0 {-STEP / 2:g} {FIRST + ZERO:g}        10u 10u {HOLD - 10e-6:g} {SLOT:g})
+vminus_m src_m mid_m pulse(0 {STEP / 2:g}  {FIRST + ZERO + HOLD:g} 10u 10u {HOLD - 10e-6:g} {SLOT:g})
 rsrc_p   src_p in_p  100k
 rsrc_m   src_m in_m  100k
 {DUT}

@@ -21,6 +21,9 @@ from luzpar import measure
 from luzpar.measure import MeasureError
 
 CHOP_PERIOD = 250e-6
+SLOT = 1.75e-3             # one trim code in the codes and trim benches
+ZERO = 0.75e-3             # zero input at the start of a slot
+HOLD = 0.5e-3              # each input step
 SIGNAL = 100.0
 CIN_OVER_CF_DB = 40.0      # Cin and Cf are 100 and 1 identical MIM units
 SETTLE_LOW = 0.3           # settle counts as released below this level (V)
@@ -76,17 +79,17 @@ def tone(folder, name, start=3e-3):
     }
 
 
-def step_gains(record, slots, step):
+def step_gains(record, slots, step, zero=ZERO, hold=HOLD):
     """Gain in dB of each slot (start time, code) from the +step and -step averages.
 
-    Each slot is 2 ms: 1 ms at zero input, then +step and -step for two chopping
-    periods each; the second period of each is averaged.
+    Each slot holds zero input for zero seconds, then +step and -step for hold
+    seconds each; the last chopping period of each step is averaged.
     """
     time, output = record["time"], differential(record, "v(out_p)", "v(out_m)")
     gains = []
     for start, _ in slots:
-        plus, minus = start + 1.25e-3, start + 1.75e-3
-        released(record, start + 0.75e-3, start + 2e-3)
+        plus, minus = start + zero + hold - CHOP_PERIOD, start + zero + 2 * hold - CHOP_PERIOD
+        released(record, start + zero, start + zero + 2 * hold)
         high = measure.period_average(time, output, plus, CHOP_PERIOD)
         low = measure.period_average(time, output, minus, CHOP_PERIOD)
         gains.append(measure.gain_db(high - low, 2 * step) if high > low else math.nan)
@@ -98,7 +101,7 @@ def step_gains(record, slots, step):
 def codes(folder, step=0.5e-3, first=2e-3):
     """Trim step and span over the 16 codes, and the code-0 reading after the fall from 15."""
     record = measure.read_record(folder / "codes.dat", ["v(out_p)", "v(out_m)", "v(xdut.settle)"])
-    slots = [(first + 2e-3 * code, code) for code in range(17)]
+    slots = [(first + SLOT * code, code) for code in range(17)]
     gains = step_gains(record, slots, step)
     rising, again = gains[:16], gains[16]
     figures = {f"gain_db_code{code}": gain for code, gain in enumerate(rising)}
