@@ -23,6 +23,7 @@ xdut in_p in_m out_p out_m clk rst_n trim0 trim1 trim2 trim3 ibias vdd 0 luzpar
 .control
 save v(src_p) v(src_m) v(out_p) v(out_m) v(xdut.settle) vdd#branch
 tran 0.5u 13m 0 1u
+rusage trantime
 set wr_singlescale
 set wr_vecnames
 wrdata channel.dat v(src_p) v(src_m) v(out_p) v(out_m) v(xdut.settle) vdd#branch

@@ -58,7 +58,7 @@ set nmos = ( $nmos xota.xmtn18 xota.xmtn19 xota.xmin_p xota.xmin_m )
 set lvt  = ( xota.xmcn_p xota.xmcn_m )
 
 * cmfb replicas, pair, tails and mirrors
-set nmos = ( $nmos xcmfb.xmfp xcmfb.xmfm xcmfb.xmsp0 xcmfb.xmsm0 xcmfb.xmnd xcmfb.xmnm xcmfb.xmfix )
+set nmos = ( $nmos xcmfb.xmfp xcmfb.xmfm xcmfb.xmsp0 xcmfb.xmsm0 xcmfb.xmnd0 xcmfb.xmnm0 xcmfb.xmfix )
 set pmos = ( $pmos xcmfb.xmet xcmfb.xmtd xcmfb.xmti )
 set plvt = ( xcmfb.xmep xcmfb.xmem xcmfb.xmrp xcmfb.xmrm )
 

@@ -44,4 +44,6 @@ Each failure met while building the channel is kept here with its cause and its 
 
 **settle never fell in the transistor netlist.** The settle count wrapped from 7 to 0 instead of reaching 8, while the RTL and the mapped Verilog counted correctly. The pad clock's 5 ns edges let the phase flops change the count flops' D inside their hold window. Every flop is now clocked from a kit clock buffer on the clk pin.
 
+**Clock generator took wrong states at ss_cold.** At ss_cold the phase counter skipped states and settle fell after 0.3 ms, so the channel showed no gain (channel bench, schematic, ss_cold, -108 dB). With the pad clock's 5 ns edges ngspice crossed the clock buffer's output edge in one 0.8 ns step, and in that step the flip-flops' master and slave latches both passed data, so a flop took its neighbour's new value or its own inverse. Tighter charge tolerance, Gear integration and a smaller truncation-error factor each moved the failure but did not remove it. The benches now drive clk with 1 ns edges through the same 1 kOhm, which is still a slow edge for a pad, and every flop-to-flop path in the RTL goes through one delay cell for hold margin. The counter then runs correctly at tt, ss_cold and ff_hot (clock generator alone, 0.9 ms, schematic).
+
 **Clock generator cost in simulation.** Three 20-stage delay lines (125 cells) cost about 112 s of CPU for each simulated ms on their own. The p phases now change on the clock edge itself, because p1 and p3 close no switch and p2 and p4 are a whole clock period apart, so only the chopper phases need delayed edges. One delay line of two 24-stage halves, toggling at the chopping rate, gives both chopper edges. The netlist is 103 cells.

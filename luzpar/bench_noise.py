@@ -64,10 +64,15 @@ wrdata density.dat inoise_spectrum
 
 
 def bandwidth(record):
-    """-3 dB frequency of the gain record against its value at 10 Hz."""
+    """-3 dB frequency of the gain record against its value at the chopping frequency.
+
+    The signal reaches the varactors at the chopping frequency. Below a few
+    tens of Hz the pseudo-resistors and Cf roll the one-phase gain off (near
+    37 Hz at ff_hot), so a low reference would move the edge.
+    """
     frequency, gain = record["frequency"], record["gain"]
-    reference = float(np.interp(10.0, frequency, gain))
-    below = np.flatnonzero((gain < reference / math.sqrt(2)) & (frequency > 10.0))
+    reference = float(np.interp(CHOP_FREQUENCY, frequency, gain))
+    below = np.flatnonzero((gain < reference / math.sqrt(2)) & (frequency > CHOP_FREQUENCY))
     if reference <= 0 or below.size == 0:
         raise MeasureError("the gain to the varactor input never falls 3 dB")
     return float(frequency[below[0]])

@@ -10,8 +10,10 @@ import re
 import subprocess
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
+# Dynamic gmin stepping may fail before source stepping converges, so only
+# its final outcome counts
 FAILURE = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|no such vector|"
-                     r"unable to open|could not find|singular matrix|gmin stepping failed", re.I | re.M)
+                     r"unable to open|could not find|singular matrix|source stepping failed|no convergence", re.I | re.M)
 
 
 class SimulationError(RuntimeError):

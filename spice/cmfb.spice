@@ -31,9 +31,15 @@ xmem    nrep   rep_m  csrc   vdd    sky130_fd_pr__pfet_01v8_lvt w=2 l=1 as=0.58 
 xmrp    vss    vcm    csrc   vdd    sky130_fd_pr__pfet_01v8_lvt w=2 l=1 as=0.58 ad=0.58 ps=4.58  pd=4.58
 xmrm    vss    vcm    csrc   vdd    sky130_fd_pr__pfet_01v8_lvt w=2 l=1 as=0.58 ad=0.58 ps=4.58  pd=4.58
 
-* replica side folded onto vcmfb, so a high common mode draws less there
-xmnd    nrep   nrep   vss    vss    sky130_fd_pr__nfet_01v8     w=1 l=4 as=0.29 ad=0.29 ps=2.58  pd=2.58
-xmnm    vcmfb  nrep   vss    vss    sky130_fd_pr__nfet_01v8     w=1 l=4 as=0.29 ad=0.29 ps=2.58  pd=2.58
+* Replica side folded onto vcmfb, so a high common mode draws less there.
+* The fold is 2:3 because the fixed sink and the 1:16 tail mirror leave
+* about 18 nA for the pair to supply, which a 1:1 fold met only with the
+* pair 2:1 out of balance, 26 mV of common-mode error at tt.
+xmnd0   nrep   nrep   vss    vss    sky130_fd_pr__nfet_01v8     w=1 l=4 as=0.29 ad=0.29 ps=2.58  pd=2.58
+xmnd1   nrep   nrep   vss    vss    sky130_fd_pr__nfet_01v8     w=1 l=4 as=0.29 ad=0.29 ps=2.58  pd=2.58
+xmnd2   nrep   nrep   vss    vss    sky130_fd_pr__nfet_01v8     w=1 l=4 as=0.29 ad=0.29 ps=2.58  pd=2.58
+xmnm0   vcmfb  nrep   vss    vss    sky130_fd_pr__nfet_01v8     w=1 l=4 as=0.29 ad=0.29 ps=2.58  pd=2.58
+xmnm1   vcmfb  nrep   vss    vss    sky130_fd_pr__nfet_01v8     w=1 l=4 as=0.29 ad=0.29 ps=2.58  pd=2.58
 
 * ---------------------------------------------------------------------------
 * Tail replica
