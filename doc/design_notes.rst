@@ -20,7 +20,7 @@ Each failure met while building the channel is kept here with its cause and its 
 
 **Kit limits.** L = 40 um has no model bin, so long devices are two L = 20 um devices in series. nfet_01v8_lvt at l = 0.5 um stops the ss corner (Pclm below zero), so lvt devices use l = 1 um or more, except the settle switches at l = 0.35 um.
 
-**cmfb error pair out of room at the low codes.** The first error pair was an nfet_01v8_lvt pair with its gates at vcm and at the replica outputs, 0.24 V to 0.42 V at codes 0 and 8. Its common source then sat within 25 mV of ground, the two-unit tail left saturation, and at code 0 the tail carried about 2 nA, so the common-mode loop was lost and the OTA output sat at 0.58 V (headroom bench, schematic, tt). The pair is now a pfet_01v8_lvt pair with a 50 nA tail from vdd. Its replica side is folded onto vcmfb through an nMOS mirror, which keeps the loop's sign. A plain pfet_01v8 pair left its tail 80 mV out of saturation at ss_cold and code 15, hence the lvt devices. The smallest margin in cmfb is now above 42 mV at every corner and code, and the common-mode loop keeps 59.9 degrees at tt (cmloop bench). The price is a larger systematic error of the sensed common mode, 17 mV at tt against 6.5 mV before, which the trim absorbs.
+**cmfb error pair out of room at the low codes.** The first error pair was an nfet_01v8_lvt pair with its gates at vcm and at the replica outputs, 0.24 V to 0.42 V at codes 0 and 8. Its common source then sat within 25 mV of ground, the two-unit tail left saturation, and at code 0 the tail carried about 2 nA, so the common-mode loop was lost and the OTA output sat at 0.58 V (headroom bench, schematic, tt). The pair is now a pfet_01v8_lvt pair with a 50 nA tail from vdd. Its replica side is folded onto vcmfb through an nMOS mirror, which keeps the loop's sign. A plain pfet_01v8 pair left its tail 80 mV out of saturation at ss_cold and code 15, hence the lvt devices. The smallest margin in cmfb is now above 42 mV at every corner and code, and the common-mode loop keeps 63.6 degrees at tt and 73.8 degrees at ss_cold (cmloop bench, schematic, with the 2:3 fold below). With a 1:1 fold the pair sat 2:1 out of balance, because the fixed sink and the 1:16 tail mirror leave about 18 nA for it to supply, and the sensed common mode was 26 mV above vcm at tt. The channel's mid-code gain rose to 50.2 dB, outside 46 dB to 50 dB (channel bench, schematic, tt). The fold is now 2:3, which gives -2 mV at tt, -31 mV at ss_cold and +15 mV at ff_hot in the operating point with the phases held, and the trim absorbs what is left.
 
 1.2 Demodulator path
 --------------------

@@ -16,7 +16,13 @@ Luzpar is one ECG lead of a wearable biopotential sensor hub, built as a hard ma
 
 ## Results
 
+The table gives every row of the locked specification and the project's own rows, with the figure of the last full sign-off run at each corner it names. Every figure comes from the schematic with estimated wire loads (the demodulator core is not drawn yet), simulated in ngspice with the clock generator as kit cells. A row marked pending is listed in `signoff/pending` with its reason.
+
 RESULTS_TABLE
+
+The noise figure is an estimate: ngspice has no periodic noise analysis, so the bench runs .noise on the schematic with the chopper and switches held in one phase, and the project's folding model moves, folds and integrates it (noise bench). The source resistors are noiseless in that run, and their own noise over the band is CHANNEL_SOURCE_NOISE.
+
+CPU_TIME
 
 ## Use
 
