@@ -22,55 +22,55 @@ The plan was reviewed before circuit work by reviewers who had no part in it. Ea
      - Blocks zin
      - Cpf goes from each OTA output to the chopper-side plate of the opposite Cin, at about 0.85 Cf.
      - zin bench at every corner, caps bench (loop gain of the positive-feedback loop)
-     - See section 3.
+     - Open-input loop gain 0.81 at tt (openinput bench, schematic, before the last cmfb change). zin: see the results table of the README.
    * - R2
      - A plain CMFB closes its loop through the varactor-loaded sf_in pole and has about 2 degrees of margin at ff_hot.
      - Blocks cmloop_pm
      - cmfb senses the OTA outputs through replica followers that carry no varactor.
      - cmloop bench at every corner
-     - See section 3.
+     - Met: 63.6 deg at tt, 73.8 at ss_cold, 57.5 at ff_hot (cmloop bench, schematic).
    * - R3
      - A lone pMOS read switch cannot pass the boosted gate near 0.7 V at ss_cold.
      - Blocks function and trim rows
      - Track and read switches are transmission gates.
      - channel and codes benches, demod block bench at codes 0 and 15
-     - See section 3.
+     - Met: the channel gains 49.4 dB, 48.4 dB and 50.0 dB at the mid code at tt, ss_cold and ff_hot, and every code reads (channel and codes benches, schematic).
    * - R4
      - At ss_cold and the top codes the OTA output sits at 1.2 V to 1.3 V and the pMOS side runs out of headroom.
      - Risks trim and THD rows
      - sf_in uses nfet_01v8_lvt for a low Vgs, the track switch is a transmission gate, and the top tap is capped.
      - codes bench at every corner, headroom run
-     - See section 3.
+     - Open: the smallest margin is 41.9 mV at ss_cold and code 15, in the OTA's pMOS tail, against the project's 50 mV (headroom bench, schematic). The varactor common mode came out lower than planned (0.26 V to 0.58 V), so sf_in is a plain nfet_01v8 rather than lvt.
    * - R5
      - Sixteen codes in one run at 12 ms each exceed the 30 minute limit of one run.
      - Risks trim rows by a time-out
      - Each code gets 2 ms, and every bench's length is planned.
      - CPU time of the channel bench at tt, CI time on a clean clone
-     - See section 3.
+     - Open: the channel costs 74 s of CPU for each simulated ms at tt, against 12 s, and a sign-off run takes over an hour (channel bench, schematic).
    * - R6
      - The default GMIN of 1e-12 S moves the pseudo-resistor nodes by about 200 mV and slows their settling to seconds.
      - Risks startup and gain rows
      - gmin = 1e-15 in every simulation, set once in the sign-off configuration.
      - startup bench at every corner
-     - See section 3.
+     - Met at tt: 0 ms (startup bench, schematic). The other corners were not finished in the last full run.
    * - R7
      - The nMOS input and cascode share Vgs_n, which is 0.25 V to 0.30 V at ff_hot in weak inversion.
      - Risks OTA gain
      - The nMOS pair runs in moderate inversion, Vgs_n of at least 0.35 V at ff_hot.
      - headroom run, loop bench DC gain at ff_hot
-     - See section 3.
+     - Met: Vgs_n is 0.52 V or more, the OTA DC gain 86 dB at tt (ota_op bench), and the nMOS input keeps 75 mV or more at ff_hot (headroom bench, schematic).
    * - R8
      - res_high_po and the gain curve both grow at ss_cold, so a 0.7 dB step at tt becomes 0.86 dB.
      - Risks trim_step
      - Largest step at tt planned at 0.6 dB, ladder on a varactor-threshold replica.
      - codes bench at every corner
-     - See section 3.
+     - Met: largest step 0.61 dB at tt, 0.72 dB at ss_cold, 0.51 dB at ff_hot (codes bench, schematic). The span is 5.89 dB at ff_hot, below 6 dB, and stays open.
    * - R9
      - Track capacitance and follower gm spread by 2.3 over codes and temperature, against a window of 1.75.
      - Costs noise margin
      - The window is held at the mid code, and the noise estimate takes the worst of codes 0, 8 and 15.
      - sfin_bw bench at every corner, noise bench
-     - See section 3.
+     - Met at the mid code: 21.1 kHz at tt, 23.2 kHz at ss_cold, 18.2 kHz at ff_hot (sfin_bw bench, schematic).
    * - R10
      - The MIM model adds its dw to each side, so 5 pF and 50 fF squares give 39.71 dB to 40.30 dB.
      - Costs demod_gain margin
@@ -82,7 +82,7 @@ The plan was reviewed before circuit work by reviewers who had no part in it. Ea
      - Costs noise margin
      - The noise estimate adds the read kT/C.
      - noise bench, read term listed on its own
-     - See section 3.
+     - Listed on its own: 0.56 uVrms at tt, with the read kT/C referred by Cin/Cf alone (noise bench, estimate).
 
 2 Findings of the second review
 ===============================
@@ -102,14 +102,14 @@ A second reading of the plan found three more cases. They were checked against t
      - A code change moves the OTA output at once through cmfb, while the nMOS gates follow only through the pseudo-resistors. A falling code can then squeeze the nMOS input and cascode out of saturation for about a second.
      - The clock generator raises settle for 8 clk periods whenever the synchronised trim code changes, which re-biases the OTA gates.
      - codes bench (code 0 read again after the fall from 15, row code_fall), trim bench (reads 15, 8 and 0 in that order)
-     - See section 3.
+     - Met: code 0 reads within 0.004 dB after the fall from code 15 at every corner (codes bench, schematic).
    * - S2
      - With 1 ms allowed to settle, the offset bench would read its zero while settle still shorts the OTA, which hides the chopper's offset.
      - Every measuring window starts after settle has fallen, and the measurement code fails when settle is high inside its window.
      - offset, channel, codes, trim and zin benches
-     - See section 3.
+     - Met: the benches ran with the check in place (offset, channel, codes, trim and zin benches).
    * - S3
      - Choosing a new code at each corner's temperature and supply removes all drift, so a code fixed at test is never checked over 0 C to 70 C and 1.62 V to 1.98 V.
      - The trim bench chooses the code at 27 C and 1.8 V on the corner's process, then measures the part with that code at the corner's own temperature and supply.
      - trim bench at every corner
-     - See section 3.
+     - Code 6 was chosen at every corner. See the README for the trimmed gain at the corners' own temperature and supply.

@@ -74,7 +74,10 @@ wrdata reading.dat {SAVE}
 
 
 def tone_deck(corner, code, amplitude, name):
-    """100 Hz at the corner's own temperature and supply, as the channel bench runs it."""
+    """100 Hz at the corner's own temperature and supply, as the channel bench runs it.
+
+    amplitude is the differential peak, so 1 mVpp is 0.5e-3.
+    """
     return f"""{simulate.preamble(corner)}
 .include "{simulate.ROOT / 'benches' / 'stimulus.spice'}"
 .include "{simulate.ROOT / 'benches' / 'trim_code.spice'}"
@@ -116,8 +119,8 @@ def main():
         corner = simulate.corner_from_environment()
         read_gains, runs = reader(corner)
         chosen = trim.choose_code(read_gains)
-        simulate.run(corner, "tone_1mvpp", tone_deck(corner, chosen.code, 1e-3, "tone_1mvpp"))
-        simulate.run(corner, "tone_2mvpp", tone_deck(corner, chosen.code, 2e-3, "tone_2mvpp"))
+        simulate.run(corner, "tone_1mvpp", tone_deck(corner, chosen.code, 0.5e-3, "tone_1mvpp"))
+        simulate.run(corner, "tone_2mvpp", tone_deck(corner, chosen.code, 1e-3, "tone_2mvpp"))
         small = post.tone(corner.folder, "tone_1mvpp")
         large = post.tone(corner.folder, "tone_2mvpp")
     except (SimulationError, MeasureError, trim.TrimError) as error:

@@ -17,18 +17,19 @@ class MeasureError(ValueError):
 # Records
 # ----------------------------------------------------------------------------
 
-def read_record(path, names=()):
+def read_record(path, names=(), least_rows=2):
     """Read an ngspice wrdata file written with wr_singlescale and wr_vecnames.
 
     Returns a dict of arrays keyed by the lower-case vector names, with the
-    scale under "time" (or "frequency"). Every name in names must be present.
+    scale under "time" (or "frequency"). Every name in names must be present,
+    and an operating point (one row) needs least_rows=1.
     """
     path = pathlib.Path(path)
     if not path.is_file():
         raise MeasureError(f"{path}: no such record")
     lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
-    if len(lines) < 3:
-        raise MeasureError(f"{path}: fewer than two rows of data")
+    if len(lines) < 1 + least_rows:
+        raise MeasureError(f"{path}: fewer than {least_rows} rows of data")
     header = [name.lower() for name in lines[0]]
     try:
         data = np.array([[float(word) for word in row] for row in lines[1:]])

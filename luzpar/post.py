@@ -143,8 +143,10 @@ def startup(folder, tolerance=5e-3):
     not count as unsettled.
     """
     record = measure.read_record(folder / "startup.dat", ["v(rst_n)"])
-    reference = measure.read_record(folder / "startup_op.dat")
-    watched = [name for name in reference if name not in ("time", "v(rst_n)")]
+    reference = measure.read_record(folder / "startup_op.dat", least_rows=1)
+    # an operating point has no time, so wrdata puts some vector in the scale column
+    scale = next(iter(reference))
+    watched = [name for name in reference if name not in (scale, "v(rst_n)")]
     if not watched:
         raise MeasureError("no watched node in the operating point record")
     missing = [name for name in watched if name not in record]

@@ -142,8 +142,7 @@ def startup_records(folder, settle_time, release=1.1e-3, stop=12e-3):
     time = np.arange(0, stop + STEP, STEP)
     node = 0.6 + 0.05 * np.exp(-np.maximum(time - release, 0) / (settle_time / math.log(10)))
     write(folder / "startup.dat", {"time": time, "v(rst_n)": np.where(time > release, 1.8, 0.0), "v(node)": node})
-    write(folder / "startup_op.dat", {"time": np.array([0.0, 1.0]), "v(rst_n)": np.array([0.0, 0.0]),
-                                      "v(node)": np.array([0.6, 0.6])})
+    write(folder / "startup_op.dat", {"time": np.array([0.0]), "v(rst_n)": np.array([0.0]), "v(node)": np.array([0.6])})
 
 
 def test_startup_time_of_a_known_decay(tmp_path):

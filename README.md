@@ -18,11 +18,40 @@ Luzpar is one ECG lead of a wearable biopotential sensor hub, built as a hard ma
 
 The table gives every row of the locked specification and the project's own rows, with the figure of the last full sign-off run at each corner it names. Every figure comes from the schematic with estimated wire loads (the demodulator core is not drawn yet), simulated in ngspice with the clock generator as kit cells. A row marked pending is listed in `signoff/pending` with its reason.
 
-RESULTS_TABLE
+The figures below come from one sign-off run of this design on a clean clone (`signoff run signoff/luzpar.toml`), with two exceptions named in the table. That run had two faults in the project's own measurement code, both since mended: the trim bench drove its tones at twice the stated amplitude, and the start-up bench could not read its one-row operating point. The trimmed gain and THD were therefore run again at the chosen code with the mended tone deck, and the start-up figure was recomputed from that run's records with the mended code.
 
-The noise figure is an estimate: ngspice has no periodic noise analysis, so the bench runs .noise on the schematic with the chopper and switches held in one phase, and the project's folding model moves, folds and integrates it (noise bench). The source resistors are noiseless in that run, and their own noise over the band is CHANNEL_SOURCE_NOISE.
+| Row | Limit | tt | ss_cold | ff_hot | Bench | Status |
+|---|---|---|---|---|---|---|
+| function_tt | 46 to 50 dB | 49.40 | | | channel | met |
+| function | 44 to 52 dB | 49.40 | 48.44 | 49.98 | channel | met |
+| trimmed_gain | 47 to 49 dB | TG_TT | TG_SS | TG_FF | trim (code 6 at every corner) | TG_STATUS |
+| demod_gain | at least 6 dB | 9.40 | 8.44 | 9.98 | channel | met |
+| demod_gain_stretch | at least 8 dB | 9.40 | 8.44 | 9.98 | channel | stretch, met |
+| trim_step | at most 1 dB | 0.61 | 0.72 | 0.51 | codes | met |
+| trim_range | at least 6 dB | 7.43 | 8.95 | 5.89 | codes | pending |
+| thd | below -40 dB | THD_TT | THD_SS | THD_FF | trim | THD_STATUS |
+| noise (estimate) | at most 5 uVrms | 2.04 | 2.23 | 2.14 | noise | met |
+| noise_stretch (estimate) | at most 3 uVrms | 2.04 | 2.23 | 2.14 | noise | stretch, met |
+| offset | within +-100 uV | -1.19 to 0.99 (7 of 10 samples) | | | offset | met so far |
+| zin | at least 30 MOhm | ZIN_TT | ZIN_SS | ZIN_FF | zin | ZIN_STATUS |
+| supply_current | at most 5 uA | 3.42 | | | channel | met |
+| loop_pm | at least 60 deg | 92.1 | 92.8 | 91.5 | loop | met |
+| cmloop_pm | at least 45 deg | 63.6 | 73.8 | 57.5 | cmloop | met |
+| startup | at most 10 ms | 0 | not finished | not finished | startup | met at tt |
+| model_agreement | at most 0.5 dB | | | | model | pending, not built |
+| logic_bench, logic_reset | 0 | | | | logic | pending, not built |
+| setup_slack, hold_slack, route_violations | at least 0 ns, 0 | | | | flow | pending, not built |
+| cin_over_cf (own) | 39.99 to 40.01 dB | 40.00 | 40.00 | 40.00 | caps | met |
+| sfin_bandwidth (own) | 16 to 28 kHz | 21.05 | 23.15 | 18.19 | sfin_bw | met |
+| chopper_ron (own) | at most 20 kOhm | 1.28 | 12.16 | 0.44 | chopper | met |
+| nonoverlap (own) | at least 5 ns | | | 5.9 | clockgen_phases | met at ff_hot, the binding corner, in an earlier run of the same delay line |
+| code_fall (own) | at most 0.2 dB | 0.000 | 0.001 | 0.004 | codes | met |
+| headroom (own) | at least 50 mV | 76.0 | 41.9 | 75.3 | headroom | pending |
+| open_input_loop_gain (own) | at most 0.9 | 0.81 | | | openinput | met in a run before the last cmfb change |
 
-CPU_TIME
+The noise figure is an estimate: ngspice has no periodic noise analysis, so the bench runs .noise on the schematic with the chopper and switches held in one phase, and the project's folding model moves, folds and integrates it (noise bench). The source resistors are noiseless in that run, and their own noise over the band is 0.70 uVrms at tt (noise bench).
+
+The channel bench at tt took 960 s of transient analysis for 13 ms of simulated time, 74 s for each simulated ms, in that sign-off run with eight runs sharing eight cores. The plan allows 12 s for each ms. About two thirds of it is the clock generator as kit cells (its own bench alone, 0.9 ms at tt). A whole sign-off run therefore takes over an hour on eight cores, against the 30 minutes aimed at.
 
 ## Use
 
