@@ -24,12 +24,12 @@ The figures below come from one sign-off run of this design on a clean clone (`s
 |---|---|---|---|---|---|---|
 | function_tt | 46 to 50 dB | 49.40 | | | channel | met |
 | function | 44 to 52 dB | 49.40 | 48.44 | 49.98 | channel | met |
-| trimmed_gain | 47 to 49 dB | TG_TT | TG_SS | TG_FF | trim (code 6 at every corner) | TG_STATUS |
+| trimmed_gain | 47 to 49 dB | 48.43 | 47.24 | 49.24 | trim (code 6 at every corner) | pending |
 | demod_gain | at least 6 dB | 9.40 | 8.44 | 9.98 | channel | met |
 | demod_gain_stretch | at least 8 dB | 9.40 | 8.44 | 9.98 | channel | stretch, met |
 | trim_step | at most 1 dB | 0.61 | 0.72 | 0.51 | codes | met |
 | trim_range | at least 6 dB | 7.43 | 8.95 | 5.89 | codes | pending |
-| thd | below -40 dB | THD_TT | THD_SS | THD_FF | trim | THD_STATUS |
+| thd | below -40 dB | -39.5 | -40.1 | -27.0 | trim | pending |
 | noise (estimate) | at most 5 uVrms | 2.04 | 2.23 | 2.14 | noise | met |
 | noise_stretch (estimate) | at most 3 uVrms | 2.04 | 2.23 | 2.14 | noise | stretch, met |
 | offset | within +-100 uV | -1.19 to 0.99 (7 of 10 samples) | | | offset | met so far |
