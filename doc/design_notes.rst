@@ -47,3 +47,10 @@ Each failure met while building the channel is kept here with its cause and its 
 **Clock generator took wrong states at ss_cold.** At ss_cold the phase counter skipped states and settle fell after 0.3 ms, so the channel showed no gain (channel bench, schematic, ss_cold, -108 dB). With the pad clock's 5 ns edges ngspice crossed the clock buffer's output edge in one 0.8 ns step, and in that step the flip-flops' master and slave latches both passed data, so a flop took its neighbour's new value or its own inverse. Tighter charge tolerance, Gear integration and a smaller truncation-error factor each moved the failure but did not remove it. The benches now drive clk with 1 ns edges through the same 1 kOhm, which is still a slow edge for a pad, and every flop-to-flop path in the RTL goes through one delay cell for hold margin. The counter then runs correctly at tt, ss_cold and ff_hot (clock generator alone, 0.9 ms, schematic).
 
 **Clock generator cost in simulation.** Three 20-stage delay lines (125 cells) cost about 112 s of CPU for each simulated ms on their own. The p phases now change on the clock edge itself, because p1 and p3 close no switch and p2 and p4 are a whole clock period apart, so only the chopper phases need delayed edges. One delay line of two 24-stage halves, toggling at the chopping rate, gives both chopper edges. The netlist is 103 cells.
+
+1.4 Measurement code
+--------------------
+
+**Trim tones at twice their amplitude.** The trim bench passed the 1 mVpp and 2 mVpp tones as peak amplitudes to a deck that halves them per side, so it drove 2 mVpp and 4 mVpp. At 4 mVpp the OTA outputs swing 100 mV a side, beyond the nMOS tail's margin, and the THD read -21.7 dB at tt. The deck now takes the differential peak, 0.5 mV for 1 mVpp.
+
+**Start-up reference unread.** The operating point that the start-up bench writes has one row, and its scale column holds a node voltage, while the record reader asked for two rows and the bench treated every column but time as a node. The reader takes a least row count, and the start-up figure skips the scale column.

@@ -112,4 +112,4 @@ A second reading of the plan found three more cases. They were checked against t
      - Choosing a new code at each corner's temperature and supply removes all drift, so a code fixed at test is never checked over 0 C to 70 C and 1.62 V to 1.98 V.
      - The trim bench chooses the code at 27 C and 1.8 V on the corner's process, then measures the part with that code at the corner's own temperature and supply.
      - trim bench at every corner
-     - Code 6 was chosen at every corner. See the README for the trimmed gain at the corners' own temperature and supply.
+     - Open: code 6 was chosen at every corner, and with it the 1 mVpp gain at the corners' own temperature and supply is 48.43 dB at tt, 47.24 dB at ss_cold and 49.24 dB at ff_hot, 0.24 dB above the limit (trim bench tone deck, schematic).
