@@ -18,7 +18,7 @@ Luzpar is one ECG lead of a wearable biopotential sensor hub, built as a hard ma
 
 The table gives every row of the locked specification and the project's own rows, with the figure of the last full sign-off run at each corner it names. Every figure comes from the schematic with estimated wire loads (the demodulator core is not drawn yet), simulated in ngspice with the clock generator as kit cells. A row marked pending is listed in `signoff/pending` with its reason.
 
-The figures below come from one sign-off run of this design on a clean clone (`signoff run signoff/luzpar.toml`), with two exceptions named in the table. That run had two faults in the project's own measurement code, both since mended: the trim bench drove its tones at twice the stated amplitude, and the start-up bench could not read its one-row operating point. The trimmed gain and THD were therefore run again at the chosen code with the mended tone deck, and the start-up figure was recomputed from that run's records with the mended code.
+The figures below come from one sign-off run of this design on a clean clone (`signoff run signoff/luzpar.toml`), with the exceptions named in the table. Some of that run's last simulations (start-up at ss_cold and ff_hot, and the open-input run) were stopped before their end to free the machine, so they have no figure here. That run had two faults in the project's own measurement code, both since mended: the trim bench drove its tones at twice the stated amplitude, and the start-up bench could not read its one-row operating point. The trimmed gain and THD were therefore run again at the chosen code with the mended tone deck, and the start-up figure was recomputed from that run's records with the mended code.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench | Status |
 |---|---|---|---|---|---|---|
@@ -37,17 +37,17 @@ The figures below come from one sign-off run of this design on a clean clone (`s
 | supply_current | at most 5 uA | 3.42 | | | channel | met |
 | loop_pm | at least 60 deg | 92.1 | 92.8 | 91.5 | loop | met |
 | cmloop_pm | at least 45 deg | 63.6 | 73.8 | 57.5 | cmloop | met |
-| startup | at most 10 ms | 0 | not finished | not finished | startup | met at tt |
+| startup | at most 10 ms | 0 | stopped before the end | stopped before the end | startup | met at tt |
 | model_agreement | at most 0.5 dB | | | | model | pending, not built |
 | logic_bench, logic_reset | 0 | | | | logic | pending, not built |
 | setup_slack, hold_slack, route_violations | at least 0 ns, 0 | | | | flow | pending, not built |
 | cin_over_cf (own) | 39.99 to 40.01 dB | 40.00 | 40.00 | 40.00 | caps | met |
 | sfin_bandwidth (own) | 16 to 28 kHz | 21.05 | 23.15 | 18.19 | sfin_bw | met |
 | chopper_ron (own) | at most 20 kOhm | 1.28 | 12.16 | 0.44 | chopper | met |
-| nonoverlap (own) | at least 5 ns | | | 5.9 | clockgen_phases | met at ff_hot, the binding corner, in an earlier run of the same delay line |
+| nonoverlap (own) | at least 5 ns | 7.0 | 4.9 | 5.9 | clockgen_phases | pending |
 | code_fall (own) | at most 0.2 dB | 0.000 | 0.001 | 0.004 | codes | met |
 | headroom (own) | at least 50 mV | 76.0 | 41.9 | 75.3 | headroom | pending |
-| open_input_loop_gain (own) | at most 0.9 | 0.81 | | | openinput | met in a run before the last cmfb change |
+| open_input_loop_gain (own) | at most 0.9 | 0.81 | | | openinput | met in a run before the last cmfb change; stopped before the end in the last run |
 
 The noise figure is an estimate: ngspice has no periodic noise analysis, so the bench runs .noise on the schematic with the chopper and switches held in one phase, and the project's folding model moves, folds and integrates it (noise bench). The source resistors are noiseless in that run, and their own noise over the band is 0.70 uVrms at tt (noise bench).
 
