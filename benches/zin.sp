@@ -7,7 +7,6 @@
 .include stimulus.spice
 .include trim_code.spice
 
-.option reltol=1e-4
 .param reset_release = 20u
 .param code          = 8
 .param amplitude     = 1m

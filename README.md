@@ -33,7 +33,7 @@ The figures below come from one sign-off run of this design on a clean clone (`s
 | noise (estimate) | at most 5 uVrms | 2.04 | 2.23 | 2.14 | noise | met |
 | noise_stretch (estimate) | at most 3 uVrms | 2.04 | 2.23 | 2.14 | noise | stretch, met |
 | offset | within +-100 uV | -1.19 to 0.99 (7 of 10 samples) | | | offset | met so far |
-| zin | at least 30 MOhm | ZIN_TT | ZIN_SS | ZIN_FF | zin | ZIN_STATUS |
+| zin | at least 30 MOhm | timed out | timed out | timed out | zin | not measured in that run (see below) |
 | supply_current | at most 5 uA | 3.42 | | | channel | met |
 | loop_pm | at least 60 deg | 92.1 | 92.8 | 91.5 | loop | met |
 | cmloop_pm | at least 45 deg | 63.6 | 73.8 | 57.5 | cmloop | met |
@@ -48,6 +48,8 @@ The figures below come from one sign-off run of this design on a clean clone (`s
 | code_fall (own) | at most 0.2 dB | 0.000 | 0.001 | 0.004 | codes | met |
 | headroom (own) | at least 50 mV | 76.0 | 41.9 | 75.3 | headroom | pending |
 | open_input_loop_gain (own) | at most 0.9 | 0.81 | | | openinput | met in a run before the last cmfb change; stopped before the end in the last run |
+
+The zin runs of that sign-off run carried a tighter tolerance (reltol 1e-4), ran past their 50 minute limit on the loaded machine and gave no figure. The deck now runs at the default tolerance. The effective switched capacitance of the chopper plate in the open-input run, 2.06 pF at tt before the last cmfb change, corresponds to about 60 MOhm.
 
 The noise figure is an estimate: ngspice has no periodic noise analysis, so the bench runs .noise on the schematic with the chopper and switches held in one phase, and the project's folding model moves, folds and integrates it (noise bench). The source resistors are noiseless in that run, and their own noise over the band is 0.70 uVrms at tt (noise bench).
 
