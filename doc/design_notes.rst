@@ -54,3 +54,5 @@ Each failure met while building the channel is kept here with its cause and its 
 **Trim tones at twice their amplitude.** The trim bench passed the 1 mVpp and 2 mVpp tones as peak amplitudes to a deck that halves them per side, so it drove 2 mVpp and 4 mVpp. At 4 mVpp the OTA outputs swing 100 mV a side, beyond the nMOS tail's margin, and the THD read -21.7 dB at tt. The deck now takes the differential peak, 0.5 mV for 1 mVpp.
 
 **Start-up reference unread.** The operating point that the start-up bench writes has one row, and its scale column holds a node voltage, while the record reader asked for two rows and the bench treated every column but time as a node. The reader takes a least row count, and the start-up figure skips the scale column.
+
+**zin runs past their limit.** The zin deck ran at reltol 1e-4 to keep the small 100 Hz current in the source resistors clear of the chopper's charge spikes. On a machine loaded with eight runs it needed more than 40 minutes of CPU for 13 ms and stopped at its 50 minute limit with no figure. It now runs at the default tolerance with a 70 minute limit, and no zin figure has been measured yet.
