@@ -53,6 +53,11 @@ csetb   settle_b  0  0.2p
 
 .control
 save vdd clk rst_n trim0 ch1 ch1_b ch2 ch2_b p1 p1_b p2 p2_b p3 p3_b p4 p4_b settle settle_b i(vdd)
+* The gaps are a few ns between edges of a 24-stage delay line. At the
+* default reltol of 1e-3 the step across the line shifted the ss_cold gap
+* by over 1 ns (4.9 ns against 6.0 ns at 1e-4, and 6.0 ns with chgtol
+* 1e-16 alone), so this bench runs at 1e-4.
+option reltol=1e-4
 tran 0.1u 3m 0 1u
 
 let half   = v(vdd)[0] / 2
@@ -60,89 +65,54 @@ let period = 62.5u
 let cycles = 10
 let missing = 0
 
-* Gap of each edge pair
-* The end of a phase is the later of its two rails and the start of the
-* next is the earlier, so skew inside a pair counts against the gap.
-let gap_p2_ch1_ns  = 1e6
-let gap_ch1_ch2_ns = 1e6
-let gap_p4_ch2_ns  = 1e6
-let gap_ch2_ch1_ns = 1e6
+* Gap of each edge pair, over the first ten clock cycles. The pair ends
+* when the ending phase and its inverse have both crossed, and the next
+* starts when the first of the starting pair crosses, so skew inside a
+* pair counts against the gap.
+*                 p2 to ch1  ch1 to ch2  p4 to ch2  ch2 to ch1
+set end_rail      = ( p2     ch1      p4     ch2    )
+set end_inverse   = ( p2_b   ch1_b    p4_b   ch2_b  )
+set start_rail    = ( ch1    ch2      ch2    ch1    )
+set start_inverse = ( ch1_b  ch2_b    ch2_b  ch1_b  )
+set start_edge    = ( fall   rise     fall   rise   )
+set inverse_edge  = ( rise   fall     rise   fall   )
 
-let k = 1
-while k <= cycles
-
-  * p2 to ch1 falling
-  let ea = -1
-  let eb = -1
-  let sa = -1
-  let sb = -1
-  meas tran ea when v(p2)=$&half fall=$&k
-  meas tran eb when v(p2_b)=$&half rise=$&k
-  meas tran sa when v(ch1)=$&half fall=$&k
-  meas tran sb when v(ch1_b)=$&half rise=$&k
-  if ea < 0 or eb < 0 or sa < 0 or sb < 0
-    let missing = missing + 1
+let gaps = vector(4) * 0 + 1e6
+let pair = 0
+while pair < 4
+  let i = pair + 1
+  set ea_node = $end_rail[$&i]
+  set eb_node = $end_inverse[$&i]
+  set sa_node = $start_rail[$&i]
+  set sb_node = $start_inverse[$&i]
+  set sa_edge = $start_edge[$&i]
+  set sb_edge = $inverse_edge[$&i]
+  let k = 1
+  while k <= cycles
+    let ea = -1
+    let eb = -1
+    let sa = -1
+    let sb = -1
+    meas tran ea when v($ea_node)=$&half fall=$&k
+    meas tran eb when v($eb_node)=$&half rise=$&k
+    meas tran sa when v($sa_node)=$&half $sa_edge=$&k
+    meas tran sb when v($sb_node)=$&half $sb_edge=$&k
+    if ea < 0 or eb < 0 or sa < 0 or sb < 0
+      let missing = missing + 1
+    end
+    let gap = ((sa + sb - mag(sa - sb)) - (ea + eb + mag(ea - eb))) * 0.5e9
+    if gap < gaps[pair]
+      let gaps[pair] = gap
+    end
+    let k = k + 1
   end
-  let gap = ((sa + sb - mag(sa - sb)) - (ea + eb + mag(ea - eb))) * 0.5e9
-  if gap < gap_p2_ch1_ns
-    let gap_p2_ch1_ns = gap
-  end
-
-  * ch1 to ch2
-  let ea = -1
-  let eb = -1
-  let sa = -1
-  let sb = -1
-  meas tran ea when v(ch1)=$&half fall=$&k
-  meas tran eb when v(ch1_b)=$&half rise=$&k
-  meas tran sa when v(ch2)=$&half rise=$&k
-  meas tran sb when v(ch2_b)=$&half fall=$&k
-  if ea < 0 or eb < 0 or sa < 0 or sb < 0
-    let missing = missing + 1
-  end
-  let gap = ((sa + sb - mag(sa - sb)) - (ea + eb + mag(ea - eb))) * 0.5e9
-  if gap < gap_ch1_ch2_ns
-    let gap_ch1_ch2_ns = gap
-  end
-
-  * p4 to ch2 falling
-  let ea = -1
-  let eb = -1
-  let sa = -1
-  let sb = -1
-  meas tran ea when v(p4)=$&half fall=$&k
-  meas tran eb when v(p4_b)=$&half rise=$&k
-  meas tran sa when v(ch2)=$&half fall=$&k
-  meas tran sb when v(ch2_b)=$&half rise=$&k
-  if ea < 0 or eb < 0 or sa < 0 or sb < 0
-    let missing = missing + 1
-  end
-  let gap = ((sa + sb - mag(sa - sb)) - (ea + eb + mag(ea - eb))) * 0.5e9
-  if gap < gap_p4_ch2_ns
-    let gap_p4_ch2_ns = gap
-  end
-
-  * ch2 to ch1
-  let ea = -1
-  let eb = -1
-  let sa = -1
-  let sb = -1
-  meas tran ea when v(ch2)=$&half fall=$&k
-  meas tran eb when v(ch2_b)=$&half rise=$&k
-  meas tran sa when v(ch1)=$&half rise=$&k
-  meas tran sb when v(ch1_b)=$&half fall=$&k
-  if ea < 0 or eb < 0 or sa < 0 or sb < 0
-    let missing = missing + 1
-  end
-  let gap = ((sa + sb - mag(sa - sb)) - (ea + eb + mag(ea - eb))) * 0.5e9
-  if gap < gap_ch2_ch1_ns
-    let gap_ch2_ch1_ns = gap
-  end
-
-  let k = k + 1
+  let pair = pair + 1
 end
 
-compose gaps values $&gap_p2_ch1_ns $&gap_ch1_ch2_ns $&gap_p4_ch2_ns $&gap_ch2_ch1_ns
+let gap_p2_ch1_ns  = gaps[0]
+let gap_ch1_ch2_ns = gaps[1]
+let gap_p4_ch2_ns  = gaps[2]
+let gap_ch2_ch1_ns = gaps[3]
 let nonoverlap_ns = vecmin(gaps)
 
 * Settle after reset release and after the code change

@@ -48,6 +48,10 @@ Each failure met while building the channel is kept here with its cause and its 
 
 **Clock generator cost in simulation.** Three 20-stage delay lines (125 cells) cost about 112 s of CPU for each simulated ms on their own. The p phases now change on the clock edge itself, because p1 and p3 close no switch and p2 and p4 are a whole clock period apart, so only the chopper phases need delayed edges. One delay line of two 24-stage halves, toggling at the chopping rate, gives both chopper edges. The netlist is 103 cells.
 
+**Phase gaps from the transient step.** The clock generator bench read 4.9 ns between p4 and ch2 at ss_cold, below the 5 ns limit, at ngspice's default tolerances. The gap lies between edges of a 24-stage delay line, and the default step crossed the line too coarsely. At reltol 1e-4, and separately at chgtol 1e-16, the same netlist gives 6.0 ns at ss_cold; the bench now runs at reltol 1e-4 and reads 8.7 ns at tt, 6.0 ns at ss_cold and 6.0 ns at ff_hot (clockgen_phases bench, schematic).
+
+**Flop faults in mismatch samples.** In offset samples 3, 5 and 7 settle never fell, so the measurement code stopped them. Saving the clock generator's state in sample 3 showed a flop losing its state at a clock edge with no cause in the logic: trim_sync and the count fell to 0 together while rst_n stayed at 1.8 V. The clock generator alone, run over ten mismatch samples at tt, showed the same kind of fault in two of them (a Johnson state skipped or repeated). The default charge tolerance of 1e-14 C is above the charge on a kit cell's internal node (about 1 fF at 1.8 V), so the truncation-error control does not limit the step across a cell's edge, and a latch can be solved into the wrong state. The failing clock-generator-only sample runs clean at chgtol 1e-15 and at 1e-16, at 2.4 and 3.4 times the CPU time. Gear integration did not remove the fault, and neither did a variant of the logic in which every register is read through a copy taken on the opposite clock edge, so that logic change was not kept. The fault is numerical; the whole channel at the tighter tolerance waits for a cheaper clock generator netlist, and the offset row stays open with the 7 samples that ran (-5.6 uV to +1.0 uV, offset bench, schematic, tt).
+
 1.4 Measurement code
 --------------------
 
@@ -55,4 +59,4 @@ Each failure met while building the channel is kept here with its cause and its 
 
 **Start-up reference unread.** The operating point that the start-up bench writes has one row, and its scale column holds a node voltage, while the record reader asked for two rows and the bench treated every column but time as a node. The reader takes a least row count, and the start-up figure skips the scale column.
 
-**zin runs past their limit.** The zin deck ran at reltol 1e-4 to keep the small 100 Hz current in the source resistors clear of the chopper's charge spikes. On a machine loaded with eight runs it needed more than 40 minutes of CPU for 13 ms and stopped at its 50 minute limit with no figure. It now runs at the default tolerance with a 70 minute limit, and no zin figure has been measured yet.
+**zin runs past their limit.** The zin deck ran at reltol 1e-4 to keep the small 100 Hz current in the source resistors clear of the chopper's charge spikes. On a machine loaded with eight runs it needed more than 40 minutes of CPU for 13 ms and stopped at its 50 minute limit with no figure. It now runs at the default tolerance with a 70 minute limit, and gives 77.0 MOhm at tt, 72.1 MOhm at ss_cold and 101.2 MOhm at ff_hot (zin bench, schematic).

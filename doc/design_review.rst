@@ -22,7 +22,7 @@ The plan was reviewed before circuit work by reviewers who had no part in it. Ea
      - Blocks zin
      - Cpf goes from each OTA output to the chopper-side plate of the opposite Cin, at about 0.85 Cf.
      - zin bench at every corner, caps bench (loop gain of the positive-feedback loop)
-     - Open-input loop gain 0.81 at tt (openinput bench, schematic, before the last cmfb change). zin: see the results table of the README.
+     - Met: open-input loop gain 0.81 at tt (openinput bench, schematic), and zin 77.0 MOhm at tt, 72.1 MOhm at ss_cold, 101.2 MOhm at ff_hot (zin bench, schematic).
    * - R2
      - A plain CMFB closes its loop through the varactor-loaded sf_in pole and has about 2 degrees of margin at ff_hot.
      - Blocks cmloop_pm
@@ -46,13 +46,13 @@ The plan was reviewed before circuit work by reviewers who had no part in it. Ea
      - Risks trim rows by a time-out
      - Each code gets 2 ms, and every bench's length is planned.
      - CPU time of the channel bench at tt, CI time on a clean clone
-     - Open: the channel costs 74 s of CPU for each simulated ms at tt, against 12 s, and a sign-off run takes over an hour (channel bench, schematic).
+     - Open: the channel costs 58 s of CPU for each simulated ms at tt with eight runs sharing eight cores, against 12 s, and a sign-off run takes about 55 minutes (channel bench, schematic).
    * - R6
      - The default GMIN of 1e-12 S moves the pseudo-resistor nodes by about 200 mV and slows their settling to seconds.
      - Risks startup and gain rows
      - gmin = 1e-15 in every simulation, set once in the sign-off configuration.
      - startup bench at every corner
-     - Met at tt: 0 ms (startup bench, schematic). The other corners were not finished in the last full run.
+     - Met: 0 ms at tt, ss_cold and ff_hot (startup bench, schematic).
    * - R7
      - The nMOS input and cascode share Vgs_n, which is 0.25 V to 0.30 V at ff_hot in weak inversion.
      - Risks OTA gain
@@ -107,7 +107,7 @@ A second reading of the plan found three more cases. They were checked against t
      - With 1 ms allowed to settle, the offset bench would read its zero while settle still shorts the OTA, which hides the chopper's offset.
      - Every measuring window starts after settle has fallen, and the measurement code fails when settle is high inside its window.
      - offset, channel, codes, trim and zin benches
-     - Met: the benches ran with the check in place (offset, channel, codes, trim and zin benches).
+     - The check is in place in every bench. In 3 of the 10 offset samples it stopped the run, because the clock generator as kit cells took wrong flop states at the default charge tolerance and settle never fell; those samples give no value and the offset row stays open (offset bench, schematic).
    * - S3
      - Choosing a new code at each corner's temperature and supply removes all drift, so a code fixed at test is never checked over 0 C to 70 C and 1.62 V to 1.98 V.
      - The trim bench chooses the code at 27 C and 1.8 V on the corner's process, then measures the part with that code at the corner's own temperature and supply.

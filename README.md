@@ -18,7 +18,7 @@ Luzpar is one ECG lead of a wearable biopotential sensor hub, built as a hard ma
 
 The table gives every row of the locked specification and the project's own rows, with the figure of the last full sign-off run at each corner it names. Every figure comes from the schematic with estimated wire loads (the demodulator core is not drawn yet), simulated in ngspice with the clock generator as kit cells. A row marked pending is listed in `signoff/pending` with its reason.
 
-The figures below come from one sign-off run of this design on a clean clone (`signoff run signoff/luzpar.toml`), with the exceptions named in the table. Some of that run's last simulations (start-up at ss_cold and ff_hot, and the open-input run) were stopped before their end to free the machine, so they have no figure here. That run had two faults in the project's own measurement code, both since mended: the trim bench drove its tones at twice the stated amplitude, and the start-up bench could not read its one-row operating point. The trimmed gain and THD were therefore run again at the chosen code with the mended tone deck, and the start-up figure was recomputed from that run's records with the mended code.
+The figures below come from one sign-off run of this design on a clean clone (`signoff run signoff/luzpar.toml`, commit "Note the zin time-out"), with one exception named in the table: the phase gaps come from the clock generator bench run on its own afterwards at its tighter tolerance, on the same netlist (see the design notes).
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench | Status |
 |---|---|---|---|---|---|---|
@@ -32,28 +32,28 @@ The figures below come from one sign-off run of this design on a clean clone (`s
 | thd | below -40 dB | -39.5 | -40.1 | -27.0 | trim | pending |
 | noise (estimate) | at most 5 uVrms | 2.04 | 2.23 | 2.14 | noise | met |
 | noise_stretch (estimate) | at most 3 uVrms | 2.04 | 2.23 | 2.14 | noise | stretch, met |
-| offset | within +-100 uV | -1.19 to 0.99 (7 of 10 samples) | | | offset | met so far |
-| zin | at least 30 MOhm | timed out | timed out | timed out | zin | not measured in that run (see below) |
+| offset | within +-100 uV | -5.6 to +1.0 (7 of 10 samples) | | | offset | pending: 3 samples stopped by flop faults of the simulation |
+| zin | at least 30 MOhm | 77.0 | 72.1 | 101.2 | zin | met |
 | supply_current | at most 5 uA | 3.42 | | | channel | met |
 | loop_pm | at least 60 deg | 92.1 | 92.8 | 91.5 | loop | met |
 | cmloop_pm | at least 45 deg | 63.6 | 73.8 | 57.5 | cmloop | met |
-| startup | at most 10 ms | 0 | stopped before the end | stopped before the end | startup | met at tt |
+| startup | at most 10 ms | 0 | 0 | 0 | startup | met |
 | model_agreement | at most 0.5 dB | | | | model | pending, not built |
 | logic_bench, logic_reset | 0 | | | | logic | pending, not built |
 | setup_slack, hold_slack, route_violations | at least 0 ns, 0 | | | | flow | pending, not built |
 | cin_over_cf (own) | 39.99 to 40.01 dB | 40.00 | 40.00 | 40.00 | caps | met |
 | sfin_bandwidth (own) | 16 to 28 kHz | 21.05 | 23.15 | 18.19 | sfin_bw | met |
 | chopper_ron (own) | at most 20 kOhm | 1.28 | 12.16 | 0.44 | chopper | met |
-| nonoverlap (own) | at least 5 ns | 7.0 | 4.9 | 5.9 | clockgen_phases | pending |
+| nonoverlap (own) | at least 5 ns | 8.7 | 6.0 | 6.0 | clockgen_phases (reltol 1e-4) | met |
 | code_fall (own) | at most 0.2 dB | 0.000 | 0.001 | 0.004 | codes | met |
 | headroom (own) | at least 50 mV | 76.0 | 41.9 | 75.3 | headroom | pending |
-| open_input_loop_gain (own) | at most 0.9 | 0.81 | | | openinput | met in a run before the last cmfb change; stopped before the end in the last run |
+| open_input_loop_gain (own) | at most 0.9 | 0.81 | | | openinput | met (tt only) |
 
-The zin runs of that sign-off run carried a tighter tolerance (reltol 1e-4), ran past their 50 minute limit on the loaded machine and gave no figure. The deck now runs at the default tolerance. The effective switched capacitance of the chopper plate in the open-input run, 2.06 pF at tt before the last cmfb change, corresponds to about 60 MOhm.
+In 3 of the 10 offset samples the clock generator, simulated as kit cells at ngspice's default charge tolerance, took wrong flop states, so settle never fell and the measurement code stopped those runs. The fault is numerical: a clock-generator-only sample that fails the same way runs clean at a tenfold tighter charge tolerance (design notes, section on flop faults). The row stays open until the whole channel can run at that tolerance.
 
 The noise figure is an estimate: ngspice has no periodic noise analysis, so the bench runs .noise on the schematic with the chopper and switches held in one phase, and the project's folding model moves, folds and integrates it (noise bench). The source resistors are noiseless in that run, and their own noise over the band is 0.70 uVrms at tt (noise bench).
 
-The channel bench at tt took 960 s of transient analysis for 13 ms of simulated time, 74 s for each simulated ms, in that sign-off run with eight runs sharing eight cores. The plan allows 12 s for each ms. About two thirds of it is the clock generator as kit cells (its own bench alone, 0.9 ms at tt). A whole sign-off run therefore takes over an hour on eight cores, against the 30 minutes aimed at.
+The channel bench at tt took 760 s of transient analysis for 13 ms of simulated time, 58 s for each simulated ms, in that sign-off run with eight runs sharing eight cores. The plan allows 12 s for each ms. Most of it is the clock generator as kit cells: its own bench alone costs about 46 s for each simulated ms in the same run. A whole sign-off run therefore takes about 55 minutes on eight cores, against the 30 minutes aimed at.
 
 ## Use
 
