@@ -50,7 +50,7 @@ Each failure met while building the channel is kept here with its cause and its 
 
 **Phase gaps from the transient step.** The clock generator bench read 4.9 ns between p4 and ch2 at ss_cold, below the 5 ns limit, at ngspice's default tolerances. The gap lies between edges of a 24-stage delay line, and the default step crossed the line too coarsely. At reltol 1e-4, and separately at chgtol 1e-16, the same netlist gives 6.0 ns at ss_cold; the bench now runs at reltol 1e-4 and reads 8.7 ns at tt, 6.0 ns at ss_cold and 6.0 ns at ff_hot (clockgen_phases bench, schematic).
 
-**Flop faults in mismatch samples.** In offset samples 3, 5 and 7 settle never fell, so the measurement code stopped them. Saving the clock generator's state in sample 3 showed a flop losing its state at a clock edge with no cause in the logic: trim_sync and the count fell to 0 together while rst_n stayed at 1.8 V. The clock generator alone, run over ten mismatch samples at tt, showed the same kind of fault in two of them (a Johnson state skipped or repeated). The default charge tolerance of 1e-14 C is above the charge on a kit cell's internal node (about 1 fF at 1.8 V), so the truncation-error control does not limit the step across a cell's edge, and a latch can be solved into the wrong state. The failing clock-generator-only sample runs clean at chgtol 1e-15 and at 1e-16, at 2.4 and 3.4 times the CPU time. Gear integration did not remove the fault, and neither did a variant of the logic in which every register is read through a copy taken on the opposite clock edge, so that logic change was not kept. The fault is numerical; the whole channel at the tighter tolerance waits for a cheaper clock generator netlist, and the offset row stays open with the 7 samples that ran (-5.6 uV to +1.0 uV, offset bench, schematic, tt).
+**Flop faults in mismatch samples.** In offset samples 3, 5 and 7 settle never fell, so the measurement code stopped them. Saving the clock generator's state in sample 3 (a copy of the offset deck with more nodes saved, run outside the sign-off, tt, schematic) showed flops losing their state at a clock edge with no cause in the logic: trim_sync and the count fell to 0 together while rst_n stayed at 1.8 V. A copy of the clockgen_phases deck with mismatch on, run outside the sign-off for 2.5 ms at tt over ten samples, showed the same kind of fault in two of them (a Johnson state skipped or repeated). The default charge tolerance of 1e-14 C is above the charge on a kit cell's internal node (about 1 fF, 2e-15 C at 1.8 V), so the truncation-error control does not limit the step across a cell's edge, and a latch can be solved into the wrong state. The failing clock-generator-only sample runs clean at chgtol 1e-15 and at 1e-16, at 2.4 and 3.4 times the CPU time. Gear integration let settle fall in offset samples 3, 5 and 7 but still left count faults in sample 3. A variant of the logic in which every register is read through a copy taken on the opposite clock edge still showed count faults in two of twelve clock-generator-only samples, so that change was not kept. The fault is numerical; the whole channel at the tighter tolerance waits for a cheaper clock generator netlist, and the offset row stays open with the 7 samples that ran (-5.6 uV to +1.0 uV, offset bench, schematic, tt).
 
 1.4 Measurement code
 --------------------

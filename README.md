@@ -18,7 +18,7 @@ Luzpar is one ECG lead of a wearable biopotential sensor hub, built as a hard ma
 
 The table gives every row of the locked specification and the project's own rows, with the figure of the last full sign-off run at each corner it names. Every figure comes from the schematic with estimated wire loads (the demodulator core is not drawn yet), simulated in ngspice with the clock generator as kit cells. A row marked pending is listed in `signoff/pending` with its reason.
 
-The figures below come from one sign-off run of this design on a clean clone (`signoff run signoff/luzpar.toml`, commit "Note the zin time-out"), with one exception named in the table: the phase gaps come from the clock generator bench run on its own afterwards at its tighter tolerance, on the same netlist (see the design notes).
+The figures below come from one sign-off run of this design on a clean clone (`signoff run signoff/luzpar.toml`, commit "Note the zin time-out"), except the phase gaps, which come from the clock generator bench at its tighter tolerance, on the same netlist. That bench was first run on its own, and the sign-off run of the next commit, on a clean clone, gave the same gaps (8.7 ns, 6.0 ns, 6.0 ns) and the same figures for every other row.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench | Status |
 |---|---|---|---|---|---|---|
