@@ -9,7 +9,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 # benches call python3 -m luzpar..., which must find numpy and scipy
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: all channel test pytest signoff clean
+.PHONY: all channel test pytest signoff crossings clean
 
 all: clockgen
 
@@ -38,6 +38,14 @@ signoff: all $(PYTHON)
 	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done
 
 test: pytest signoff
+
+# ----------------------------------------------------------------------------
+# Longer runs, outside CI
+# ----------------------------------------------------------------------------
+
+# block testbenches at the range crossings, recorded in crossings/record.md
+crossings: all $(PYTHON)
+	python3 scripts/crossings.py -j 4
 
 clean: clockgen-clean
 	rm -rf build/signoff

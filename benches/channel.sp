@@ -21,11 +21,11 @@ rsrc_m    src_m   in_m  100k
 xdut in_p in_m out_p out_m clk rst_n trim0 trim1 trim2 trim3 ibias vdd 0 luzpar
 
 .control
-save v(src_p) v(src_m) v(out_p) v(out_m) v(xdut.settle) vdd#branch
+save v(src_p) v(src_m) v(out_p) v(out_m) v(xdut.settle) vdd#branch v(xdut.xcore.ota_p) v(xdut.xcore.ota_m)
 tran 0.5u 13m 0 1u
 rusage trantime
 set wr_singlescale
 set wr_vecnames
-wrdata channel.dat v(src_p) v(src_m) v(out_p) v(out_m) v(xdut.settle) vdd#branch
+wrdata channel.dat v(src_p) v(src_m) v(out_p) v(out_m) v(xdut.settle) vdd#branch v(xdut.xcore.ota_p) v(xdut.xcore.ota_m)
 .endc
 .end

@@ -27,7 +27,7 @@ rsrc_m  src_m   in_m  100k
 * Chopper and Cin load
 * ---------------------------------------------------------------------------
 
-xdut in_p in_m out_p out_m ch1 ch1_b ch2 ch2_b vdd vss chopper_in
+xdut in_p in_m out_p out_m ch1 ch1_b ch2 ch2_b vss vdd vdd vss chopper_in
 
 * Cin as two 5 pF MIM halves per side, to OTA gates held at a fixed bias
 xcin_pn out_p gate_p sky130_fd_pr__cap_mim_m3_1 w=50 l=50
@@ -41,7 +41,7 @@ vgate_m gate_m  0  0.9
 * On-resistance copy, 1 mV across each switch
 * ---------------------------------------------------------------------------
 
-xron rin rin rout_p rout_m ron_ch1 ron_ch1b ron_ch2 ron_ch2b vdd vss chopper_in
+xron rin rin rout_p rout_m ron_ch1 ron_ch1b ron_ch2 ron_ch2b vss vdd vdd vss chopper_in
 
 vron_in  rin      0  {vdd/2}
 eron     rout     0  rin 0 1

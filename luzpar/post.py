@@ -49,8 +49,9 @@ def differential(record, plus, minus):
 # ----------------------------------------------------------------------------
 
 def channel(folder, start=3e-3):
-    """100 Hz gain, demodulator gain and supply current over one signal period."""
-    record = measure.read_record(folder / "channel.dat", ["v(src_p)", "v(src_m)", "v(out_p)", "v(out_m)", "v(xdut.settle)", "vdd#branch"])
+    """100 Hz gain, demodulator gain, supply current and OTA differential DC over one signal period."""
+    ota_p, ota_m = "v(xdut.xcore.ota_p)", "v(xdut.xcore.ota_m)"
+    record = measure.read_record(folder / "channel.dat", ["v(src_p)", "v(src_m)", "v(out_p)", "v(out_m)", "v(xdut.settle)", "vdd#branch", ota_p, ota_m])
     time = record["time"]
     stop = start + 1 / SIGNAL
     released(record, start, stop)
@@ -63,6 +64,7 @@ def channel(folder, start=3e-3):
         "idd_ua": -measure.window_average(time, record["vdd#branch"], start, stop) * 1e6,
         "out_cm_v": measure.window_average(time, (record["v(out_p)"] + record["v(out_m)"]) / 2, start, stop),
         "out_offset_mv": measure.window_average(time, differential(record, "v(out_p)", "v(out_m)"), start, stop) * 1e3,
+        "ota_dc_mv": abs(measure.window_average(time, differential(record, ota_p, ota_m), start, stop)) * 1e3,
     }
 
 

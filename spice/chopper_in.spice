@@ -2,7 +2,7 @@
 * chopper_in.spice   Transmission-gate input chopper
 * ---------------------------------------------------------------------------
 
-.subckt chopper_in in_p in_m out_p out_m ch1 ch1_b ch2 ch2_b vdd vss
+.subckt chopper_in in_p in_m out_p out_m ch1 ch1_b ch2 ch2_b settle settle_b vdd vss
 
 * ch1 path, straight
 * Width 6 keeps Ron below 20 kOhm at ss_cold, where each device has only
@@ -18,6 +18,15 @@ xn3 in_p ch2   out_m vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 as=1.74 ad=1.74 ps=1
 xp3 in_p ch2_b out_m vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 as=1.74 ad=1.74 ps=12.58 pd=12.58
 xn4 in_m ch2   out_p vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 as=1.74 ad=1.74 ps=12.58 pd=12.58
 xp4 in_m ch2_b out_p vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 as=1.74 ad=1.74 ps=12.58 pd=12.58
+
+* Plate short while settle is high
+* The OTA gates keep the charge that they hold when settle falls. With the
+* plates joined, that charge holds no sample of the input, so the OTA output
+* starts with no differential DC, which would otherwise decay only through
+* the pseudo-resistors over seconds. Ron is up to 250 kOhm at ss_cold, about 1 us
+* against Cin.
+xsn out_p settle   out_m vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xsp out_p settle_b out_m vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 
 * Estimated wire loads
 cw_in_p  in_p  vss 3f

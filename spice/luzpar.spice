@@ -50,7 +50,7 @@ x9 top bottom cap_bank10
 + trim0 trim1 trim2 trim3 ibias vdd vss
 
 * input chopper
-xchop    in_p in_m cp cm ch1 ch1_b ch2 ch2_b vdd vss chopper_in
+xchop    in_p in_m cp cm ch1 ch1_b ch2 ch2_b settle settle_b vdd vss chopper_in
 
 * Cin, 10.6 pF a side, half on each gate
 xcin_np  gn_p cp cap_bank100

@@ -27,14 +27,17 @@ def settle(time, release):
 # Channel
 # ----------------------------------------------------------------------------
 
-def channel_record(folder, gain, release=2.1e-3):
+def channel_record(folder, gain, release=2.1e-3, ota_dc=0.0):
     time = np.arange(0, 13e-3 + STEP, STEP)
     source = 0.25e-3 * np.sin(2 * np.pi * 100 * time)
-    ripple = 2e-3 * np.sign(np.sin(2 * np.pi * 4000 * time))
+    chop = np.sign(np.sin(2 * np.pi * 4000 * time))
+    ripple = 2e-3 * chop
+    ota = 100 * source * chop
     write(folder / "channel.dat", {
         "time": time, "v(src_p)": 0.9 + source, "v(src_m)": 0.9 - source,
         "v(out_p)": 0.8 + gain * source + ripple, "v(out_m)": 0.8 - gain * source,
-        "v(xdut.settle)": settle(time, release), "vdd#branch": np.full_like(time, -3.5e-6)})
+        "v(xdut.settle)": settle(time, release), "vdd#branch": np.full_like(time, -3.5e-6),
+        "v(xdut.xcore.ota_p)": 0.78 + ota / 2 + ota_dc / 2, "v(xdut.xcore.ota_m)": 0.78 - ota / 2 - ota_dc / 2})
 
 
 def test_channel_gain_and_current(tmp_path):
@@ -43,6 +46,13 @@ def test_channel_gain_and_current(tmp_path):
     assert figures["gain_db"] == pytest.approx(48.0, abs=0.01)
     assert figures["demod_gain_db"] == pytest.approx(8.0, abs=0.01)
     assert figures["idd_ua"] == pytest.approx(3.5)
+    assert figures["ota_dc_mv"] == pytest.approx(0.0, abs=0.05)
+
+
+@pytest.mark.parametrize("ota_dc", [29e-3, -7e-3])
+def test_channel_ota_dc_either_sign(tmp_path, ota_dc):
+    channel_record(tmp_path, 251.0, ota_dc=ota_dc)
+    assert post.channel(tmp_path)["ota_dc_mv"] == pytest.approx(abs(ota_dc) * 1e3, rel=0.01)
 
 
 def test_channel_fails_while_settle_is_high(tmp_path):
