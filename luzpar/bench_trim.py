@@ -130,6 +130,9 @@ def main():
     print(f"trim_reading_db = {chosen.gain_db:.4f}")
     print(f"trim_reads = {len(chosen.readings)}")
     print(f"trimmed_gain_db = {small['gain_db']:.4f}")
+    # at tt the readings and the tone share temperature and supply, so this
+    # is the reading error there and reading error plus drift elsewhere
+    print(f"trim_reading_gap_db = {abs(small['gain_db'] - chosen.gain_db):.4f}")
     print(f"thd_db = {large['thd_db']:.3f}")
     for code, gain in sorted(chosen.readings.items()):
         print(f"reading_db_code{code} = {gain:.4f}")
