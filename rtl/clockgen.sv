@@ -38,7 +38,7 @@ module clockgen (
     // -----------------------------------------------------------------------
 
     // Johnson sequence 00, 01, 11, 10 for p1 to p4. One bit changes per
-    // edge, so every phase is a two-input gate and cannot glitch.
+    // edge, so no phase decoded from it can glitch.
     logic run;
     logic phase0, phase1;
     logic phase0_held, phase1_held;
@@ -61,33 +61,51 @@ module clockgen (
         end
     end
 
-    // p1 and p3 close no switch, so the p phases change on the clock edge
-    // itself. p2 and p4 are a whole period apart.
-    logic p1_raw, p2_raw, p3_raw, p4_raw;
-
-    assign p1_raw = run & ~phase0 & ~phase1;
-    assign p2_raw = phase0 & ~phase1;
-    assign p3_raw = phase0 & phase1;
-    assign p4_raw = ~phase0 & phase1;
-
     // -----------------------------------------------------------------------
     // Chopper phases
     // -----------------------------------------------------------------------
 
-    // phase1 is high in p3 and p4. Its two delayed copies give each chopper
-    // phase a fall one delay and a rise two delays after the clock edge, so
-    // at every chopper edge the demodulator phase falls first, the closing
-    // chopper phase next, and the opening one last. The line toggles only at
-    // the chopping rate.
-    logic chop_late, chop_later;
+    // Each chopper phase closes on the rising edge and opens on the falling
+    // edge, so the gaps between them are half a clk period and need no delay
+    // cells. chop_open is phase1 retimed on the falling edge. Each AND below
+    // takes one input from each clock edge, so its inputs never change
+    // together and the outputs cannot glitch.
+    logic chop_close, chop_open;
 
-    delay_line delay_first  (.a(phase1),    .y(chop_late));
-    delay_line delay_second (.a(chop_late), .y(chop_later));
+    // chop_close is phase0, except that it is also high from reset through
+    // the first p1, which holds ch1 closed until the first p2
+    always_ff @(posedge clk_core or negedge rst_n) begin
+        if (!rst_n)
+            chop_close <= 1'b1;
+        else
+            chop_close <= ~run | ~phase1_held;
+    end
+
+    always_ff @(negedge clk_core or negedge rst_n) begin
+        if (!rst_n)
+            chop_open <= 1'b0;
+        else
+            chop_open <= phase1_held;
+    end
 
     logic ch1_raw, ch2_raw;
 
-    assign ch1_raw = ~(chop_late | chop_later);
-    assign ch2_raw = chop_late & chop_later;
+    assign ch1_raw = chop_close & ~chop_open;
+    assign ch2_raw = ~chop_close & chop_open;
+
+    // -----------------------------------------------------------------------
+    // Demodulator phases
+    // -----------------------------------------------------------------------
+
+    // p2 and p4 start on the same edge as the chopper phase that must stay
+    // closed through them. Each is gated by that driven chopper phase, so the
+    // chopper is closed before its track phase begins.
+    logic p1_raw, p2_raw, p3_raw, p4_raw;
+
+    assign p1_raw = run & ~phase0 & ~phase1;
+    assign p2_raw = phase0 & ~phase1 & ch1;
+    assign p3_raw = phase0 & phase1;
+    assign p4_raw = ~phase0 & phase1 & ch2;
 
     // -----------------------------------------------------------------------
     // Trim synchroniser and settle counter
@@ -155,32 +173,6 @@ module clockgen (
     assign p1_b = ~p1_raw;
     assign p3   = p3_raw;
     assign p3_b = ~p3_raw;
-
-endmodule
-
-// ---------------------------------------------------------------------------
-// Delay line of kit delay cells
-// ---------------------------------------------------------------------------
-
-// Each dlygate4sd3_1 gives 0.25 ns to 0.27 ns at ff_hot on the schematic,
-// and 20 stages measured 4.9 ns, so 24 stages leave about 1 ns of margin.
-module delay_line #(
-    parameter int STAGES = 24
-) (
-    input  logic a,
-    output logic y
-);
-
-    logic [STAGES:0] tap;
-
-    assign tap[0] = a;
-
-    for (genvar i = 0; i < STAGES; i++) begin : stage
-        (* keep *)
-        sky130_fd_sc_hd__dlygate4sd3_1 delay_cell (.A(tap[i]), .X(tap[i+1]));
-    end
-
-    assign y = tap[STAGES];
 
 endmodule
 
