@@ -53,33 +53,39 @@ csetb   settle_b  0  0.2p
 
 .control
 save vdd clk rst_n trim0 ch1 ch1_b ch2 ch2_b p1 p1_b p2 p2_b p3 p3_b p4 p4_b settle settle_b i(vdd)
-* The gaps are a few ns between edges of a 24-stage delay line. At the
-* default reltol of 1e-3 the step across the line shifted the ss_cold gap
-* by over 1 ns (4.9 ns against 6.0 ns at 1e-4, and 6.0 ns with chgtol
-* 1e-16 alone), so this bench runs at 1e-4.
+* The leads below are a fraction of a ns between edges of one clock edge.
+* At the default reltol the step across the edge is coarser than that, so
+* this bench runs at 1e-4.
 option reltol=1e-4
 tran 0.1u 3m 0 1u
 
 let half   = v(vdd)[0] / 2
 let period = 62.5u
 let cycles = 10
-let missing = 0
+let faults = 0
 
-* Gap of each edge pair, over the first ten clock cycles. The pair ends
-* when the ending phase and its inverse have both crossed, and the next
-* starts when the first of the starting pair crosses, so skew inside a
-* pair counts against the gap.
-*                 p2 to ch1  ch1 to ch2  p4 to ch2  ch2 to ch1
-set end_rail      = ( p2     ch1      p4     ch2    )
-set end_inverse   = ( p2_b   ch1_b    p4_b   ch2_b  )
-set start_rail    = ( ch1    ch2      ch2    ch1    )
-set start_inverse = ( ch1_b  ch2_b    ch2_b  ch1_b  )
-set start_edge    = ( fall   rise     fall   rise   )
-set inverse_edge  = ( rise   fall     rise   fall   )
+* ---------------------------------------------------------------------------
+* Gaps between phases that must not overlap
+* ---------------------------------------------------------------------------
 
-let gaps = vector(4) * 0 + 1e6
+* Each gap runs from the end of one phase to the start of the other, over
+* the first ten chopping periods. An edge is over when the rail and its
+* inverse have both crossed, and begins when the first of them crosses, so
+* skew inside a pair counts against the gap. Edge k of the end phase is
+* paired with edge k + shift of the start phase, because ch1 is closed from
+* reset and p2 first rises before p4. Every gap starts at a falling rail.
+set end_rail      = ( ch1    ch2    p2     p4     p2     p4     ch2    p2     ch1    p4     )
+set end_inverse   = ( ch1_b  ch2_b  p2_b   p4_b   p2_b   p4_b   ch2_b  p2_b   ch1_b  p4_b   )
+set start_rail    = ( ch2    ch1    p4     p2     ch1    ch2    p2     ch2    p4     ch1    )
+set start_inverse = ( ch2_b  ch1_b  p4_b   p2_b   ch1_b  ch2_b  p2_b   ch2_b  p4_b   ch1_b  )
+set start_edge    = ( rise   rise   rise   rise   fall   fall   rise   rise   rise   rise   )
+set inverse_edge  = ( fall   fall   fall   fall   rise   rise   fall   fall   fall   fall   )
+set start_shift   = ( 0      0      0      1      0      0      1      0      0      0      )
+let pairs = 10
+
+let gaps = vector(pairs) * 0 + 1e6
 let pair = 0
-while pair < 4
+while pair < pairs
   let i = pair + 1
   set ea_node = $end_rail[$&i]
   set eb_node = $end_inverse[$&i]
@@ -87,20 +93,22 @@ while pair < 4
   set sb_node = $start_inverse[$&i]
   set sa_edge = $start_edge[$&i]
   set sb_edge = $inverse_edge[$&i]
+  set shift   = $start_shift[$&i]
   let k = 1
   while k <= cycles
+    let n = k + $shift
     let ea = -1
     let eb = -1
     let sa = -1
     let sb = -1
     meas tran ea when v($ea_node)=$&half fall=$&k
     meas tran eb when v($eb_node)=$&half rise=$&k
-    meas tran sa when v($sa_node)=$&half $sa_edge=$&k
-    meas tran sb when v($sb_node)=$&half $sb_edge=$&k
-    if ea < 0 or eb < 0 or sa < 0 or sb < 0
-      let missing = missing + 1
-    end
+    meas tran sa when v($sa_node)=$&half $sa_edge=$&n
+    meas tran sb when v($sb_node)=$&half $sb_edge=$&n
     let gap = ((sa + sb - mag(sa - sb)) - (ea + eb + mag(ea - eb))) * 0.5e9
+    if ea < 0 or eb < 0 or sa < 0 or sb < 0 or gap > 2 * period * 1e9
+      let faults = faults + 1
+    end
     if gap < gaps[pair]
       let gaps[pair] = gap
     end
@@ -109,13 +117,72 @@ while pair < 4
   let pair = pair + 1
 end
 
-let gap_p2_ch1_ns  = gaps[0]
-let gap_ch1_ch2_ns = gaps[1]
-let gap_p4_ch2_ns  = gaps[2]
-let gap_ch2_ch1_ns = gaps[3]
-let nonoverlap_ns = vecmin(gaps)
+let gap_ch1_ch2_ns = gaps[0]
+let gap_ch2_ch1_ns = gaps[1]
+let gap_p2_p4_ns   = gaps[2]
+let gap_p4_p2_ns   = gaps[3]
+let gap_p2_ch1_ns  = gaps[4]
+let gap_p4_ch2_ns  = gaps[5]
+let gap_ch2_p2_ns  = gaps[6]
+let gap_p2_ch2_ns  = gaps[7]
+let gap_ch1_p4_ns  = gaps[8]
+let gap_p4_ch1_ns  = gaps[9]
 
+* ---------------------------------------------------------------------------
+* Chopper phase closed before its track phase
+* ---------------------------------------------------------------------------
+
+* p2 and p4 start on the edge that closes ch1 and ch2. The lead runs from
+* the chopper pair fully switched to the first crossing of the track pair,
+* and must be positive. It is taken as four differences, because a
+* crossing time alone is kept to 0.1 ns at 2 ms. The end of each track
+* phase is gap_p2_ch1 and gap_p4_ch2.
+set lead_chop          = ( ch1    ch2   )
+set lead_chop_inverse  = ( ch1_b  ch2_b )
+set lead_track         = ( p2     p4    )
+set lead_track_inverse = ( p2_b   p4_b  )
+set lead_shift         = ( 1      0     )
+let leads = vector(2) * 0 + 1e6
+let pair = 0
+while pair < 2
+  let i = pair + 1
+  set ca_node = $lead_chop[$&i]
+  set cb_node = $lead_chop_inverse[$&i]
+  set ta_node = $lead_track[$&i]
+  set tb_node = $lead_track_inverse[$&i]
+  set shift   = $lead_shift[$&i]
+  let k = 1
+  while k <= cycles
+    let n = k + $shift
+    let aa = 1
+    let ab = 1
+    let ba = 1
+    let bb = 1
+    meas tran aa trig v($ca_node) val=$&half rise=$&k targ v($ta_node) val=$&half rise=$&n
+    meas tran ab trig v($ca_node) val=$&half rise=$&k targ v($tb_node) val=$&half fall=$&n
+    meas tran ba trig v($cb_node) val=$&half fall=$&k targ v($ta_node) val=$&half rise=$&n
+    meas tran bb trig v($cb_node) val=$&half fall=$&k targ v($tb_node) val=$&half fall=$&n
+    let lead_a = (aa + ab - mag(aa - ab)) * 0.5
+    let lead_b = (ba + bb - mag(ba - bb)) * 0.5
+    let lead = (lead_a + lead_b - mag(lead_a - lead_b)) * 0.5e9
+    if lead <= 0 or lead > period * 1e9
+      let faults = faults + 1
+    end
+    if lead < leads[pair]
+      let leads[pair] = lead
+    end
+    let k = k + 1
+  end
+  let pair = pair + 1
+end
+
+let ch1_lead_p2_ns = leads[0]
+let ch2_lead_p4_ns = leads[1]
+
+* ---------------------------------------------------------------------------
 * Settle after reset release and after the code change
+* ---------------------------------------------------------------------------
+
 let release = -1
 let trim_edge = -1
 let settle_end = -1
@@ -127,21 +194,34 @@ meas tran settle_end when v(settle)=$&half fall=1
 meas tran settle_start when v(settle)=$&half rise=1
 meas tran settle_end2 when v(settle)=$&half fall=2
 if release < 0 or trim_edge < 0 or settle_end < 0 or settle_start < 0 or settle_end2 < 0
-  let missing = missing + 1
+  let faults = faults + 1
 end
 let settle_reset_periods = (settle_end - release) / period
 let settle_trim_periods = (settle_end2 - settle_start) / period
 let settle_trim_delay_periods = (settle_start - trim_edge) / period
 
-* Supply current over four whole chopping periods
+* ---------------------------------------------------------------------------
+* Supply current and result
+* ---------------------------------------------------------------------------
+
 let idd = -1
 meas tran idd avg i(vdd) from=1m to=2m
 let clockgen_idd_ua = -idd * 1e6
 
-let clockgen_missing_edges = missing
-print gap_p2_ch1_ns gap_ch1_ch2_ns gap_p4_ch2_ns gap_ch2_ch1_ns
+* A missing edge, a pairing off by a cycle or a track phase that starts
+* before its chopper phase has closed sets the gap figure below zero, so the
+* nonoverlap row fails rather than read a stale measure.
+let nonoverlap_ns = vecmin(gaps)
+if faults > 0
+  let nonoverlap_ns = -1
+end
+let clockgen_faults = faults
+
+print gap_ch1_ch2_ns gap_ch2_ch1_ns gap_p2_p4_ns gap_p4_p2_ns gap_p2_ch1_ns
+print gap_p4_ch2_ns gap_ch2_p2_ns gap_p2_ch2_ns gap_ch1_p4_ns gap_p4_ch1_ns
+print ch1_lead_p2_ns ch2_lead_p4_ns
 print nonoverlap_ns settle_reset_periods settle_trim_periods settle_trim_delay_periods
-print clockgen_idd_ua clockgen_missing_edges
+print clockgen_idd_ua clockgen_faults
 rusage totiter traniter trantime
 .endc
 
