@@ -7,6 +7,9 @@
 .include stimulus.spice
 .include trim_code.spice
 
+* KLU cuts the transient's CPU time by about a quarter with the same gain
+.option klu
+
 .param reset_release = 20u
 .param code          = 8
 

@@ -7,6 +7,9 @@
 .include ../spice/luzpar.spice
 .include trim_code.spice
 
+* KLU cuts the transient's CPU time by about a quarter with the same gain
+.option klu
+
 .param ramp          = 0
 .param code          = 8
 .param reset_release = 1.1m

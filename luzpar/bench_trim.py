@@ -64,6 +64,7 @@ vminus_m src_m mid_m pulse(0 {STEP / 2:g}  {FIRST + ZERO + HOLD:g} 10u 10u {HOLD
 rsrc_p   src_p in_p  100k
 rsrc_m   src_m in_m  100k
 {DUT}
+.option klu
 .control
 save {SAVE}
 tran 0.5u {stop:.9g} 0 1u
@@ -88,6 +89,7 @@ vin_m  src_m 0    sin({{vdd/2}} {-amplitude / 2:g} 100)
 rsrc_p src_p in_p 100k
 rsrc_m src_m in_m 100k
 {DUT}
+.option klu
 .control
 save {SAVE}
 tran 0.5u 13m 0 1u
