@@ -46,9 +46,11 @@ Each failure met while building the channel is kept here with its cause and its 
 
 **Clock generator took wrong states at ss_cold.** At ss_cold the phase counter skipped states and settle fell after 0.3 ms, so the channel showed no gain (channel bench, schematic, ss_cold, -108 dB). With the pad clock's 5 ns edges ngspice crossed the clock buffer's output edge in one 0.8 ns step, and in that step the flip-flops' master and slave latches both passed data, so a flop took its neighbour's new value or its own inverse. Tighter charge tolerance, Gear integration and a smaller truncation-error factor each moved the failure but did not remove it. The benches now drive clk with 1 ns edges through the same 1 kOhm, which is still a slow edge for a pad, and every flop-to-flop path in the RTL goes through one delay cell for hold margin. The counter then runs correctly at tt, ss_cold and ff_hot (clock generator alone, 0.9 ms, schematic).
 
-**Clock generator cost in simulation.** Three 20-stage delay lines (125 cells) cost about 112 s of CPU for each simulated ms on their own. The p phases now change on the clock edge itself, because p1 and p3 close no switch and p2 and p4 are a whole clock period apart, so only the chopper phases need delayed edges. One delay line of two 24-stage halves, toggling at the chopping rate, gives both chopper edges. The netlist is 103 cells.
+**Clock generator cost in simulation.** Three 20-stage delay lines (125 cells) cost about 112 s of CPU for each simulated ms on their own. A first fix changed the p phases on the clock edge itself and kept one delay line of two 24-stage halves for the chopper edges, in a netlist of 103 cells. That line still more than doubled the clock generator's cost (clock generator alone, 1 ms, tt, schematic, side by side on one loaded machine: 537 s of CPU with the line, 230 s with it shorted). Its gaps of a few ns also needed reltol 1e-4 to be read, because at the default tolerance the step crossed the line too coarsely and the bench read 4.9 ns at ss_cold against 6.0 ns at 1e-4.
 
-**Phase gaps from the transient step.** The clock generator bench read 4.9 ns between p4 and ch2 at ss_cold, below the 5 ns limit, at ngspice's default tolerances. The gap lies between edges of a 24-stage delay line, and the default step crossed the line too coarsely. At reltol 1e-4, and separately at chgtol 1e-16, the same netlist gives 6.0 ns at ss_cold; the bench now runs at reltol 1e-4 and reads 8.7 ns at tt, 6.0 ns at ss_cold and 6.0 ns at ff_hot (clockgen_phases bench, schematic).
+**Chopper phases on the falling clock edge.** The delay line is removed. The chopper phases now close on the rising clk edge and open on the falling one, so ch1 is high from the start of p2 to the middle of p3, ch2 from the start of p4 to the middle of p1, and every gap between phases that must not overlap is half a clk period. One falling-edge flop (dfrtn_1) retimes phase1, and each chopper phase is the AND of a rising-edge flop and that flop, whose inputs never change together. p2 and p4 start on the same edge as their chopper phase, so each is gated by the driven chopper phase to close the chopper first. The netlist is 72 kit cells, the 10 hold cells included. The clock generator bench reads 31249 ns as the smallest gap at tt, ss_cold and ff_hot (clockgen_phases bench, schematic). settle falls 32 clk periods after reset and rises for 6 clk periods after a code change. The channel gain at the mid code is 49.41 dB at tt against 49.40 dB with the delay line, so the new phases leave it unchanged (channel bench, schematic).
+
+**Track phase read as starting before its chopper phase.** The clock generator bench first took the lead of ch1 over p2 (and of ch2 over p4) from interpolated crossing times. At the default reltol it read p2 and p4 starting 0.12 ns to 0.29 ns before their chopper phases at tt and ff_hot, and at reltol 1e-4 it read a steady 0.61 ns at tt but still -0.57 ns at ss_cold and -0.24 ns at ff_hot, varying from cycle to cycle. Both edges come from one clock edge, a fraction of a ns apart, and the step across that edge is coarser than that, so interpolation between steps put the crossings in either order. The bench now compares levels at the solved points instead: the lowest level of the chopper pair while either rail of its track pair is asserted. It reads 1.45 V for ch1 in p2 and 1.04 V for ch2 in p4 at tt, 1.37 V and 1.36 V at ss_cold, 1.54 V and 1.53 V at ff_hot (clockgen_phases bench, schematic, default reltol). The p2 and p4 gates take the driven chopper phase as an input, so the order does not rest on the step.
 
 **Flop faults in mismatch samples.** In offset samples 3, 5 and 7 settle never fell, so the measurement code stopped them. Saving the clock generator's state in sample 3 (a copy of the offset deck with more nodes saved, run outside the sign-off, tt, schematic) showed flops losing their state at a clock edge with no cause in the logic: trim_sync and the count fell to 0 together while rst_n stayed at 1.8 V. A copy of the clockgen_phases deck with mismatch on, run outside the sign-off for 2.5 ms at tt over ten samples, showed the same kind of fault in two of them (a Johnson state skipped or repeated). The default charge tolerance of 1e-14 C is above the charge on a kit cell's internal node (about 1 fF, 2e-15 C at 1.8 V), so the truncation-error control does not limit the step across a cell's edge, and a latch can be solved into the wrong state. The failing clock-generator-only sample runs clean at chgtol 1e-15 and at 1e-16, at 2.4 and 3.4 times the CPU time. Gear integration let settle fall in offset samples 3, 5 and 7 but still left count faults in sample 3. A variant of the logic in which every register is read through a copy taken on the opposite clock edge still showed count faults in two of twelve clock-generator-only samples, so that change was not kept. The fault is numerical; the whole channel at the tighter tolerance waits for a cheaper clock generator netlist, and the offset row stays open with the 7 samples that ran (-5.6 uV to +1.0 uV, offset bench, schematic, tt).
 

@@ -18,7 +18,7 @@ Luzpar is one ECG lead of a wearable biopotential sensor hub, built as a hard ma
 
 The table gives every row of the locked specification and the project's own rows, with the figure of the last full sign-off run at each corner it names. Every figure comes from the schematic with estimated wire loads (the demodulator core is not drawn yet), simulated in ngspice with the clock generator as kit cells. A row marked pending is listed in `signoff/pending` with its reason.
 
-The figures below come from one sign-off run of this design on a clean clone (`signoff run signoff/luzpar.toml`, commit "Note the zin time-out"), except the phase gaps, which come from the clock generator bench at its tighter tolerance, on the same netlist. That bench was first run on its own, and the sign-off run of the next commit, on a clean clone, gave the same gaps (8.7 ns, 6.0 ns, 6.0 ns) and the same figures for every other row.
+The figures below come from one sign-off run of this design on a clean clone (`signoff run signoff/luzpar.toml`, commit "Note the zin time-out"), except the phase gaps, which come from the clock generator bench on the netlist whose chopper phases open on the falling clock edge, at chgtol 1e-16.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench | Status |
 |---|---|---|---|---|---|---|
@@ -44,7 +44,7 @@ The figures below come from one sign-off run of this design on a clean clone (`s
 | cin_over_cf (own) | 39.99 to 40.01 dB | 40.00 | 40.00 | 40.00 | caps | met |
 | sfin_bandwidth (own) | 16 to 28 kHz | 21.05 | 23.15 | 18.19 | sfin_bw | met |
 | chopper_ron (own) | at most 20 kOhm | 1.28 | 12.16 | 0.44 | chopper | met |
-| nonoverlap (own) | at least 5 ns | 8.7 | 6.0 | 6.0 | clockgen_phases (reltol 1e-4) | met |
+| nonoverlap (own) | at least 5 ns | 31249 | 31249 | 31249 | clockgen_phases | met |
 | code_fall (own) | at most 0.2 dB | 0.000 | 0.001 | 0.004 | codes | met |
 | headroom (own) | at least 50 mV | 76.0 | 41.9 | 75.3 | headroom | pending |
 | open_input_loop_gain (own) | at most 0.9 | 0.81 | | | openinput | met (tt only) |
@@ -53,7 +53,16 @@ In 3 of the 10 offset samples the clock generator, simulated as kit cells at ngs
 
 The noise figure is an estimate: ngspice has no periodic noise analysis, so the bench runs .noise on the schematic with the chopper and switches held in one phase, and the project's folding model moves, folds and integrates it (noise bench). The source resistors are noiseless in that run, and their own noise over the band is 0.70 uVrms at tt (noise bench).
 
-The channel bench at tt took 760 s of transient analysis for 13 ms of simulated time, 58 s for each simulated ms, in that sign-off run with eight runs sharing eight cores. The plan allows 12 s for each ms. Most of it is the clock generator as kit cells: its own bench alone costs about 46 s for each simulated ms in the same run. A whole sign-off run therefore takes about 55 minutes on eight cores, against the 30 minutes aimed at.
+The channel bench at tt took 760 s of transient analysis for 13 ms of simulated time, 58 s for each simulated ms, in that sign-off run with eight runs sharing eight cores, on the netlist with the delay line and at the default charge tolerance. The netlist without the delay line, at chgtol 1e-16, was then timed outside the sign-off, one thread for each run, on a machine whose eight cores carried four to eight ngspice runs throughout (the other runs of this measurement, the clock generator bench and whole-channel runs of other work). The following table gives the channel bench's transient analysis time for 13 ms (schematic, mid code).
+
+| Corner | Solver | CPU (s) | CPU per ms (s) | gain_db |
+|---|---|---|---|---|
+| tt | Sparse | 1073 | 82.5 | 49.407 |
+| ss_cold | Sparse | 1138 | 87.6 | 48.423 |
+| tt | KLU | 771 | 59.3 | 49.407 |
+| ss_cold | KLU | 894 | 68.8 | 48.422 |
+
+KLU moves the gain by less than 0.001 dB and settle falls at the same instant, so every whole-channel transient now uses it. The noise bench keeps the Sparse solver, because KLU breaks .noise. The plan allows 12 s for each ms, so the channel is still about five times over it. The clock generator bench alone costs 62 s to 74 s for each simulated ms over the three corners at the same tolerance, so most of the channel's cost is still the clock generator as kit cells at chgtol 1e-16.
 
 ## Use
 
