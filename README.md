@@ -61,8 +61,9 @@ The channel bench at tt took 760 s of transient analysis for 13 ms of simulated 
 | ss_cold | Sparse | 1138 | 87.6 | 48.423 |
 | tt | KLU | 771 | 59.3 | 49.407 |
 | ss_cold | KLU | 894 | 68.8 | 48.422 |
+| tt | KLU, bypass=1 | 676 | 52.0 | 49.348 |
 
-KLU moves the gain by less than 0.001 dB and settle falls at the same instant, so every whole-channel transient now uses it. The noise bench keeps the Sparse solver, because KLU breaks .noise. The plan allows 12 s for each ms, so the channel is still about five times over it. The clock generator bench alone costs 62 s to 74 s for each simulated ms over the three corners at the same tolerance, so most of the channel's cost is still the clock generator as kit cells at chgtol 1e-16.
+KLU moves the gain by less than 0.001 dB and settle falls at the same instant, so every whole-channel transient now uses it. Device bypass saves a further 12% but moves the gain by 0.059 dB and the output common mode by 13 mV, so it is not used. The noise bench keeps the Sparse solver, because KLU breaks .noise. The plan allows 12 s for each ms, so the channel is still about five times over it. The clock generator bench alone costs 62 s to 74 s for each simulated ms over the three corners at the same tolerance, so most of the channel's cost is still the clock generator as kit cells at chgtol 1e-16.
 
 ## Use
 
