@@ -11,9 +11,10 @@ export PATH := $(abspath $(VENV))/bin:$(PATH)
 
 .PHONY: all channel test pytest signoff clean
 
-all: clockgen
+all: clockgen layout
 
 include mk/clockgen.mk
+include mk/layout.mk
 
 # ----------------------------------------------------------------------------
 # Python environment
@@ -39,5 +40,5 @@ signoff: all $(PYTHON)
 
 test: pytest signoff
 
-clean: clockgen-clean
+clean: clockgen-clean layout-clean
 	rm -rf build/signoff
