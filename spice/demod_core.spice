@@ -79,13 +79,4 @@ xrpb1 gb1 p4_b out_m vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.12
 xrnb2 gb2 p2   out_m vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 xrpb2 gb2 p2_b out_m vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 
-* ----------------------------------------------------------------------------
-* Hold node wiring
-* ----------------------------------------------------------------------------
-
-* estimated wire load, hold node to the sf_out gate
-cwhp out_p vss 10f
-* estimated wire load, hold node to the sf_out gate
-cwhm out_m vss 10f
-
 .ends demod_core
