@@ -99,23 +99,37 @@ set array_left   [expr {-$unit_pitch_x / 2}]
 set array_right  [expr {$array_left + 2 * $pair_width}]
 set array_top    [expr {2 * $unit_pitch_y - $unit_pitch_y / 2}]
 
+# The hold and input tracks are kept apart from the gate tracks by a
+# supply shield, and the boost nodes sit beyond the supply track, so that
+# no track sees a boost edge or a gate of the other pair. The two halves
+# are mirrored, so out_p and out_m each run beside one input track.
+
 set track_pitch 0.8
-set channel_nets {in_p in_m out_p out_m supply ga1 ga2 gb1 gb2 sa1 sa2 sb1 sb2}
-set gate_nets_n  {p2 p4 ch1_b ch2_b}
-set gate_nets_p  {p2_b p4_b ch1_b ch2_b}
+set lower_nets  {s1 s2 supply g1 g2 shield out_p out_m in_p in_m}
+set upper_nets  {in_p in_m out_p out_m shield g2 g1 supply s2 s1}
+set gate_nets_n {p2 p4 ch1_b ch2_b}
+set gate_nets_p {p2_b p4_b ch1_b ch2_b}
 
 set y [expr {$array_top + 2.0}]
 foreach net $gate_nets_n { set track_n_gate($net) $y; set y [expr {$y + $track_pitch}] }
 set row_n_bottom [expr {$y + 1.0}]
 set y [expr {$row_n_bottom + $cell_height(pull_down) + 1.5}]
-foreach net $channel_nets { set track_n($net) $y; set y [expr {$y + $track_pitch}] }
+foreach net $lower_nets { set track_n($net) $y; set y [expr {$y + $track_pitch}] }
 set y [expr {$y + 0.4}]
-foreach net $channel_nets { set track_p($net) $y; set y [expr {$y + $track_pitch}] }
+foreach net $upper_nets { set track_p($net) $y; set y [expr {$y + $track_pitch}] }
 set row_p_bottom [expr {$y + 1.0}]
 set y [expr {$row_p_bottom + $cell_height(pull_up) + 1.5}]
 foreach net $gate_nets_p { set track_p_gate($net) $y; set y [expr {$y + $track_pitch}] }
-set track_p(vdd) $track_p(supply)
+
 set track_n(vss) $track_n(supply)
+set track_p(vdd) $track_p(supply)
+foreach pair {a b} {
+    foreach local {g1 g2 s1 s2} {
+        set net [string index $local 0]$pair[string index $local 1]
+        set track_n($net) $track_n($local)
+        set track_p($net) $track_p($local)
+    }
+}
 
 set strap_left  [expr {$array_left - 8.0}]
 set track_left  [expr {$strap_left - 1.5}]
@@ -125,14 +139,24 @@ set track_right [expr {$array_right + 1.0}]
 # Channel and gate tracks
 # ----------------------------------------------------------------------------
 
-proc track {y} {
+proc track {y {left ""} {right ""}} {
     global track_left track_right
-    rect metal2 $track_left [expr {$y - 0.15}] $track_right [expr {$y + 0.15}]
+    if {$left eq ""} { set left $track_left; set right $track_right }
+    rect metal2 $left [expr {$y - 0.15}] $right [expr {$y + 0.15}]
 }
 
-foreach net $channel_nets { track $track_n($net); track $track_p($net) }
-foreach net $gate_nets_n  { track $track_n_gate($net) }
-foreach net $gate_nets_p  { track $track_p_gate($net) }
+foreach net {supply shield out_p out_m in_p in_m} { track $track_n($net); track $track_p($net) }
+foreach net $gate_nets_n { track $track_n_gate($net) }
+foreach net $gate_nets_p { track $track_p_gate($net) }
+
+# local tracks, one set over each pair
+foreach pair_left [list $array_left [expr {$array_left + $pair_width}]] {
+    foreach net {g1 g2 s1 s2} {
+        foreach y [list $track_n($net) $track_p($net)] {
+            track $y [expr {$pair_left + 0.5}] [expr {$pair_left + $pair_width - 0.5}]
+        }
+    }
+}
 
 # ----------------------------------------------------------------------------
 # Varactor arrays
@@ -192,7 +216,7 @@ foreach pair {a b} {
 # Substrate ties of the arrays
 # ----------------------------------------------------------------------------
 # The merged guard rings are tied to vss at both outer sides and between
-# the pairs, each with its own metal3 line to the channel.
+# the pairs, each with its own metal3 line to the channel's vss tracks.
 
 foreach tie_x [list $array_left [expr {$array_left + $pair_width}] $array_right] {
     set tie_y [expr {$unit_pitch_y / 2}]
@@ -200,8 +224,9 @@ foreach tie_x [list $array_left [expr {$array_left + $pair_width}] $array_right]
     rect metal1 [expr {$tie_x - 0.115}] [expr {$tie_y - 0.23}] [expr {$tie_x + 0.115}] [expr {$tie_y + 1.2}]
     via1  $tie_x [expr {$tie_y + 0.9}]
     via2  $tie_x [expr {$tie_y + 0.9}]
-    wire3 $tie_x [expr {$tie_y + 0.9}] $track_n(vss)
+    wire3 $tie_x [expr {$tie_y + 0.9}] $track_n(shield)
     via2  $tie_x $track_n(vss)
+    via2  $tie_x $track_n(shield)
 }
 
 # ----------------------------------------------------------------------------
@@ -236,8 +261,9 @@ proc switch_group {kind x0 devices} {
     set tie_x [expr {$x0 - $pitch / 2}]
     rect viali [expr {$tie_x - 0.085}] [expr {$center - 0.17}] [expr {$tie_x + 0.085}] [expr {$center + 0.17}]
     wire1 $tie_x [expr {$center - 0.23}] [expr {$center + 0.23}]
-    wire1 $tie_x $center $channel($supply)
+    wire1 $tie_x $center $channel(shield)
     via1  $tie_x $channel($supply)
+    via1  $tie_x $channel(shield)
 
     set x $x0
     foreach {name source gate drain} $devices {
