@@ -94,9 +94,15 @@ tran 0.2u 1.25m 0 0.5u
 let vdif = v(hp) - v(hm)
 meas tran difneg avg vdif from=750u to=1.25m
 
-let gdb = 20*log10(($difpos - difneg)/20m)
+* An inverted or lost output is read as the figure's floor of -60 dB
+let gain = ($difpos - difneg)/20m
+let gdb = -60
+if gain > 1m
+  let gdb = 20*log10(gain)
+end
 let offs = 1e3*($difpos + difneg)/2
 echo "dtpa_gain_db = $&gdb"
+echo "dtpa_gain = $&gain"
 echo "vcm = $vref"
 echo "hold_cm = $hcm"
 echo "hold_offset_mv = $&offs"
