@@ -4,12 +4,12 @@
 * Settings
 * ----------------------------------------------------------------------------
 * rsf is sf_in's output resistance, 1/(gm + gds) of its follower at 50 nA
-* with its output at the mid code's vcm (operating point of spice/sf_in.spice,
-* tt, gm = 1.203 uS, gds = 6.5 nS).
+* with its output at the mid code's vcm of 0.492 V (operating point of
+* spice/sf_in.spice, tt, gm = 1.218 uS, gds = 6.7 nS).
 
 .param edge = 5n
 .param vsig = 5m
-.param rsf  = 827k
+.param rsf  = 817k
 
 * ----------------------------------------------------------------------------
 * Supply, bias and mid code

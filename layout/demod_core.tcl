@@ -6,12 +6,14 @@
 # Sizes
 # ----------------------------------------------------------------------------
 # Each varactor is unit_count units of unit_width, split into unit_fingers
-# fingers. unit_count must be even for a true common centroid.
+# fingers. unit_count must be even for a true common centroid. Each gate
+# gets a square MIM capacitor of gate_cap_size to vss (0 leaves it out).
 
-set unit_width      104
+set unit_width      68
 set unit_fingers    4
 set unit_count      4
 set varactor_length 5
+set gate_cap_size   26
 set switch_width    0.42
 set switch_length   0.15
 set pull_up_width   2
@@ -35,6 +37,13 @@ proc via1 {x y} {
     rect metal1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
     rect metal2 [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
     rect via1   [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+}
+
+# metal3 pad sized for the minimum area of a lone stack
+proc via3 {x y} {
+    rect metal3 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
+    rect metal4 [expr {$x - 0.2}]  [expr {$y - 0.2}]  [expr {$x + 0.2}]  [expr {$y + 0.2}]
+    rect via3   [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
 }
 
 proc via2 {x y} {
@@ -68,6 +77,11 @@ magic::gencell sky130::sky130_fd_pr__nfet_01v8 gen_switch_n w $switch_width l $s
 magic::gencell sky130::sky130_fd_pr__pfet_01v8 gen_switch_p w $switch_width l $switch_length guard 1 topc 1 botc 0
 magic::gencell sky130::sky130_fd_pr__nfet_01v8 gen_pull_down w $pull_down_width l $switch_length guard 1 topc 0 botc 1
 magic::gencell sky130::sky130_fd_pr__pfet_01v8 gen_pull_up w $pull_up_width l $switch_length guard 1 topc 1 botc 0
+
+if {$gate_cap_size > 0} {
+    magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 gen_gate_cap w $gate_cap_size l $gate_cap_size
+    set cell(gate_cap) [instance list celldef gen_gate_cap]
+}
 
 foreach {key name} {varactor gen_varactor switch_n gen_switch_n switch_p gen_switch_p pull_down gen_pull_down pull_up gen_pull_up} {
     set cell($key) [instance list celldef $name]
@@ -227,6 +241,41 @@ foreach tie_x [list $array_left [expr {$array_left + $pair_width}] $array_right]
     wire3 $tie_x [expr {$tie_y + 0.9}] $track_n(shield)
     via2  $tie_x $track_n(vss)
     via2  $tie_x $track_n(shield)
+}
+
+# ----------------------------------------------------------------------------
+# Gate capacitors
+# ----------------------------------------------------------------------------
+# The capacitors sit below their pair. Each bottom plate is tied up to the
+# array's guard ring at two points, and each top plate runs up over the
+# array in metal4, which nothing else uses, to its gate track.
+
+proc gate_cap {name x y net} {
+    global cell track_n gate_cap_size
+    place $name $cell(gate_cap) $x $y
+    set plate_top [expr {$y + $gate_cap_size / 2.0 + 0.2}]
+    set ring_y    [expr {$plate_top + 2.0}]
+    foreach tie_x [list [expr {$x - 8.0}] [expr {$x + 8.0}]] {
+        rect viali  [expr {$tie_x - 0.085}] [expr {$ring_y - 0.085}] [expr {$tie_x + 0.085}] [expr {$ring_y + 0.085}]
+        rect metal1 [expr {$tie_x - 0.145}] [expr {$ring_y - 0.115}] [expr {$tie_x + 0.145}] [expr {$ring_y + 0.115}]
+        via1  $tie_x $ring_y
+        via2  $tie_x $ring_y
+        wire3 $tie_x [expr {$plate_top - 1.0}] $ring_y
+    }
+    set line_x [expr {$x - 5.0}]
+    rect metal4 [expr {$line_x - 0.3}] [expr {$y}] [expr {$line_x + 0.3}] $track_n($net)
+    via3 $line_x $track_n($net)
+    via2 $line_x $track_n($net)
+}
+
+if {$gate_cap_size > 0} {
+    set cap_y [expr {-$unit_pitch_y / 2 - 2.0 - $gate_cap_size / 2.0 - 0.2}]
+    foreach pair {a b} {
+        set pair_left [expr {$array_left + ($pair eq "a" ? 0 : $pair_width)}]
+        foreach index {1 2} quarter {1 3} {
+            gate_cap xc${pair}$index [expr {$pair_left + $quarter * $pair_width / 4}] $cap_y g${pair}$index
+        }
+    }
 }
 
 # ----------------------------------------------------------------------------
