@@ -60,3 +60,20 @@ Each failure met while building the channel is kept here with its cause and its 
 **Start-up reference unread.** The operating point that the start-up bench writes has one row, and its scale column holds a node voltage, while the record reader asked for two rows and the bench treated every column but time as a node. The reader takes a least row count, and the start-up figure skips the scale column.
 
 **zin runs past their limit.** The zin deck ran at reltol 1e-4 to keep the small 100 Hz current in the source resistors clear of the chopper's charge spikes. On a machine loaded with eight runs it needed more than 40 minutes of CPU for 13 ms and stopped at its 50 minute limit with no figure. It now runs at the default tolerance with a 70 minute limit, and gives 77.0 MOhm at tt, 72.1 MOhm at ss_cold and 101.2 MOhm at ff_hot (zin bench, schematic).
+
+1.5 Demodulator core layout
+---------------------------
+
+The core is drawn by layout/demod_core.tcl and signed off by its own configuration (signoff/demod_core.toml). The failures below were met on the way.
+
+**Pull-down gate shorted to its source and drain.** The first extraction reported ch1_b and ch2_b shorted to vss (signoff extract, first layout), so every boost node and both boost clocks sat on the substrate net. The script computed the pull-down's gate contact from its width with Tcl integer division, and 1/2 gave 0, so the gate wire started inside the source and drain pads. Every half width is now taken with a floating-point divisor.
+
+**Ideal capacitors in the schematic.** LVS refused the schematic because the estimated hold-node loads cwhp and cwhm can't be drawn (signoff run of signoff/demod_core.toml, drc and lvs only). They were removed, because extraction now covers the hold-node wiring.
+
+**Hold-node offset from the routing channel.** The first layout ran the gate and boost tracks of both pairs across the whole core, and gb2 lay beside sa1. The core bench gave 8.74 dB and a hold-node offset of 4.59 mV on the extracted core against 9.17 dB and 0 mV on the schematic (core bench, tt, 416 um varactors). Each pair now has its own gate and boost tracks, the boost tracks sit beyond the supply track, and a supply shield separates the gate tracks from the hold and input tracks. The same core then gave 8.82 dB and -0.82 mV (core bench, extracted, tt).
+
+**Metal3 area at the capacitor vias.** The stacked via3 and via2 that join each MIM top plate to its gate track left a lone 0.4 um square of metal3, and Magic reported 12 met3.6 errors (layout script, first run with the gate capacitors). The metal3 pad of that stack is now 0.5 um square.
+
+**Core gain below 6 dB after the resizing.** With 68 um units and the MIM gate capacitors, the core gave 6.03 dB at tt, 5.53 dB at ss_cold and 6.63 dB at ff_hot (core bench, extracted), because the single-replica ladder still in the project set code 8 to 0.384 V at tt, low on the gain curve of the resized varactors. The two-replica ladder that belongs with the resizing gives 0.492 V at tt, and the core then gives 8.11 dB at tt, 8.13 dB at ss_cold and 8.04 dB at ff_hot (core bench, extracted).
+
+**Core bench figures lost.** The first core bench read the first run's measures after the second transient, when ngspice had already made a new plot, so no figure was printed. The values are now kept in variables. Under the planted circuit fault the differential gain came out negative, and the logarithm voided the run, which a fault check does not count as a catch. An inverted or lost output is now printed as the figure's floor of -60 dB, with the linear gain beside it.

@@ -16,7 +16,7 @@ Luzpar is one ECG lead of a wearable biopotential sensor hub, built as a hard ma
 
 ## Results
 
-The table gives every row of the locked specification and the project's own rows, with the figure of the last full sign-off run at each corner it names. Every figure comes from the schematic with estimated wire loads (the demodulator core is not drawn yet), simulated in ngspice with the clock generator as kit cells. A row marked pending is listed in `signoff/pending` with its reason.
+The table gives every row of the locked specification and the project's own rows, with the figure of the last full sign-off run at each corner it names. Every figure comes from the schematic with estimated wire loads, simulated in ngspice with the clock generator as kit cells, in a run made before the demodulator core was resized and drawn. The drawn core and its figures are given in the next section. A row marked pending is listed in `signoff/pending` with its reason.
 
 The figures below come from one sign-off run of this design on a clean clone (`signoff run signoff/luzpar.toml`, commit "Note the zin time-out"), except the phase gaps, which come from the clock generator bench at its tighter tolerance, on the same netlist. That bench was first run on its own, and the sign-off run of the next commit, on a clean clone, gave the same gaps (8.7 ns, 6.0 ns, 6.0 ns) and the same figures for every other row.
 
@@ -55,6 +55,39 @@ The noise figure is an estimate: ngspice has no periodic noise analysis, so the 
 
 The channel bench at tt took 760 s of transient analysis for 13 ms of simulated time, 58 s for each simulated ms, in that sign-off run with eight runs sharing eight cores. The plan allows 12 s for each ms. Most of it is the clock generator as kit cells: its own bench alone costs about 46 s for each simulated ms in the same run. A whole sign-off run therefore takes about 55 minutes on eight cores, against the 30 minutes aimed at.
 
+## Demodulator core layout
+
+The demodulator core is drawn by the Magic script `layout/demod_core.tcl` from the PDK's device generators, and `make layout` writes `build/layout/demod_core.gds`.
+
+![Demodulator core layout](doc/demod_core_layout.png)
+
+Each varactor is four units of 68 um (four fingers of 17 um, L = 5 um). Pair A (A1, A2) and pair B (B1, B2) each form a 2 by 4 common-centroid array, and the units' guard rings abut, so every unit is ringed by substrate ties that are tied to vss at both outer sides and between the pairs. The MIM gate capacitors (26 um by 26 um) are placed below their pair, with their bottom plates tied to the ring and their top plates taken to the gate tracks in metal4. The track and read transmission gates and the source and drain drivers of each pair sit above it, on either side of a routing channel. Each pair has its own gate and boost tracks, and supply tracks shield them from the hold and input tracks. The ports are labelled on metal2 at the left edge in the order of the subcircuit.
+
+The core has its own configuration of kind analog, `signoff/demod_core.toml`. Its testbench `benches/core.sp` drives the extracted core alone with a chopped 10 mV differential signal through 817 kOhm per side, the output resistance of sf_in at the mid code. The common mode is the code 8 tap of the trim ladder, simulated in the deck at each corner, and sf_out with its 2 pF loads is the hold-node load. The gain is read from the hold nodes over whole chopping periods, with the input sign reversed in a second run to remove the offset. The configuration also plants two faults, a read switch wired to the wrong hold node in the layout script (caught by LVS) and the track phases of X1 and X2 exchanged in the schematic and the layout (caught by core_gain).
+
+The core's figures are given in the following table (core bench).
+
+| Figure | tt | ss_cold | ff_hot | Limit |
+|---|---|---|---|---|
+| core_gain, extracted (dB) | 8.11 | 8.13 | 8.04 | at least 6 |
+| core_gain, schematic (dB) | 8.56 | 8.54 | 8.47 | |
+| Hold-node offset, extracted (mV) | -0.82 | -0.74 | -0.89 | |
+| Code 8 common mode (V) | 0.492 | 0.541 | 0.425 | |
+
+The layout is 188.9 um by 99.7 um (18,831 um2), with 1,247 fF of extracted wiring capacitance. `signoff run signoff/demod_core.toml` gives SIGNOFF PASS, with zero DRC errors in the KLayout deck and in Magic, LVS matched and both faults caught.
+
+The channel configuration simulates the extracted core. The following table compares it with the schematic core at tt (channel and demod benches, other blocks as schematics).
+
+| Figure | Extracted core | Schematic core |
+|---|---|---|
+| Channel gain_db (dB) | 48.02 | 48.44 |
+| Channel demod_gain_db (dB) | 8.02 | 8.44 |
+| Channel idd_ua (uA) | 3.458 | 3.453 |
+| Channel out_offset_mv (mV) | -0.071 | -0.138 |
+| Demod bench gain at codes 0, 8, 15 (dB) | 3.46, 7.85, 10.25 | 3.58, 8.31, 10.77 |
+
+The channel bench took 1,449 s of transient analysis with the extracted core and 1,262 s with the schematic core, side by side while about eight runs shared the eight cores.
+
 ## Use
 
 The project needs the sign-off command `signoff`, which is installed on the design machines with ngspice, Yosys and the SKY130 PDK under `$PDK_ROOT`. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the list in `signoff/pending`, with its reason.
@@ -74,9 +107,10 @@ CI runs `.ci/run`, which calls `make test` in a fresh clone.
 |---|---|
 | spice | One hand-written subcircuit for each block, and the top netlist luzpar.spice with the capacitor network |
 | rtl | Clock generator in SystemVerilog |
-| scripts | Synthesis script and the generator of the clock generator's SPICE netlist |
+| layout | Magic script of the demodulator core layout |
+| scripts | Synthesis script, the generator of the clock generator's SPICE netlist and the layout picture script |
 | benches | ngspice testbenches |
 | luzpar | Measurement code, trim procedure and noise folding (Python) |
 | signoff | Sign-off configuration, the locked limits and the pending list |
 | tests | Python tests, with their inputs in tests/cases |
-| doc | Design review record and design notes |
+| doc | Design review record, design notes and the layout picture |
