@@ -11,9 +11,10 @@ export PATH := $(abspath $(VENV))/bin:$(PATH)
 
 .PHONY: all channel test pytest signoff crossings clean
 
-all: clockgen
+all: clockgen layout
 
 include mk/clockgen.mk
+include mk/layout.mk
 
 # ----------------------------------------------------------------------------
 # Python environment
@@ -47,5 +48,5 @@ test: pytest signoff
 crossings: all $(PYTHON)
 	python3 scripts/crossings.py -j 4
 
-clean: clockgen-clean
+clean: clockgen-clean layout-clean
 	rm -rf build/signoff
