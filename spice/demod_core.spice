@@ -9,30 +9,44 @@
 * ----------------------------------------------------------------------------
 * Four equal units each, placed as one common centroid for pair A and one
 * for pair B. L = 5 keeps overlap small against the boosted capacitance.
+* 272 um a varactor sets sf_in's bandwidth near 21 kHz at the mid code.
 
 * A1: tracks in_p in p2, boosted while ch2 is high, read to out_p in p4
-xva1a sa1 ga1 sa1 vss sky130_fd_pr__nfet_01v8 w=104 l=5 as=30.16 ad=30.16 ps=208.58 pd=208.58
-xva1b sa1 ga1 sa1 vss sky130_fd_pr__nfet_01v8 w=104 l=5 as=30.16 ad=30.16 ps=208.58 pd=208.58
-xva1c sa1 ga1 sa1 vss sky130_fd_pr__nfet_01v8 w=104 l=5 as=30.16 ad=30.16 ps=208.58 pd=208.58
-xva1d sa1 ga1 sa1 vss sky130_fd_pr__nfet_01v8 w=104 l=5 as=30.16 ad=30.16 ps=208.58 pd=208.58
+xva1a sa1 ga1 sa1 vss sky130_fd_pr__nfet_01v8 w=68 l=5 as=19.72 ad=19.72 ps=136.58 pd=136.58
+xva1b sa1 ga1 sa1 vss sky130_fd_pr__nfet_01v8 w=68 l=5 as=19.72 ad=19.72 ps=136.58 pd=136.58
+xva1c sa1 ga1 sa1 vss sky130_fd_pr__nfet_01v8 w=68 l=5 as=19.72 ad=19.72 ps=136.58 pd=136.58
+xva1d sa1 ga1 sa1 vss sky130_fd_pr__nfet_01v8 w=68 l=5 as=19.72 ad=19.72 ps=136.58 pd=136.58
 
 * A2: tracks in_m in p4, boosted while ch1 is high, read to out_p in p2
-xva2a sa2 ga2 sa2 vss sky130_fd_pr__nfet_01v8 w=104 l=5 as=30.16 ad=30.16 ps=208.58 pd=208.58
-xva2b sa2 ga2 sa2 vss sky130_fd_pr__nfet_01v8 w=104 l=5 as=30.16 ad=30.16 ps=208.58 pd=208.58
-xva2c sa2 ga2 sa2 vss sky130_fd_pr__nfet_01v8 w=104 l=5 as=30.16 ad=30.16 ps=208.58 pd=208.58
-xva2d sa2 ga2 sa2 vss sky130_fd_pr__nfet_01v8 w=104 l=5 as=30.16 ad=30.16 ps=208.58 pd=208.58
+xva2a sa2 ga2 sa2 vss sky130_fd_pr__nfet_01v8 w=68 l=5 as=19.72 ad=19.72 ps=136.58 pd=136.58
+xva2b sa2 ga2 sa2 vss sky130_fd_pr__nfet_01v8 w=68 l=5 as=19.72 ad=19.72 ps=136.58 pd=136.58
+xva2c sa2 ga2 sa2 vss sky130_fd_pr__nfet_01v8 w=68 l=5 as=19.72 ad=19.72 ps=136.58 pd=136.58
+xva2d sa2 ga2 sa2 vss sky130_fd_pr__nfet_01v8 w=68 l=5 as=19.72 ad=19.72 ps=136.58 pd=136.58
 
 * B1: tracks in_m in p2, boosted while ch2 is high, read to out_m in p4
-xvb1a sb1 gb1 sb1 vss sky130_fd_pr__nfet_01v8 w=104 l=5 as=30.16 ad=30.16 ps=208.58 pd=208.58
-xvb1b sb1 gb1 sb1 vss sky130_fd_pr__nfet_01v8 w=104 l=5 as=30.16 ad=30.16 ps=208.58 pd=208.58
-xvb1c sb1 gb1 sb1 vss sky130_fd_pr__nfet_01v8 w=104 l=5 as=30.16 ad=30.16 ps=208.58 pd=208.58
-xvb1d sb1 gb1 sb1 vss sky130_fd_pr__nfet_01v8 w=104 l=5 as=30.16 ad=30.16 ps=208.58 pd=208.58
+xvb1a sb1 gb1 sb1 vss sky130_fd_pr__nfet_01v8 w=68 l=5 as=19.72 ad=19.72 ps=136.58 pd=136.58
+xvb1b sb1 gb1 sb1 vss sky130_fd_pr__nfet_01v8 w=68 l=5 as=19.72 ad=19.72 ps=136.58 pd=136.58
+xvb1c sb1 gb1 sb1 vss sky130_fd_pr__nfet_01v8 w=68 l=5 as=19.72 ad=19.72 ps=136.58 pd=136.58
+xvb1d sb1 gb1 sb1 vss sky130_fd_pr__nfet_01v8 w=68 l=5 as=19.72 ad=19.72 ps=136.58 pd=136.58
 
 * B2: tracks in_p in p4, boosted while ch1 is high, read to out_m in p2
-xvb2a sb2 gb2 sb2 vss sky130_fd_pr__nfet_01v8 w=104 l=5 as=30.16 ad=30.16 ps=208.58 pd=208.58
-xvb2b sb2 gb2 sb2 vss sky130_fd_pr__nfet_01v8 w=104 l=5 as=30.16 ad=30.16 ps=208.58 pd=208.58
-xvb2c sb2 gb2 sb2 vss sky130_fd_pr__nfet_01v8 w=104 l=5 as=30.16 ad=30.16 ps=208.58 pd=208.58
-xvb2d sb2 gb2 sb2 vss sky130_fd_pr__nfet_01v8 w=104 l=5 as=30.16 ad=30.16 ps=208.58 pd=208.58
+xvb2a sb2 gb2 sb2 vss sky130_fd_pr__nfet_01v8 w=68 l=5 as=19.72 ad=19.72 ps=136.58 pd=136.58
+xvb2b sb2 gb2 sb2 vss sky130_fd_pr__nfet_01v8 w=68 l=5 as=19.72 ad=19.72 ps=136.58 pd=136.58
+xvb2c sb2 gb2 sb2 vss sky130_fd_pr__nfet_01v8 w=68 l=5 as=19.72 ad=19.72 ps=136.58 pd=136.58
+xvb2d sb2 gb2 sb2 vss sky130_fd_pr__nfet_01v8 w=68 l=5 as=19.72 ad=19.72 ps=136.58 pd=136.58
+
+* ----------------------------------------------------------------------------
+* Gate capacitors
+* ----------------------------------------------------------------------------
+* One MIM capacitor on each floating gate, about 12% of the varactor's Cox.
+* It holds the boost near 11 dB at the top of the curve, so the code that
+* gives 48 dB sits where the gain curve is flat rather than on the steep
+* weak-inversion part, and it dilutes the varactor's nonlinearity.
+
+xca1 ga1 vss sky130_fd_pr__cap_mim_m3_1 w=26 l=26
+xca2 ga2 vss sky130_fd_pr__cap_mim_m3_1 w=26 l=26
+xcb1 gb1 vss sky130_fd_pr__cap_mim_m3_1 w=26 l=26
+xcb2 gb2 vss sky130_fd_pr__cap_mim_m3_1 w=26 l=26
 
 * ----------------------------------------------------------------------------
 * Source and drain drivers

@@ -5,50 +5,73 @@
 .subckt trim_ladder trim0 trim1 trim2 trim3 ib vcm vdd vss
 
 * ----------------------------------------------------------------------------
-* Threshold replica
+* Threshold replicas
 * ----------------------------------------------------------------------------
-* The ladder hangs across the diode instead of standing on it, because the
-* useful common modes (0.26 V to 0.54 V at tt) reach below any diode Vgs at
-* these currents. Every tap is then a fixed fraction of the replica's Vgs,
-* so the taps follow the varactor threshold and ignore the resistor corner.
-* The ladder takes about 150 nA of the 200 nA and the diode the rest.
+* The ladder stands on a diode-connected replica of the varactor (L = 5) at
+* tap3, about 60 nA at tt, and its top is a long diode at about 30 nA. The
+* taps above tap3 are resistor ratios between the two Vgs, so they follow
+* the varactor threshold over process and temperature, and the resistor
+* corner moves only the current. Keep both diodes nfet_01v8 with L of at
+* least 5 um, or the tracking is lost.
 
-xdr ib    ib    vss vss sky130_fd_pr__nfet_01v8 w=1.6 l=5 as=0.464 ad=0.464 ps=3.78 pd=3.78
+xdm tap3   tap3   vss vss sky130_fd_pr__nfet_01v8 w=116 l=5 as=33.64 ad=33.64 ps=232.6 pd=232.6
+
+* top diode, one L = 48 device in 3 parts (the kit has no model above L = 20)
+xdt0 ib    ib     dtop1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xdt1 dtop1 ib     dtop2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xdt2 dtop2 ib     vss   vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 
 * ----------------------------------------------------------------------------
 * Ladder
 * ----------------------------------------------------------------------------
-* Taps placed for about 0.5 dB of DTPA gain per code on the gain curve
-* measured at tt. The base string carries no tap.
+* Taps placed on the block gain curve measured at tt: 0.57 dB a code up to
+* code 8 and 0.36 dB a code above, where the curve flattens. The codes below
+* tap3 hang from it to ground as fixed fractions of the replica's Vgs,
+* which follow only part of a threshold shift. They set the span and are
+* never the trimmed code.
 
-* base string
-xrb0   vss    base1  vss sky130_fd_pr__res_high_po w=0.35 l=178.42
-xrb1   base1  base2  vss sky130_fd_pr__res_high_po w=0.35 l=178.42
-xrb2   base2  base3  vss sky130_fd_pr__res_high_po w=0.35 l=178.42
-xrb3   base3  base4  vss sky130_fd_pr__res_high_po w=0.35 l=178.42
-xrb4   base4  base5  vss sky130_fd_pr__res_high_po w=0.35 l=178.42
-xrb5   base5  base6  vss sky130_fd_pr__res_high_po w=0.35 l=178.42
-xrb6   base6  base7  vss sky130_fd_pr__res_high_po w=0.35 l=178.42
-xrb7   base7  base8  vss sky130_fd_pr__res_high_po w=0.35 l=178.42
-xrb8   base8  base9  vss sky130_fd_pr__res_high_po w=0.35 l=178.42
-xrb9   base9  tap0   vss sky130_fd_pr__res_high_po w=0.35 l=178.42
+* base, no tap
+xrb0   vss    base1  vss sky130_fd_pr__res_high_po w=0.35 l=169.99
+xrb1   base1  base2  vss sky130_fd_pr__res_high_po w=0.35 l=169.99
+xrb2   base2  base3  vss sky130_fd_pr__res_high_po w=0.35 l=169.99
+xrb3   base3  base4  vss sky130_fd_pr__res_high_po w=0.35 l=169.99
+xrb4   base4  base5  vss sky130_fd_pr__res_high_po w=0.35 l=169.99
+xrb5   base5  base6  vss sky130_fd_pr__res_high_po w=0.35 l=169.99
+xrb6   base6  base7  vss sky130_fd_pr__res_high_po w=0.35 l=169.99
+xrb7   base7  base8  vss sky130_fd_pr__res_high_po w=0.35 l=169.99
+xrb8   base8  base9  vss sky130_fd_pr__res_high_po w=0.35 l=169.99
+xrb9   base9  base10 vss sky130_fd_pr__res_high_po w=0.35 l=169.99
+xrb10  base10 base11 vss sky130_fd_pr__res_high_po w=0.35 l=169.99
+xrb11  base11 base12 vss sky130_fd_pr__res_high_po w=0.35 l=169.99
+xrb12  base12 base13 vss sky130_fd_pr__res_high_po w=0.35 l=169.99
+xrb13  base13 base14 vss sky130_fd_pr__res_high_po w=0.35 l=169.99
+xrb14  base14 tap0   vss sky130_fd_pr__res_high_po w=0.35 l=169.99
 
-* tap string
-xrt1   tap0   tap1   vss sky130_fd_pr__res_high_po w=0.35 l=108.07
-xrt2   tap1   tap2   vss sky130_fd_pr__res_high_po w=0.35 l=99.50
-xrt3   tap2   tap3   vss sky130_fd_pr__res_high_po w=0.35 l=98.18
-xrt4   tap3   tap4   vss sky130_fd_pr__res_high_po w=0.35 l=98.84
-xrt5   tap4   tap5   vss sky130_fd_pr__res_high_po w=0.35 l=104.62
-xrt6   tap5   tap6   vss sky130_fd_pr__res_high_po w=0.35 l=109.59
-xrt7   tap6   tap7   vss sky130_fd_pr__res_high_po w=0.35 l=112.77
-xrt8   tap7   tap8   vss sky130_fd_pr__res_high_po w=0.35 l=112.61
-xrt9   tap8   tap9   vss sky130_fd_pr__res_high_po w=0.35 l=121.16
-xrt10  tap9   tap10  vss sky130_fd_pr__res_high_po w=0.35 l=115.42
-xrt11  tap10  tap11  vss sky130_fd_pr__res_high_po w=0.35 l=126.68
-xrt12  tap11  tap12  vss sky130_fd_pr__res_high_po w=0.35 l=155.03
-xrt13  tap12  tap13  vss sky130_fd_pr__res_high_po w=0.35 l=172.94
-xrt14  tap13  tap14  vss sky130_fd_pr__res_high_po w=0.35 l=171.73
-xrt15  tap14  ib     vss sky130_fd_pr__res_high_po w=0.35 l=181.67
+* lower taps, about 110 nA
+xrl0   tap0   low0_1 vss sky130_fd_pr__res_high_po w=0.35 l=107.41
+xrl1   low0_1 tap1   vss sky130_fd_pr__res_high_po w=0.35 l=107.41
+xrl2   tap1   low1_1 vss sky130_fd_pr__res_high_po w=0.35 l=109.58
+xrl3   low1_1 tap2   vss sky130_fd_pr__res_high_po w=0.35 l=109.58
+xrl4   tap2   low2_1 vss sky130_fd_pr__res_high_po w=0.35 l=108.75
+xrl5   low2_1 tap3   vss sky130_fd_pr__res_high_po w=0.35 l=108.75
+
+* upper taps, about 170 nA
+xru0   tap3   tap4   vss sky130_fd_pr__res_high_po w=0.35 l=144.46
+xru1   tap4   tap5   vss sky130_fd_pr__res_high_po w=0.35 l=153.18
+xru2   tap5   tap6   vss sky130_fd_pr__res_high_po w=0.35 l=155.42
+xru3   tap6   tap7   vss sky130_fd_pr__res_high_po w=0.35 l=164.51
+xru4   tap7   up7_1  vss sky130_fd_pr__res_high_po w=0.35 l=90.24
+xru5   up7_1  tap8   vss sky130_fd_pr__res_high_po w=0.35 l=90.24
+xru6   tap8   tap9   vss sky130_fd_pr__res_high_po w=0.35 l=130.36
+xru7   tap9   tap10  vss sky130_fd_pr__res_high_po w=0.35 l=139.54
+xru8   tap10  tap11  vss sky130_fd_pr__res_high_po w=0.35 l=155.88
+xru9   tap11  tap12  vss sky130_fd_pr__res_high_po w=0.35 l=173.30
+xru10  tap12  up12_1 vss sky130_fd_pr__res_high_po w=0.35 l=97.02
+xru11  up12_1 tap13  vss sky130_fd_pr__res_high_po w=0.35 l=97.02
+xru12  tap13  up13_1 vss sky130_fd_pr__res_high_po w=0.35 l=114.80
+xru13  up13_1 tap14  vss sky130_fd_pr__res_high_po w=0.35 l=114.80
+xru14  tap14  up14_1 vss sky130_fd_pr__res_high_po w=0.35 l=124.65
+xru15  up14_1 ib     vss sky130_fd_pr__res_high_po w=0.35 l=124.65
 
 * ----------------------------------------------------------------------------
 * Code inverters
@@ -64,6 +87,7 @@ xip3 trim3_b trim3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.
 xin3 trim3_b trim3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 
 * ----------------------------------------------------------------------------
+* Selection tree
 * Selection tree
 * ----------------------------------------------------------------------------
 
