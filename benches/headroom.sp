@@ -72,8 +72,8 @@ set lvt  = ( $lvt xsfout.xfp xsfout.xfm )
 set nmos = ( $nmos xsfout.xdi xsfout.xsp1 xsfout.xsp2 xsfout.xsp3 xsfout.xsp4 )
 set nmos = ( $nmos xsfout.xsm1 xsfout.xsm2 xsfout.xsm3 xsfout.xsm4 )
 
-* ladder diode
-set nmos = ( $nmos xladder.xdr )
+* ladder replica diodes, the top one at its drain
+set nmos = ( $nmos xladder.xdm xladder.xdt0 )
 
 * kit device names
 set devices = ( )
