@@ -35,6 +35,14 @@ Each failure met while building the channel is kept here with its cause and its 
 
 **OTA nMOS tail out of room at the low codes.** With the varactor common mode as low as 0.26 V at code 0 (0.235 V at ff_hot), an nfet_01v8_lvt follower put the OTA output common mode near 0.59 V, while the OTA's nMOS input needs 0.57 V of Vgs above its tail. sf_in and the cmfb replicas now use an nfet_01v8 of w = 2 um, l = 1 um, whose Vgs is 0.48 V at tt, 0.52 V at ss_cold and 0.42 V at ff_hot at 50 nA (operating point, schematic). The lower gm of this device cut the sf_in bandwidth to 17.5 kHz, so the varactors were narrowed from 500 um to 416 um. A first try with two parallel 1 um fingers stalled the demod bench's transient, and the single 2 um device does not.
 
+**Trimmed code in the varactor's weak-inversion region.** In the first cut the code that gave 48 dB tracked at 0.326 V at ff_hot, where the track charge is exponential in the gate voltage, and THD at 2 mVpp read -27.0 dB at ff_hot and -39.5 dB at tt (trim bench, schematic). The same steep curve let a fixed code drift to 49.24 dB from 27 C to 70 C. Without a gate capacitor the boost keeps rising with the common mode up to about 14.7 dB, so the code for 48 dB could only sit low on the curve. Each floating gate now carries a 26 um x 26 um MIM capacitor (1.35 pF, about 12% of the varactor's Cox). This holds the boost near 10.7 dB at the top code, puts the code for 48 dB near code 8 in moderate inversion (0.49 V at tt), and dilutes the varactor's nonlinearity, in the way that the gate parasitic Cgp lowers the gain in Eq. (5) of "A Discrete-Time MOS Parametric Amplifier-Based Chopped Signal Demodulator" (section II). The block THD at 45 mV a side and code 8 is now -60 dB at tt, -65 dB at ss_cold and -69 dB at ff_hot (demod bench, schematic). The varactors were narrowed from 416 um to 272 um, because the tracking capacitance is larger in moderate inversion, and sf_in's bandwidth at the mid code is 21.6 kHz at tt, 21.8 kHz at ss_cold and 20.6 kHz at ff_hot (sfin_bw bench, schematic).
+
+**Boosted gate clamped near 2 V.** With no gate capacitor the boost collapsed to below 0 dB once the tracked level passed about 0.65 V, and the boosted gate stopped near 1.95 V to 2.0 V at every corner (core alone, stepped DC levels, schematic, outside the sign-off). The track switch's pMOS has its gate at vdd, so a floating gate above vdd turns it on, and the gate drains back to the sf_in output within tens of microseconds. The gate capacitor keeps the boosted level below about 1.6 V at the top code, which leaves the THD at code 15 at -66 dB at tt and -55 dB at ff_hot, and -44 dB at ss_cold, where vdd is 1.62 V (demod bench, schematic).
+
+**Floating gates at 0.9 V in the block bench.** The first run of the new demod bench read a gain of -46 dB at code 0. With every switch open in the operating point the floating gates settled near 0.9 V, and at the first track phase sf_in, which sinks only 50 nA, needed about 100 us to pull each gate down to the common mode. The bench now closes every track and read switch for the first microsecond, so the operating point puts each gate and hold node at its track level. In the channel the gates stay near their track level from one chopping period to the next, and the codes and trim benches give 1 ms after each code change.
+
+**Lower codes follow the threshold only in part.** With the replica diode at tap 5 and every lower tap a fixed fraction of its Vgs, code 0 sat 1.08 dB below code 1 at ss_cold, while the other steps were 0.7 dB (demod bench, schematic). The lower taps moved by +34 mV from tt to ss_cold against the +57 mV the varactor needs, and at code 0 the hold node fell low enough to take sf_out's sink out of saturation (0.8 dB lost between the boost and the block gain). The replica now sits at tap 3 (w = 116 um, about 60 nA) and code 0 was raised to 3.6 dB at tt, which gives a largest step of 0.76 dB at ss_cold, 0.60 dB at tt and 0.53 dB at ff_hot (demod bench, schematic).
+
 1.3 Chopper and clock generator
 -------------------------------
 
