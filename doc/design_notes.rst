@@ -43,6 +43,22 @@ Each failure met while building the channel is kept here with its cause and its 
 
 **Lower codes follow the threshold only in part.** With the replica diode at tap 5 and every lower tap a fixed fraction of its Vgs, code 0 sat 1.08 dB below code 1 at ss_cold, while the other steps were 0.7 dB (demod bench, schematic). The lower taps moved by +34 mV from tt to ss_cold against the +57 mV the varactor needs, and at code 0 the hold node fell low enough to take sf_out's sink out of saturation (0.8 dB lost between the boost and the block gain). The replica now sits at tap 3 (w = 116 um, about 60 nA) and code 0 was raised to 3.6 dB at tt, which gives a largest step of 0.76 dB at ss_cold, 0.60 dB at tt and 0.53 dB at ff_hot (demod bench, schematic).
 
+**Trim range short at ff_hot.** The codes bench gives 5.96 dB at ff_hot against 6 dB, with 6.79 dB at tt and 7.74 dB at ss_cold (codes bench, schematic, new core). The channel spans about 0.3 dB to 0.5 dB less than the demod block bench (7.10 dB, 7.51 dB and 6.43 dB). The attempts so far are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - Range at ff_hot
+   * - First cut, every tap a fraction of one diode's Vgs, weak-inversion operating point
+     - 5.89 dB (codes bench, schematic)
+   * - MIM gate capacitors, replica diode at tap 3 and a long top diode, taps 0.57 dB and 0.36 dB apart at tt
+     - 5.96 dB (codes bench, schematic), 6.43 dB (demod bench, schematic)
+   * - Replica moved to tap 1 at 20 nA, so that the lowest codes follow the threshold fully
+     - no gain: code 0 stays at 0.234 V at ff_hot (ladder operating point, outside the sign-off), because a replica this deep in weak inversion falls less with temperature than the varactor's threshold
+
+The next step is to widen the lower steps at tt towards the 0.6 dB limit and to raise code 0 at ss_cold, where the first step is already 0.95 dB.
+
 1.3 Chopper and clock generator
 -------------------------------
 
@@ -68,3 +84,5 @@ Each failure met while building the channel is kept here with its cause and its 
 **Start-up reference unread.** The operating point that the start-up bench writes has one row, and its scale column holds a node voltage, while the record reader asked for two rows and the bench treated every column but time as a node. The reader takes a least row count, and the start-up figure skips the scale column.
 
 **zin runs past their limit.** The zin deck ran at reltol 1e-4 to keep the small 100 Hz current in the source resistors clear of the chopper's charge spikes. On a machine loaded with eight runs it needed more than 40 minutes of CPU for 13 ms and stopped at its 50 minute limit with no figure. It now runs at the default tolerance with a 70 minute limit, and gives 77.0 MOhm at tt, 72.1 MOhm at ss_cold and 101.2 MOhm at ff_hot (zin bench, schematic).
+
+**Tone started before settle falls.** A shortened tone run (200 Hz, 2 mVpp, code 8, outside the sign-off, schematic, tt) put a baseline of about -140 mV on the differential output, because the pseudo-resistors were released at 2.3 ms while the input sat at +0.3 mV. The AC-coupled OTA then swings about that level for seconds, so its outputs reach about 150 mV a side. THD read from 4 ms of that run is about -21 dB at tt, -20 dB at ss_cold (code 9) and -23 dB at ff_hot, and cannot be told apart from the OTA's swing about that baseline and from the short window, so it is not taken as a figure of the design. The trim bench's 100 Hz tones also start at 0 s and are released near the peak of the sine, so they carry a baseline near the full input amplitude, and their THD may include the same OTA swing. The tone should start as settle falls, or at a zero crossing at that moment.

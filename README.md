@@ -20,16 +20,18 @@ The table gives every row of the locked specification and the project's own rows
 
 The figures below come from one sign-off run of this design on a clean clone (`signoff run signoff/luzpar.toml`, commit "Note the zin time-out"), except the phase gaps, which come from the clock generator bench at its tighter tolerance, on the same netlist. That bench was first run on its own, and the sign-off run of the next commit, on a clean clone, gave the same gaps (8.7 ns, 6.0 ns, 6.0 ns) and the same figures for every other row.
 
+The demodulator core and trim ladder were then changed (MIM gate capacitors, 272 um varactors, a ladder on two threshold replicas). The rows trim_step, trim_range, code_fall, sfin_bandwidth and demod_thd, and headroom, come from single-bench runs of that netlist (`signoff sim ... --corner X`, schematic, commit "Move the trimmed code onto the flat part of the varactor curve"). Every other row still gives the first cut's figures, and the channel, trim and noise benches have not been re-run on the new core.
+
 | Row | Limit | tt | ss_cold | ff_hot | Bench | Status |
 |---|---|---|---|---|---|---|
 | function_tt | 46 to 50 dB | 49.40 | | | channel | met |
 | function | 44 to 52 dB | 49.40 | 48.44 | 49.98 | channel | met |
-| trimmed_gain | 47 to 49 dB | 48.43 | 47.24 | 49.24 | trim (code 6 at every corner) | pending |
+| trimmed_gain | 47 to 49 dB | | | | trim | pending, not re-run on the new core |
 | demod_gain | at least 6 dB | 9.40 | 8.44 | 9.98 | channel | met |
 | demod_gain_stretch | at least 8 dB | 9.40 | 8.44 | 9.98 | channel | stretch, met |
-| trim_step | at most 1 dB | 0.61 | 0.72 | 0.51 | codes | met |
-| trim_range | at least 6 dB | 7.43 | 8.95 | 5.89 | codes | pending |
-| thd | below -40 dB | -39.5 | -40.1 | -27.0 | trim | pending |
+| trim_step | at most 1 dB | 0.57 | 0.95 | 0.50 | codes | met |
+| trim_range | at least 6 dB | 6.79 | 7.74 | 5.96 | codes | pending |
+| thd | below -40 dB | | | | trim | pending, not re-run on the new core |
 | noise (estimate) | at most 5 uVrms | 2.04 | 2.23 | 2.14 | noise | met |
 | noise_stretch (estimate) | at most 3 uVrms | 2.04 | 2.23 | 2.14 | noise | stretch, met |
 | offset | within +-100 uV | -5.6 to +1.0 (7 of 10 samples) | | | offset | pending: 3 samples stopped by flop faults of the simulation |
@@ -42,11 +44,12 @@ The figures below come from one sign-off run of this design on a clean clone (`s
 | logic_bench, logic_reset | 0 | | | | logic | pending, not built |
 | setup_slack, hold_slack, route_violations | at least 0 ns, 0 | | | | flow | pending, not built |
 | cin_over_cf (own) | 39.99 to 40.01 dB | 40.00 | 40.00 | 40.00 | caps | met |
-| sfin_bandwidth (own) | 16 to 28 kHz | 21.05 | 23.15 | 18.19 | sfin_bw | met |
+| sfin_bandwidth (own) | 16 to 28 kHz | 21.62 | 21.76 | 20.58 | sfin_bw | met |
+| demod_thd (own) | below -40 dB | -60.2 | -65.2 | -68.8 | demod | met |
 | chopper_ron (own) | at most 20 kOhm | 1.28 | 12.16 | 0.44 | chopper | met |
 | nonoverlap (own) | at least 5 ns | 8.7 | 6.0 | 6.0 | clockgen_phases (reltol 1e-4) | met |
-| code_fall (own) | at most 0.2 dB | 0.000 | 0.001 | 0.004 | codes | met |
-| headroom (own) | at least 50 mV | 76.0 | 41.9 | 75.3 | headroom | pending |
+| code_fall (own) | at most 0.2 dB | 0.001 | 0.002 | 0.004 | codes | met |
+| headroom (own) | at least 50 mV | 76.7 | 41.1 | 75.2 | headroom | pending |
 | open_input_loop_gain (own) | at most 0.9 | 0.81 | | | openinput | met (tt only) |
 
 In 3 of the 10 offset samples the clock generator, simulated as kit cells at ngspice's default charge tolerance, took wrong flop states, so settle never fell and the measurement code stopped those runs. The fault is numerical: a clock-generator-only sample that fails the same way runs clean at a tenfold tighter charge tolerance (design notes, section on flop faults). The row stays open until the whole channel can run at that tolerance.
