@@ -20,7 +20,7 @@ The table gives every row of the locked specification and the project's own rows
 
 The figures below come from one sign-off run of this design on a clean clone (`signoff run signoff/luzpar.toml`, commit "Note the zin time-out"), except the phase gaps, which come from the clock generator bench at its tighter tolerance, on the same netlist. That bench was first run on its own, and the sign-off run of the next commit, on a clean clone, gave the same gaps (8.7 ns, 6.0 ns, 6.0 ns) and the same figures for every other row.
 
-The demodulator core and trim ladder were then changed (MIM gate capacitors, 272 um varactors, a ladder on two threshold replicas). The rows trim_step, trim_range, code_fall, sfin_bandwidth and demod_thd, and headroom, come from single-bench runs of that netlist (`signoff sim ... --corner X`, schematic, commit "Move the trimmed code onto the flat part of the varactor curve"). Every other row still gives the first cut's figures, and the channel, trim and noise benches have not been re-run on the new core.
+The demodulator core and trim ladder were then changed (MIM gate capacitors, 272 um varactors, a ladder on two threshold replicas). The rows trim_step, trim_range, code_fall, sfin_bandwidth, demod_thd and headroom come from single-bench runs of that netlist (`signoff sim ... --corner X`, schematic, commit "Move the trimmed code onto the flat part of the varactor curve"). Every other row still gives the first cut's figures, and the channel, trim and noise benches have not been re-run on the new core.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench | Status |
 |---|---|---|---|---|---|---|
