@@ -9,6 +9,7 @@
 * ----------------------------------------------------------------------------
 * Four equal units each, placed as one common centroid for pair A and one
 * for pair B. L = 5 keeps overlap small against the boosted capacitance.
+* 272 um a varactor sets sf_in's bandwidth near 21 kHz at the mid code.
 
 * A1: tracks in_p in p2, boosted while ch2 is high, read to out_p in p4
 xva1a sa1 ga1 sa1 vss sky130_fd_pr__nfet_01v8 w=68 l=5 as=19.72 ad=19.72 ps=136.58 pd=136.58
@@ -37,10 +38,10 @@ xvb2d sb2 gb2 sb2 vss sky130_fd_pr__nfet_01v8 w=68 l=5 as=19.72 ad=19.72 ps=136.
 * ----------------------------------------------------------------------------
 * Gate capacitors
 * ----------------------------------------------------------------------------
-* One MIM capacitor from each floating gate to vss, about 12% of the
-* varactor's Cox. It caps the boost near 11 dB at the top of the curve, so
-* the 48 dB code falls on the flat part of the gain curve, and it dilutes
-* the varactor's nonlinearity.
+* One MIM capacitor on each floating gate, about 12% of the varactor's Cox.
+* It holds the boost near 11 dB at the top of the curve, so the code that
+* gives 48 dB sits where the gain curve is flat rather than on the steep
+* weak-inversion part, and it dilutes the varactor's nonlinearity.
 
 xca1 ga1 vss sky130_fd_pr__cap_mim_m3_1 w=26 l=26
 xca2 ga2 vss sky130_fd_pr__cap_mim_m3_1 w=26 l=26
