@@ -21,9 +21,10 @@ xmsc1   nsc    ibias  vss    vss  sky130_fd_pr__nfet_01v8 w=4    l=4  as=1.16 ad
 * pMOS gate line
 * ---------------------------------------------------------------------------
 
-* Narrow long diode at 50 nA sits about 0.13 V above the OTA input Vsg,
-* which becomes the Vsd of the OTA tail. Same unit for every pMOS mirror.
-xmbp    vbp    vbp    vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=15 as=0.12 ad=0.12 ps=1.42 pd=1.42
+* Narrow long diode at 50 nA sits above the OTA input Vsg by the Vsd of
+* the OTA tail. L = 20, the longest model bin, leaves the tail near 59 mV
+* above Vdsat at ss_cold. Same unit for every pMOS mirror.
+xmbp    vbp    vbp    vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=20 as=0.12 ad=0.12 ps=1.42 pd=1.42
 
 * ---------------------------------------------------------------------------
 * pMOS cascode line
@@ -39,7 +40,7 @@ xmbc1   vbc    vbc    nbc    vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=20 as=0.12 ad
 * ---------------------------------------------------------------------------
 
 * 50 nA into two units in series matches one unit at 100 nA
-xmpn    vbn    vbp    vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=15 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xmpn    vbn    vbp    vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=20 as=0.12 ad=0.12 ps=1.42 pd=1.42
 xmdn0   vbn    vbn    ndn    vss  sky130_fd_pr__nfet_01v8 w=4    l=4  as=1.16 ad=1.16 ps=8.58 pd=8.58
 xmdn1   ndn    vbn    vss    vss  sky130_fd_pr__nfet_01v8 w=4    l=4  as=1.16 ad=1.16 ps=8.58 pd=8.58
 
@@ -47,11 +48,11 @@ xmdn1   ndn    vbn    vss    vss  sky130_fd_pr__nfet_01v8 w=4    l=4  as=1.16 ad
 * Sourced outputs
 * ---------------------------------------------------------------------------
 
-xmo1    ib_sfin  vbp  vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=15 as=0.12 ad=0.12 ps=1.42 pd=1.42
-xmo2    ib_sfout vbp  vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=15 as=0.12 ad=0.12 ps=1.42 pd=1.42
-xmo3    ib_lad   vbp  vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=15 as=0.12 ad=0.12 ps=1.42 pd=1.42
-xmo4    ib_lad   vbp  vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=15 as=0.12 ad=0.12 ps=1.42 pd=1.42
-xmo5    ib_lad   vbp  vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=15 as=0.12 ad=0.12 ps=1.42 pd=1.42
-xmo6    ib_lad   vbp  vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=15 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xmo1    ib_sfin  vbp  vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=20 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xmo2    ib_sfout vbp  vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=20 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xmo3    ib_lad   vbp  vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=20 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xmo4    ib_lad   vbp  vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=20 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xmo5    ib_lad   vbp  vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=20 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xmo6    ib_lad   vbp  vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=20 as=0.12 ad=0.12 ps=1.42 pd=1.42
 
 .ends bias

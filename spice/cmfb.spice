@@ -25,7 +25,7 @@ xmsm1   sm1    vbn    vss    vss    sky130_fd_pr__nfet_01v8     w=4 l=4 as=1.16 
 * lvt pMOS pair, because its gates sit at vcm and the replica outputs (0.24 V to
 * 0.6 V), where an nMOS pair leaves its tail no room. Both replicas against
 * two vcm devices, so the sensed level is the mean.
-xmet    csrc   vbp    vdd    vdd    sky130_fd_pr__pfet_01v8     w=0.42 l=15 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xmet    csrc   vbp    vdd    vdd    sky130_fd_pr__pfet_01v8     w=0.42 l=20 as=0.12 ad=0.12 ps=1.42 pd=1.42
 xmep    nrep   rep_p  csrc   vdd    sky130_fd_pr__pfet_01v8_lvt w=2 l=1 as=0.58 ad=0.58 ps=4.58  pd=4.58
 xmem    nrep   rep_m  csrc   vdd    sky130_fd_pr__pfet_01v8_lvt w=2 l=1 as=0.58 ad=0.58 ps=4.58  pd=4.58
 xmrp    vss    vcm    csrc   vdd    sky130_fd_pr__pfet_01v8_lvt w=2 l=1 as=0.58 ad=0.58 ps=4.58  pd=4.58
