@@ -1,6 +1,6 @@
 * channel.sp   whole channel, 100 Hz gain at the mid code
 * ----------------------------------------------------------------------------
-* One 100 Hz period is measured from 3 ms, after settle has fallen (2 ms after
+* One 100 Hz period is measured from 2.5 ms, after settle has fallen (2 ms after
 * reset) and the output has recovered. Transistors from pin to pin, with the
 * clock generator as kit cells.
 
@@ -25,7 +25,7 @@ xdut in_p in_m out_p out_m clk rst_n trim0 trim1 trim2 trim3 ibias vdd 0 luzpar
 
 .control
 save v(src_p) v(src_m) v(out_p) v(out_m) v(xdut.settle) vdd#branch v(xdut.xcore.ota_p) v(xdut.xcore.ota_m)
-tran 0.5u 13m 0 1u
+tran 0.5u 12.5m 0 1u
 rusage trantime
 set wr_singlescale
 set wr_vecnames

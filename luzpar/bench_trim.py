@@ -23,6 +23,10 @@ HOLD = post.HOLD
 FIRST = 2e-3
 STEP = 0.5e-3
 EDGE = 1e-6
+SMALL = 0.5e-3             # differential peak of 1 mVpp
+SMALL_START = 2.5e-3       # one 100 Hz period at 1 mVpp from here
+SWITCH = SMALL_START + 10e-3
+LARGE_START = SWITCH + 1e-3
 
 DUT = "xdut in_p in_m out_p out_m clk rst_n trim0 trim1 trim2 trim3 ibias vdd 0 luzpar"
 SAVE = "v(src_p) v(src_m) v(out_p) v(out_m) v(xdut.settle)"
@@ -74,28 +78,31 @@ wrdata reading.dat {SAVE}
 .endc"""
 
 
-def tone_deck(corner, code, amplitude, name):
-    """100 Hz at the corner's own temperature and supply, as the channel bench runs it.
+def tone_deck(corner, code):
+    """100 Hz at the corner's own temperature and supply, 1 mVpp then 2 mVpp.
 
-    amplitude is the differential peak, so 1 mVpp is 0.5e-3.
+    The tone crosses zero at SWITCH, where a second source of equal
+    amplitude and phase joins it, so the amplitude doubles with no step.
     """
     return f"""{simulate.preamble(corner)}
 .include "{simulate.ROOT / 'benches' / 'stimulus.spice'}"
 .include "{simulate.ROOT / 'benches' / 'trim_code.spice'}"
 .param reset_release = 20u
 .param code = {code}
-vin_p  src_p 0    sin({{vdd/2}} {amplitude / 2:g} 100)
-vin_m  src_m 0    sin({{vdd/2}} {-amplitude / 2:g} 100)
-rsrc_p src_p in_p 100k
-rsrc_m src_m in_m 100k
+vin_p   src_p  join_p sin({{vdd/2}} {SMALL / 2:g} 100 0 0 -90)
+vin_m   src_m  join_m sin({{vdd/2}} {-SMALL / 2:g} 100 0 0 -90)
+vmore_p join_p 0      sin(0 {SMALL / 2:g} 100 {SWITCH:g} 0 0)
+vmore_m join_m 0      sin(0 {-SMALL / 2:g} 100 {SWITCH:g} 0 0)
+rsrc_p  src_p  in_p   100k
+rsrc_m  src_m  in_m   100k
 {DUT}
 .option klu
 .control
 save {SAVE}
-tran 0.5u 13m 0 1u
+tran 0.5u {LARGE_START + 1 / post.SIGNAL:.9g} 0 1u
 set wr_singlescale
 set wr_vecnames
-wrdata {name}.dat {SAVE}
+wrdata tones.dat {SAVE}
 .endc"""
 
 
@@ -121,10 +128,9 @@ def main():
         corner = simulate.corner_from_environment()
         read_gains, runs = reader(corner)
         chosen = trim.choose_code(read_gains)
-        simulate.run(corner, "tone_1mvpp", tone_deck(corner, chosen.code, 0.5e-3, "tone_1mvpp"))
-        simulate.run(corner, "tone_2mvpp", tone_deck(corner, chosen.code, 1e-3, "tone_2mvpp"))
-        small = post.tone(corner.folder, "tone_1mvpp")
-        large = post.tone(corner.folder, "tone_2mvpp")
+        simulate.run(corner, "tones", tone_deck(corner, chosen.code))
+        small = post.tone(corner.folder, "tones", SMALL_START)
+        large = post.tone(corner.folder, "tones", LARGE_START)
     except (SimulationError, MeasureError, trim.TrimError) as error:
         print(f"trim: {error}", file=sys.stderr)
         return 1

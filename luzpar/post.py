@@ -48,7 +48,7 @@ def differential(record, plus, minus):
 # Benches
 # ----------------------------------------------------------------------------
 
-def channel(folder, start=3e-3):
+def channel(folder, start=2.5e-3):
     """100 Hz gain, demodulator gain, supply current and OTA differential DC over one signal period."""
     ota_p, ota_m = "v(xdut.xcore.ota_p)", "v(xdut.xcore.ota_m)"
     record = measure.read_record(folder / "channel.dat", ["v(src_p)", "v(src_m)", "v(out_p)", "v(out_m)", "v(xdut.settle)", "vdd#branch", ota_p, ota_m])
@@ -68,8 +68,8 @@ def channel(folder, start=3e-3):
     }
 
 
-def tone(folder, name, start=3e-3):
-    """Gain and THD of a 100 Hz run, for the trim bench's final runs."""
+def tone(folder, name, start):
+    """Gain and THD over one 100 Hz period from start, for the trim bench's final run."""
     record = measure.read_record(folder / f"{name}.dat", ["v(src_p)", "v(src_m)", "v(out_p)", "v(out_m)", "v(xdut.settle)"])
     time = record["time"]
     released(record, start, start + 1 / SIGNAL)
@@ -123,7 +123,7 @@ def offset(folder, step=0.5e-3):
     return {"offset_uv": measure.input_offset(zero, stepped, step) * 1e6, "out_offset_mv": zero * 1e3}
 
 
-def zin(folder, start=3e-3, source_resistance=100e3):
+def zin(folder, start=2.5e-3, source_resistance=100e3):
     """Differential input impedance at 100 Hz from the current in the source resistors."""
     record = measure.read_record(folder / "zin.dat", ["v(src_p)", "v(in_p)", "v(in_m)", "v(xdut.settle)"])
     time = record["time"]

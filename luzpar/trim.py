@@ -6,7 +6,8 @@
 A tester calls choose_code() with a function that sets a list of codes in
 turn, reads the channel gain at each, and returns {code: gain in dB}. The
 procedure reads three codes spread over the range, predicts the code nearest
-the target from them, then reads around the prediction and keeps the read code
+the target from them, then reads the prediction and its two neighbours together,
+walks further only if the target lies beyond them, and keeps the read code
 whose gain is nearest the target. Only read gains decide the result.
 
 From the command line it picks a code from readings already taken:
@@ -68,11 +69,14 @@ def choose_code(read_gains, target_db=TARGET_DB, first_reads=FIRST_READS, most_r
 
     read(first_reads)
     predicted = min(CODES, key=lambda code: (abs(_interpolate(readings, code) - target_db), code))
-    read([predicted])
 
-    # walk towards the target while a neighbour reads closer
-    step = _direction(readings, target_db, predicted)
-    best = predicted
+    # the prediction and both neighbours in one setting of the part
+    read([code for code in (predicted - 1, predicted, predicted + 1) if code in CODES])
+    best = min((code for code in (predicted - 1, predicted, predicted + 1) if code in readings),
+               key=lambda code: (abs(readings[code] - target_db), code))
+
+    # walk on while a further neighbour reads closer
+    step = _direction(readings, target_db, best)
     while step:
         neighbour = best + step
         if neighbour not in CODES:

@@ -41,13 +41,6 @@ module clockgen (
     // edge, so no phase decoded from it can glitch.
     logic run;
     logic phase0, phase1;
-    logic phase0_held, phase1_held;
-
-    // Flop-to-flop paths go through a delay cell for hold margin. Without
-    // it the transistor netlist at ss_cold let phase1 take the new phase0 on
-    // the same edge, and the counter skipped states.
-    hold_delay hold_phase0 (.a(phase0), .y(phase0_held));
-    hold_delay hold_phase1 (.a(phase1), .y(phase1_held));
 
     always_ff @(posedge clk_core or negedge rst_n) begin
         if (!rst_n) begin
@@ -56,8 +49,8 @@ module clockgen (
             phase1 <= 1'b0;
         end else begin
             run    <= 1'b1;
-            phase0 <= run & ~phase1_held;
-            phase1 <= phase0_held;
+            phase0 <= run & ~phase1;
+            phase1 <= phase0;
         end
     end
 
@@ -78,14 +71,14 @@ module clockgen (
         if (!rst_n)
             chop_close <= 1'b1;
         else
-            chop_close <= ~run | ~phase1_held;
+            chop_close <= ~run | ~phase1;
     end
 
     always_ff @(negedge clk_core or negedge rst_n) begin
         if (!rst_n)
             chop_open <= 1'b0;
         else
-            chop_open <= phase1_held;
+            chop_open <= phase1;
     end
 
     logic ch1_raw, ch2_raw;
@@ -111,16 +104,12 @@ module clockgen (
     // Trim synchroniser and settle counter
     // -----------------------------------------------------------------------
 
-    logic [3:0] trim_meta, trim_meta_held, trim_sync;
+    logic [3:0] trim_meta, trim_sync;
     logic       trim_change;
-
-    for (genvar i = 0; i < 4; i++) begin : hold_trim
-        hold_delay hold (.a(trim_meta[i]), .y(trim_meta_held[i]));
-    end
 
     // The first stage is compared with the second, so the restart happens on
     // the edge where the synchronised code changes.
-    assign trim_change = |(trim_meta_held ^ trim_sync);
+    assign trim_change = |(trim_meta ^ trim_sync);
 
     always_ff @(posedge clk_core or negedge rst_n) begin
         if (!rst_n) begin
@@ -128,7 +117,7 @@ module clockgen (
             trim_sync <= 4'd0;
         end else begin
             trim_meta <= trim;
-            trim_sync <= trim_meta_held;
+            trim_sync <= trim_meta;
         end
     end
 
@@ -136,22 +125,18 @@ module clockgen (
     // is 32 clk periods. A code change sets the count back to 6 at most, so
     // settle rises again for the rest of the period and one more, and a
     // change during start-up never shortens settle.
-    logic [3:0] count, count_held;
+    logic [3:0] count;
     logic       count_enable;
 
-    for (genvar i = 0; i < 4; i++) begin : hold_count
-        hold_delay hold (.a(count[i]), .y(count_held[i]));
-    end
-
-    assign count_enable = ~phase0_held & phase1_held;
+    assign count_enable = ~phase0 & phase1;
 
     always_ff @(posedge clk_core or negedge rst_n) begin
         if (!rst_n)
             count <= 4'd0;
-        else if (trim_change && count_held > 4'd6)
+        else if (trim_change && count > 4'd6)
             count <= 4'd6;
-        else if (!count_held[3] && count_enable)
-            count <= count_held + 4'd1;
+        else if (!count[3] && count_enable)
+            count <= count + 4'd1;
     end
 
     logic settle_raw;
@@ -173,19 +158,6 @@ module clockgen (
     assign p1_b = ~p1_raw;
     assign p3   = p3_raw;
     assign p3_b = ~p3_raw;
-
-endmodule
-
-// ---------------------------------------------------------------------------
-// Hold delay on a flop-to-flop path
-// ---------------------------------------------------------------------------
-
-module hold_delay (
-    input  logic a,
-    output logic y
-);
-
-    (* keep *) sky130_fd_sc_hd__dlygate4sd3_1 delay_cell (.A(a), .X(y));
 
 endmodule
 

@@ -31,6 +31,19 @@ def test_known_code_on_a_rising_curve():
     assert log[:3] == [15, 8, 0]
 
 
+def test_prediction_read_with_its_neighbours_at_once():
+    calls = []
+    gains = curve()
+
+    def read(codes):
+        calls.append(list(codes))
+        return {code: gains[code] for code in codes}
+
+    trim.choose_code(read)
+    assert calls[0] == [15, 8, 0]
+    assert sorted(calls[1]) == [7, 9]
+
+
 def test_same_curve_reversed():
     result = trim.choose_code(reader(curve(reverse=True), []))
     assert result.code == 7
