@@ -46,7 +46,7 @@ test: pytest signoff
 
 # block testbenches at the range crossings, recorded in crossings/record.md
 crossings: all $(PYTHON)
-	python3 scripts/crossings.py -j 4
+	python3 scripts/crossings.py -j 3
 
 clean: clockgen-clean layout-clean
 	rm -rf build/signoff
