@@ -11,6 +11,9 @@
 * KLU cuts the transient's CPU time by about a quarter with the same gain
 .option klu
 
+* The 5 us largest step (against 1 us) moved the gain by 0.001 dB at tt with
+* a quarter fewer time points, so every whole-channel transient uses it.
+
 .param reset_release = 20u
 .param code          = 8
 .param amplitude     = 0.5m
@@ -25,7 +28,7 @@ xdut in_p in_m out_p out_m clk rst_n trim0 trim1 trim2 trim3 ibias vdd 0 luzpar
 
 .control
 save v(src_p) v(src_m) v(out_p) v(out_m) v(xdut.settle) vdd#branch v(xdut.xcore.ota_p) v(xdut.xcore.ota_m)
-tran 0.5u 12.5m 0 1u
+tran 0.5u 12.5m 0 5u
 rusage trantime
 set wr_singlescale
 set wr_vecnames

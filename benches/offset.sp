@@ -24,7 +24,7 @@ xdut in_p in_m out_p out_m clk rst_n trim0 trim1 trim2 trim3 ibias vdd 0 luzpar
 
 .control
 save v(out_p) v(out_m) v(xdut.settle)
-tran 0.5u 4m 0 1u
+tran 0.5u 4m 0 5u
 set wr_singlescale
 set wr_vecnames
 wrdata offset.dat v(out_p) v(out_m) v(xdut.settle)

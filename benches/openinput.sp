@@ -40,7 +40,7 @@ ckick_m   kick_m     xdut.xcore.cm  1f
 
 .control
 save v(vdd) v(xdut.settle) v(out_p) v(out_m) v(xdut.xcore.ota_p) v(xdut.xcore.ota_m) v(xdut.xcore.cp) v(xdut.xcore.cm)
-tran 0.5u 6m 0 1u
+tran 0.5u 6m 0 5u
 
 * settle release
 * Both windows assume the OTA is out of settle. If settle never falls, this

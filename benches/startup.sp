@@ -38,7 +38,7 @@ wrdata startup_op.dat v(rst_n) v(xdut.xcore.gn_p) v(xdut.xcore.gn_m) v(xdut.xcor
 alterparam ramp = 1
 reset
 save v(rst_n) v(xdut.xcore.gn_p) v(xdut.xcore.gn_m) v(xdut.xcore.gp_p) v(xdut.xcore.gp_m) v(xdut.xcore.ota_p) v(xdut.xcore.ota_m) v(xdut.xcore.vcmfb) v(xdut.xcore.vbn) v(xdut.xcore.vbp) v(xdut.xcore.vbc) v(xdut.xcore.vcm)
-tran 0.5u 12m 0 1u
+tran 0.5u 12m 0 5u
 wrdata startup.dat v(rst_n) v(xdut.xcore.gn_p) v(xdut.xcore.gn_m) v(xdut.xcore.gp_p) v(xdut.xcore.gp_m) v(xdut.xcore.ota_p) v(xdut.xcore.ota_m) v(xdut.xcore.vcmfb) v(xdut.xcore.vbn) v(xdut.xcore.vbp) v(xdut.xcore.vbc) v(xdut.xcore.vcm)
 .endc
 .end

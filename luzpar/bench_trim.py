@@ -71,7 +71,7 @@ rsrc_m   src_m in_m  100k
 .option klu
 .control
 save {SAVE}
-tran 0.5u {stop:.9g} 0 1u
+tran 0.5u {stop:.9g} 0 5u
 set wr_singlescale
 set wr_vecnames
 wrdata reading.dat {SAVE}
@@ -99,7 +99,7 @@ rsrc_m  src_m  in_m   100k
 .option klu
 .control
 save {SAVE}
-tran 0.5u {LARGE_START + 1 / post.SIGNAL:.9g} 0 1u
+tran 0.5u {LARGE_START + 1 / post.SIGNAL:.9g} 0 5u
 set wr_singlescale
 set wr_vecnames
 wrdata tones.dat {SAVE}
