@@ -24,6 +24,8 @@ Each failure met while building the channel is kept here with its cause and its 
 
 **Differential DC at the OTA outputs after settle.** At ff_hot, code 6 and 2 mVpp, ota_p averaged 0.791 V and ota_m 0.762 V over a whole 100 Hz period with no mismatch, so varactors A1 and A2 tracked about 15 mV apart and the even harmonics no longer cancelled. When settle falls, the OTA gates keep the charge that they hold at that instant, and the chopper-side Cin plates then hold the input of that instant. The stored charge acts as a fixed input to the OTA, so its outputs carry the input at release times the Cin/Cf gain as DC, which decays only through the pseudo-resistors (about 0.2 s at ff_hot, seconds at tt). A transmission gate in chopper_in now joins the two plates while settle is high, so the gates store the input common mode alone. In a copy of the core with ideal phases (ff_hot, code 6, 2 mVpp, settle released at 0.3 ms, run outside the sign-off, schematic) the differential DC over a 100 Hz period fell from 3.4 mV to 0.06 mV, and the channel bench reads 0.06 mV at ff_hot and the mid code (schematic).
 
+**OTA pMOS tail out of room at ss_cold.** The headroom bench read 41.1 mV at ss_cold and code 15, and 43.2 mV already at code 0, on the OTA's pMOS tail, whose Vsd is the Vsg of the pMOS bias diode less the Vsg of the input pair. Capping the top tap could not help. The pMOS bias units (diode, sourced outputs and the cmfb tail) now use L = 20 um instead of 15 um, which raises the diode's Vsg. The headroom bench then reads 58.7 mV at ss_cold, 67.1 mV at tt and 63.2 mV at ff_hot, and the loop, cmloop and sfin_bw benches stay met (91.5 degrees, 57.1 degrees and 20.6 kHz at ff_hot, schematic).
+
 1.2 Demodulator path
 --------------------
 
@@ -80,7 +82,9 @@ The next step is to widen the lower steps at tt towards the 0.6 dB limit and to 
 
 **Flop faults in mismatch samples.** In offset samples 3, 5 and 7 settle never fell, so the measurement code stopped them. Saving the clock generator's state in sample 3 (a copy of the offset deck with more nodes saved, run outside the sign-off, tt, schematic) showed flops losing their state at a clock edge with no cause in the logic: trim_sync and the count fell to 0 together while rst_n stayed at 1.8 V. A copy of the clockgen_phases deck with mismatch on, run outside the sign-off for 2.5 ms at tt over ten samples, showed the same kind of fault in two of them (a Johnson state skipped or repeated). The default charge tolerance of 1e-14 C is above the charge on a kit cell's internal node (about 1 fF, 2e-15 C at 1.8 V), so the truncation-error control does not limit the step across a cell's edge, and a latch can be solved into the wrong state. The failing clock-generator-only sample runs clean at chgtol 1e-15 and at 1e-16, at 2.4 and 3.4 times the CPU time. Gear integration let settle fall in offset samples 3, 5 and 7 but still left count faults in sample 3. A variant of the logic in which every register is read through a copy taken on the opposite clock edge still showed count faults in two of twelve clock-generator-only samples, so that change was not kept. The fault is numerical. Every run of the channel configuration now sets chgtol 1e-16, and all 10 offset samples give a figure, from -7.5 uV to +3.2 uV with a sigma of 3.8 uV (offset bench, schematic, tt). Samples 3, 5 and 7 read -6.4 uV, -4.1 uV and -2.2 uV.
 
-**Whole-channel cost over the plan.** At chgtol 1e-16 the channel bench costs 82.5 s of CPU for each simulated ms at tt and 87.6 s at ss_cold with the Sparse solver, against 12 s planned (channel bench, schematic, one thread each on a shared machine). The clock generator is most of it, because its bench alone costs 62 s to 74 s for each ms at the same tolerance. KLU brings the channel to 59.3 s at tt and 68.8 s at ss_cold with the gain unchanged to 0.001 dB, and every whole-channel transient now uses it. Device bypass gave a further 12% at tt but moved the gain by 0.059 dB, so it is not used. The budget is still missed by about five times.
+**Hold cells removed.** The single hold cells on flop-to-flop paths cured a skipped counter state at ss_cold in the first cut, where the chopper phases came from a delay line. A copy of the new clock generator without them ran clean over 10 mismatch samples of 2.5 ms at ss_cold and 10 at ff_hot, at chgtol 1e-16 (clock generator alone, run outside the sign-off: no skipped state, settle at 32.18 clk periods, gaps of 31249 ns). They also drew about 0.7 uA at ss_cold, against 0.02 uA for the rest of the clock generator. They are removed, and the netlist is 59 kit cells. The clock generator bench reads 31249 ns as the smallest gap, no fault, and 0.020 uA at ss_cold (clockgen_phases bench, schematic, tt, ss_cold and ff_hot).
+
+**Whole-channel cost over the plan.** At chgtol 1e-16 the channel bench costs 82.5 s of CPU for each simulated ms at tt and 87.6 s at ss_cold with the Sparse solver, against 12 s planned (channel bench, schematic, one thread each on a shared machine). The clock generator is most of it, because its bench alone costs 62 s to 74 s for each ms at the same tolerance. KLU brings the channel to 59.3 s at tt and 68.8 s at ss_cold with the gain unchanged to 0.001 dB, and every whole-channel transient now uses it. Device bypass gave a further 12% at tt but moved the gain by 0.059 dB, so it is not used. A largest step of 5 us instead of 1 us left the gain within 0.001 dB at tt (47.753 dB against 47.754 dB, channel bench, extracted core, two runs side by side) with 24% fewer time points and 10% less CPU, so every whole-channel transient uses it. The channel, zin and trim tones are now measured from 2.5 ms, the trim bench runs its 1 mVpp and 2 mVpp periods in one transient, and the trim procedure reads its predicted code with both neighbours in one run. The budget is still missed by about five times.
 
 1.4 Measurement code
 --------------------
