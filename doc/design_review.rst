@@ -113,3 +113,53 @@ A second reading of the plan found three more cases. They were checked against t
      - The trim bench chooses the code at 27 C and 1.8 V on the corner's process, then measures the part with that code at the corner's own temperature and supply.
      - trim bench at every corner
      - Open: code 6 was chosen at every corner, and with it the 1 mVpp gain at the corners' own temperature and supply is 48.43 dB at tt, 47.24 dB at ss_cold and 49.24 dB at ff_hot, 0.24 dB above the limit (trim bench tone deck, schematic).
+
+3 Findings on the first cut and the new clock scheme
+====================================================
+
+The first cut was read netlist by netlist, with runs outside the sign-off on its landed netlist, and the new clock scheme was reviewed against the specification and the plan by a reviewer who had no part in it. The findings and what the covering runs show are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 22 22 22
+
+   * - Id
+     - Failing case
+     - Fix
+     - Covered by
+     - Result now
+   * - R12
+     - At ff_hot and code 6 the varactors track in weak inversion, and the hold nodes show H2 at -12.6 dB and H3 at -27 dB. Channel THD is -27.0 dB at ff_hot and -39.5 dB at tt.
+     - A MIM capacitor on each floating gate holds the boost near 11 dB at the top of the curve, the varactors are 272 um, and the code that gives 48 dB sits on the flat upper part of the gain curve. The lower codes give the span.
+     - trim bench (thd) at every corner, demod block bench (THD at 45 mV a side, gain against common mode at every code)
+     - @R12@
+   * - R13
+     - ota_p and ota_m differ by 29 mV on average over a 100 Hz period at ff_hot with no mismatch, so A1 and A2 track 15 mV apart and H2 does not cancel.
+     - The cause is the charge that the OTA gates keep when settle falls, which holds a sample of the input. The chopper plates are now joined while settle is high.
+     - channel bench, own row ota_dc (at most 5 mV)
+     - @R13@
+   * - R14
+     - A code chosen at 27 C and 1.8 V drifts by 1.2 dB to 49.24 dB at ff_hot.
+     - The ladder stands on a varactor threshold replica, so vcm less the threshold holds over temperature and supply, and the operating point sits on the flatter part of the curve (R12).
+     - trim bench at every corner, code chosen at 27 C and 1.8 V
+     - @R14@
+   * - R15
+     - The 48-cell delay line doubles the clock generator's cost, and flops take wrong states at the default charge tolerance, so 3 of 10 offset samples give no value.
+     - The chopper phases open on the falling clock edge, so every gap is half a clk period with no delay line, and every run of the channel configuration sets chgtol 1e-16.
+     - offset bench (10 samples), clockgen_phases bench at every corner, channel bench's CPU time
+     - @R15@
+   * - R16
+     - A re-settle of 32 clk periods after a code change would cover every reading of the codes and trim benches.
+     - settle rises for 6 clk periods after a change of the synchronised code.
+     - codes bench (code_fall), trim bench
+     - @R16@
+   * - R17
+     - The whole channel costs 58 s of CPU for each simulated ms against 12 s planned.
+     - KLU, a 5 us largest step, no delay line and no hold cells, and shorter transients in the channel, zin and trim benches.
+     - channel bench's CPU time, CI's time on a clean clone
+     - @R17@
+   * - R18
+     - Removing every delay cell would also remove the hold cells that cured a skipped counter state at ss_cold.
+     - The hold cells were removed only after a copy without them ran clean over 10 mismatch samples of 2.5 ms at ss_cold and at ff_hot.
+     - clockgen_phases bench at every corner, offset bench's 10 samples
+     - @R18@
