@@ -23,10 +23,11 @@ xp4 in_m ch2_b out_p vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 as=1.74 ad=1.74 ps=1
 * The OTA gates keep the charge that they hold when settle falls. With the
 * plates joined, that charge holds no sample of the input, so the OTA output
 * starts with no differential DC, which would otherwise decay only through
-* the pseudo-resistors over seconds. Ron is up to 250 kOhm at ss_cold, about 1 us
-* against Cin.
-xsn out_p settle   out_m vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xsp out_p settle_b out_m vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+* the pseudo-resistors over seconds. The chopper still drives the plates
+* through the source resistance, so Ron must be far below 200 kOhm: 40 um
+* gives about 6 kOhm at ss_cold, where 1 um left 55% of the input stored.
+xsn out_p settle   out_m vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 as=11.6 ad=11.6 ps=80.58 pd=80.58
+xsp out_p settle_b out_m vdd sky130_fd_pr__pfet_01v8 w=40 l=0.15 as=11.6 ad=11.6 ps=80.58 pd=80.58
 
 * Estimated wire loads
 cw_in_p  in_p  vss 3f
