@@ -22,7 +22,7 @@ Each failure met while building the channel is kept here with its cause and its 
 
 **cmfb error pair out of room at the low codes.** The first error pair was an nfet_01v8_lvt pair with its gates at vcm and at the replica outputs, 0.24 V to 0.42 V at codes 0 and 8. Its common source then sat within 25 mV of ground, the two-unit tail left saturation, and at code 0 the tail carried about 2 nA, so the common-mode loop was lost and the OTA output sat at 0.58 V (headroom bench, schematic, tt). The pair is now a pfet_01v8_lvt pair with a 50 nA tail from vdd. Its replica side is folded onto vcmfb through an nMOS mirror, which keeps the loop's sign. A plain pfet_01v8 pair left its tail 80 mV out of saturation at ss_cold and code 15, hence the lvt devices. The smallest margin in cmfb is now above 42 mV at every corner and code, and the common-mode loop keeps 63.6 degrees at tt and 73.8 degrees at ss_cold (cmloop bench, schematic, with the 2:3 fold below). With a 1:1 fold the pair sat 2:1 out of balance, because the fixed sink and the 1:16 tail mirror leave about 18 nA for it to supply, and the sensed common mode was 26 mV above vcm at tt. The channel's mid-code gain rose to 50.2 dB, outside 46 dB to 50 dB (channel bench, schematic, tt). The fold is now 2:3, which gives -2 mV at tt, -31 mV at ss_cold and +15 mV at ff_hot in the operating point with the phases held, and the trim absorbs what is left.
 
-**Differential DC at the OTA outputs after settle.** At ff_hot, code 6 and 2 mVpp, ota_p averaged 0.791 V and ota_m 0.762 V over a whole 100 Hz period with no mismatch, so varactors A1 and A2 tracked about 15 mV apart and the even harmonics no longer cancelled. When settle falls, the OTA gates keep the charge that they hold at that instant, and the chopper-side Cin plates then hold the input of that instant. The stored charge acts as a fixed input to the OTA, so its outputs carry the input at release times the Cin/Cf gain as DC, which decays only through the pseudo-resistors (about 0.2 s at ff_hot, seconds at tt). A transmission gate in chopper_in now joins the two plates while settle is high, so the gates store the input common mode alone. In a copy of the core with ideal phases (ff_hot, code 6, 2 mVpp, settle released at 0.3 ms, run outside the sign-off, schematic) the differential DC over a 100 Hz period fell from 3.4 mV to 0.06 mV, and the channel bench reads 0.06 mV at ff_hot and the mid code (schematic).
+**Differential DC at the OTA outputs after settle.** At ff_hot, code 6 and 2 mVpp, ota_p averaged 0.791 V and ota_m 0.762 V over a whole 100 Hz period with no mismatch, so varactors A1 and A2 tracked about 15 mV apart and the even harmonics no longer cancelled. When settle falls, the OTA gates keep the charge that they hold at that instant, and the chopper-side Cin plates then hold the input of that instant. The stored charge acts as a fixed input to the OTA, so its outputs carry the input at release times the Cin/Cf gain as DC, which decays only through the pseudo-resistors (about 0.2 s at ff_hot, seconds at tt). A transmission gate in chopper_in now joins the two plates while settle is high, so the gates store the input common mode alone. In a copy of the core with ideal phases (ff_hot, code 6, 2 mVpp, settle released at 0.3 ms, run outside the sign-off, schematic) the differential DC over a 100 Hz period fell from 3.4 mV to 0.06 mV, and the channel bench reads 0.06 mV at ff_hot and the mid code (schematic). The first plate short was 1 um wide. At ss_cold its Ron of up to 250 kOhm stood against the 100 kOhm source resistors, through which the chopper still drives the plates during settle, so about half of the input stayed stored and the sign-off run read 18.3 mV at ss_cold (2.3 mV at tt, 0.18 mV at ff_hot, channel bench, extracted core). At 40 um it is about 6 kOhm, and a copy of the core with ideal phases at ss_cold (run outside the sign-off, schematic) moved the differential DC after release by 17 mV towards zero against the 1 um short.
 
 **OTA pMOS tail out of room at ss_cold.** The headroom bench read 41.1 mV at ss_cold and code 15, and 43.2 mV already at code 0, on the OTA's pMOS tail, whose Vsd is the Vsg of the pMOS bias diode less the Vsg of the input pair. Capping the top tap could not help. The pMOS bias units (diode, sourced outputs and the cmfb tail) now use L = 20 um instead of 15 um, which raises the diode's Vsg. The headroom bench then reads 58.7 mV at ss_cold, 67.1 mV at tt and 63.2 mV at ff_hot, and the loop, cmloop and sfin_bw benches stay met (91.5 degrees, 57.1 degrees and 20.6 kHz at ff_hot, schematic).
 
