@@ -16,57 +16,64 @@ Luzpar is one ECG lead of a wearable biopotential sensor hub, built as a hard ma
 
 ## Results
 
-The table gives every row of the locked specification and the project's own rows, with the figure of the last full sign-off run at each corner it names. Every figure comes from the schematic with estimated wire loads, simulated in ngspice with the clock generator as kit cells, in a run made before the demodulator core was resized and drawn. The drawn core and its figures are given in the next section. A row marked pending is listed in `signoff/pending` with its reason.
+The table gives every row of the locked specification and the project's own rows at each corner that the row names. Unless the Source column says otherwise, a figure comes from the sign-off run `signoff run signoff/luzpar.toml` on a clean clone of commit "Check for Magic in CI", with the demodulator core extracted from its layout and every other block as its schematic, the clock generator as kit cells. That run was stopped after its channel, codes (tt and ss_cold), trim (tt and ff_hot), noise, offset and block benches had finished, because it showed the OTA differential DC over its limit at ss_cold (below). The plate short in chopper_in was then widened from 1 um to 40 um, and the figures of the later sign-off run are not in this table. A row marked pending is listed in `signoff/pending` with its reason.
 
-The figures below come from one sign-off run of this design on a clean clone (`signoff run signoff/luzpar.toml`, commit "Note the zin time-out"), except the phase gaps, which come from the clock generator bench on the netlist whose chopper phases open on the falling clock edge, at chgtol 1e-16.
-
-The demodulator core and trim ladder were then changed (MIM gate capacitors, 272 um varactors, a ladder on two threshold replicas). The rows trim_step, trim_range, code_fall, sfin_bandwidth, demod_thd and headroom come from single-bench runs of that netlist (`signoff sim ... --corner X`, schematic, commit "Move the trimmed code onto the flat part of the varactor curve"). Every other row still gives the first cut's figures, and the channel, trim and noise benches have not been re-run on the new core.
-
-| Row | Limit | tt | ss_cold | ff_hot | Bench | Status |
+| Row | Limit | tt | ss_cold | ff_hot | Source | Status |
 |---|---|---|---|---|---|---|
-| function_tt | 46 to 50 dB | 49.40 | | | channel | met |
-| function | 44 to 52 dB | 49.40 | 48.44 | 49.98 | channel | met |
-| trimmed_gain | 47 to 49 dB | | | | trim | pending, not re-run on the new core |
-| demod_gain | at least 6 dB | 9.40 | 8.44 | 9.98 | channel | met |
-| demod_gain_stretch | at least 8 dB | 9.40 | 8.44 | 9.98 | channel | stretch, met |
-| trim_step | at most 1 dB | 0.57 | 0.95 | 0.50 | codes | met |
-| trim_range | at least 6 dB | 6.79 | 7.74 | 5.96 | codes | pending |
-| thd | below -40 dB | | | | trim | pending, not re-run on the new core |
-| noise (estimate) | at most 5 uVrms | 2.04 | 2.23 | 2.14 | noise | met |
-| noise_stretch (estimate) | at most 3 uVrms | 2.04 | 2.23 | 2.14 | noise | stretch, met |
-| offset | within +-100 uV | -5.6 to +1.0 (7 of 10 samples) | | | offset | pending: 3 samples stopped by flop faults of the simulation |
-| zin | at least 30 MOhm | 77.0 | 72.1 | 101.2 | zin | met |
-| supply_current | at most 5 uA | 3.42 | | | channel | met |
-| loop_pm | at least 60 deg | 92.1 | 92.8 | 91.5 | loop | met |
-| cmloop_pm | at least 45 deg | 63.6 | 73.8 | 57.5 | cmloop | met |
-| startup | at most 10 ms | 0 | 0 | 0 | startup | met |
+| function_tt | 46 to 50 dB | 47.75 | | | channel, extracted | met |
+| function | 44 to 52 dB | 47.75 | 47.42 | 48.02 | channel, extracted | met |
+| trimmed_gain | 47 to 49 dB | 48.09 (code 9) | not reached | 48.34 (code 9) | trim, extracted | met at tt and ff_hot |
+| demod_gain | at least 6 dB | 7.75 | 7.42 | 8.02 | channel, extracted | met |
+| demod_gain_stretch | at least 8 dB | 7.75 | 7.42 | 8.02 | channel, extracted | stretch, missed at tt and ss_cold |
+| trim_step | at most 1 dB | 0.55 | 0.84 | 0.50 | codes, extracted (ff_hot: schematic core and first-cut clock generator, single-bench run) | met |
+| trim_range | at least 6 dB | 6.52 | 7.05 | 5.96 | codes, extracted (ff_hot: schematic core and first-cut clock generator, single-bench run) | pending at ff_hot |
+| thd | below -40 dB | -41.8 | not reached | -42.4 | trim, extracted | met at tt and ff_hot |
+| noise (estimate) | at most 5 uVrms | 2.12 | 2.08 | 2.24 | noise, schematic | met |
+| noise_stretch (estimate) | at most 3 uVrms | 2.12 | 2.08 | 2.24 | noise, schematic | stretch, met |
+| offset | within +-100 uV | -6.6 to +30.1 (10 of 10 samples) | | | offset, extracted | met |
+| zin | at least 30 MOhm | 77.0 | 72.1 | 101.2 | zin, first cut's sign-off run | met in the first cut |
+| supply_current | at most 5 uA | 3.44 | | | channel, extracted | met |
+| loop_pm | at least 60 deg | 92.1 | 92.8 | 91.5 | loop, schematic | met |
+| cmloop_pm | at least 45 deg | 63.2 | 72.8 | 57.1 | cmloop, schematic | met |
+| startup | at most 10 ms | 0 | 0 | 0 | startup, first cut's sign-off run | met in the first cut |
 | model_agreement | at most 0.5 dB | | | | model | pending, not built |
 | logic_bench, logic_reset | 0 | | | | logic | pending, not built |
 | setup_slack, hold_slack, route_violations | at least 0 ns, 0 | | | | flow | pending, not built |
 | cin_over_cf (own) | 39.99 to 40.01 dB | 40.00 | 40.00 | 40.00 | caps | met |
-| sfin_bandwidth (own) | 16 to 28 kHz | 21.62 | 21.76 | 20.58 | sfin_bw | met |
-| demod_thd (own) | below -40 dB | -60.2 | -65.2 | -68.8 | demod | met |
-| chopper_ron (own) | at most 20 kOhm | 1.28 | 12.16 | 0.44 | chopper | met |
-| nonoverlap (own) | at least 5 ns | 31249 | 31249 | 31249 | clockgen_phases | met |
-| code_fall (own) | at most 0.2 dB | 0.001 | 0.002 | 0.004 | codes | met |
-| headroom (own) | at least 50 mV | 76.7 | 41.1 | 75.2 | headroom | pending |
-| open_input_loop_gain (own) | at most 0.9 | 0.81 | | | openinput | met (tt only) |
+| sfin_bandwidth (own) | 16 to 28 kHz | 21.01 | 21.19 | 19.96 | sfin_bw, schematic | met |
+| demod_thd (own) | below -40 dB | -52.3 | -51.7 | -52.2 | demod, extracted | met |
+| chopper_ron (own) | at most 20 kOhm | 1.28 | 12.16 | 0.44 | chopper, schematic | met |
+| nonoverlap (own) | at least 5 ns | 31249 | 31249 | 31249 | clockgen_phases, schematic (ss_cold and ff_hot: single-bench run) | met |
+| code_fall (own) | at most 0.2 dB | 0.003 | 0.002 | 0.004 | codes, extracted (ff_hot: schematic core and first-cut clock generator, single-bench run) | met |
+| headroom (own) | at least 50 mV | 67.1 | 58.7 | 63.2 | headroom, schematic, single-bench run | met |
+| ota_dc (own) | at most 5 mV | 2.26 | 18.3 | 0.18 | channel, extracted, 1 um plate short | missed at ss_cold with the 1 um short |
+| trim_reading_gap (own) | at most 0.1 dB | 0.006 | | | trim, extracted | met (tt only) |
+| open_input_loop_gain (own) | at most 0.9 | 0.81 | | | openinput, first cut's sign-off run | met in the first cut (tt only) |
 
-In 3 of the 10 offset samples the clock generator, simulated as kit cells at ngspice's default charge tolerance, took wrong flop states, so settle never fell and the measurement code stopped those runs. The fault is numerical: a clock-generator-only sample that fails the same way runs clean at a tenfold tighter charge tolerance (design notes, section on flop faults). The row stays open until the whole channel can run at that tolerance.
+The OTA differential DC at ss_cold (18.3 mV) came from the 1 um plate short, whose Ron stood against the 100 kOhm source resistors, so about half of the input at the instant settle fell stayed stored on the OTA gates (design notes, OTA group). The short is now 40 um. The ss_cold trim run, and the zin, startup and openinput runs, had not finished when that sign-off run was stopped, so their figures above come from the first cut or are missing.
+
+The trim procedure chose code 9 at tt and at ff_hot, at 27 C and 1.8 V, and the part then kept that code at the corner's own temperature and supply. At tt its reading (48.098 dB, DC steps) and the 100 Hz gain at 1 mVpp (48.092 dB) differ by 0.006 dB. The whole offset spread comes from 10 fixed-seed mismatch samples at tt, and every sample gave a figure at chgtol 1e-16.
 
 The noise figure is an estimate: ngspice has no periodic noise analysis, so the bench runs .noise on the schematic with the chopper and switches held in one phase, and the project's folding model moves, folds and integrates it (noise bench). The source resistors are noiseless in that run, and their own noise over the band is 0.70 uVrms at tt (noise bench).
 
-The channel bench at tt took 760 s of transient analysis for 13 ms of simulated time, 58 s for each simulated ms, in that sign-off run with eight runs sharing eight cores, on the netlist with the delay line and at the default charge tolerance. The netlist without the delay line, at chgtol 1e-16, was then timed outside the sign-off, one thread for each run, on a machine whose eight cores carried four to eight ngspice runs throughout (the other runs of this measurement, the clock generator bench and whole-channel runs of other work). The following table gives the channel bench's transient analysis time for 13 ms (schematic, mid code).
+Every block bench was also run at the crossings of the specification's ranges (ss at 0 C with 1.98 V, ff at 70 C with 1.62 V, ss with low resistors and capacitors, ff with high ones) by `make crossings`, which writes `crossings/record.md`. Every row fed by those benches was met there.
 
-| Corner | Solver | CPU (s) | CPU per ms (s) | gain_db |
+### Simulation cost
+
+The channel's transient CPU time is given in the following table, for the channel bench at the mid code with the clock generator as kit cells at chgtol 1e-16. The plan allows 12 s for each simulated ms.
+
+| Netlist and settings | Corner | CPU per simulated ms (s) | Load on the 8 cores | Run |
 |---|---|---|---|---|
-| tt | Sparse | 1073 | 82.5 | 49.407 |
-| ss_cold | Sparse | 1138 | 87.6 | 48.423 |
-| tt | KLU | 771 | 59.3 | 49.407 |
-| ss_cold | KLU | 894 | 68.8 | 48.422 |
-| tt | KLU, bypass=1 | 676 | 52.0 | 49.348 |
+| First cut, delay line, default chgtol, Sparse | tt | 58 | 8 runs (sign-off run) | first cut's sign-off run |
+| No delay line, Sparse | tt | 82.5 | 4 to 8 runs | channel bench alone, schematic core |
+| No delay line, Sparse | ss_cold | 87.6 | 4 to 8 runs | channel bench alone, schematic core |
+| No delay line, KLU | tt | 59.3 | 5 to 8 runs | channel bench alone, schematic core |
+| No delay line, KLU | ss_cold | 68.8 | 5 to 8 runs | channel bench alone, schematic core |
+| No hold cells, KLU, 5 us largest step | tt | 84.6 | 5 runs | channel bench alone, extracted core |
+| No hold cells, KLU, 5 us largest step | tt | 87.6 | 8 runs (sign-off run) | sign-off run, extracted core |
+| No hold cells, KLU, 5 us largest step | ss_cold | 90.8 | 8 runs (sign-off run) | sign-off run, extracted core |
 
-KLU moves the gain by less than 0.001 dB and settle falls at the same instant, so every whole-channel transient now uses it. Device bypass saves a further 12% but moves the gain by 0.059 dB and the output common mode by 13 mV, so it is not used. The noise bench keeps the Sparse solver, because KLU breaks .noise. The plan allows 12 s for each ms, so the channel is still about five times over it. The clock generator bench alone costs 62 s to 74 s for each simulated ms over the three corners at the same tolerance, so most of the channel's cost is still the clock generator as kit cells at chgtol 1e-16.
+The figures move with the load on the machine by up to half, so only rows taken side by side compare. KLU cut the channel's time by a quarter with the gain unchanged to 0.001 dB. A 5 us largest step cut a further 10% (gain within 0.001 dB, side by side with 1 us). The clock generator's own bench costs 62 s to 74 s for each ms, so it is still most of the channel's cost, and the channel stays about seven times over the plan. The sign-off run of the channel configuration takes about 75 minutes on eight cores, against the 60 minutes allowed for CI, so the CPU budget and CI's time remain open.
 
 ## Demodulator core layout
 
@@ -105,14 +112,14 @@ The channel bench took 1,449 s of transient analysis with the extracted core and
 
 The project needs the sign-off command `signoff`, which is installed on the design machines with ngspice, Yosys and the SKY130 PDK under `$PDK_ROOT`. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the list in `signoff/pending`, with its reason.
 
-Two commands do all the set-up. The first builds the clock generator netlist and a Python environment, then simulates the whole channel at the typical corner and prints its gain. The second runs the tests that CI runs: the Python tests, then `signoff run` on each configuration in `signoff/`.
+Two commands do all the set-up. The first builds the clock generator netlist, the demodulator core's layout and a Python environment, then simulates the whole channel at the typical corner and prints its gain. The second runs the tests that CI runs: the Python tests, then `signoff run` on each configuration in `signoff/`.
 
 ```
 make channel
 make test
 ```
 
-CI runs `.ci/run`, which calls `make test` in a fresh clone.
+CI runs `.ci/run`, which calls `make test` in a fresh clone. `make crossings` runs the block testbenches at the crossings of the specified ranges and rewrites `crossings/record.md`; it is not part of CI.
 
 ## Layout of the repository
 
@@ -127,3 +134,4 @@ CI runs `.ci/run`, which calls `make test` in a fresh clone.
 | signoff | Sign-off configuration, the locked limits and the pending list |
 | tests | Python tests, with their inputs in tests/cases |
 | doc | Design review record, design notes and the layout picture |
+| crossings | Corners at the crossings of the specified ranges and the record of their last run |
