@@ -84,7 +84,7 @@ The next step is to widen the lower steps at tt towards the 0.6 dB limit and to 
 
 **Hold cells removed.** The single hold cells on flop-to-flop paths cured a skipped counter state at ss_cold in the first cut, where the chopper phases came from a delay line. A copy of the new clock generator without them ran clean over 10 mismatch samples of 2.5 ms at ss_cold and 10 at ff_hot, at chgtol 1e-16 (clock generator alone, run outside the sign-off: no skipped state, settle at 32.18 clk periods, gaps of 31249 ns). They also drew about 0.7 uA at ss_cold, against 0.02 uA for the rest of the clock generator. They are removed, and the netlist is 59 kit cells. The clock generator bench reads 31249 ns as the smallest gap, no fault, and 0.020 uA at ss_cold (clockgen_phases bench, schematic, tt, ss_cold and ff_hot).
 
-**Whole-channel cost over the plan.** At chgtol 1e-16 the channel bench costs 82.5 s of CPU for each simulated ms at tt and 87.6 s at ss_cold with the Sparse solver, against 12 s planned (channel bench, schematic, one thread each on a shared machine). The clock generator is most of it, because its bench alone costs 62 s to 74 s for each ms at the same tolerance. KLU brings the channel to 59.3 s at tt and 68.8 s at ss_cold with the gain unchanged to 0.001 dB, and every whole-channel transient now uses it. Device bypass gave a further 12% at tt but moved the gain by 0.059 dB, so it is not used. A largest step of 5 us instead of 1 us left the gain within 0.001 dB at tt (47.753 dB against 47.754 dB, channel bench, extracted core, two runs side by side) with 24% fewer time points and 10% less CPU, so every whole-channel transient uses it. The channel, zin and trim tones are now measured from 2.5 ms, the trim bench runs its 1 mVpp and 2 mVpp periods in one transient, and the trim procedure reads its predicted code with both neighbours in one run. The budget is still missed by about five times.
+**Whole-channel cost over the plan.** At chgtol 1e-16 the channel bench costs 82.5 s of CPU for each simulated ms at tt and 87.6 s at ss_cold with the Sparse solver, against 12 s planned (channel bench, schematic, one thread each on a shared machine). The clock generator is most of it, because its bench alone costs 62 s to 74 s for each ms at the same tolerance. KLU brings the channel to 59.3 s at tt and 68.8 s at ss_cold with the gain unchanged to 0.001 dB, and every whole-channel transient now uses it. Device bypass gave a further 12% at tt but moved the gain by 0.059 dB, so it is not used. A largest step of 5 us instead of 1 us left the gain within 0.001 dB at tt (47.753 dB against 47.754 dB, channel bench, extracted core, two runs side by side) with 24% fewer time points and 10% less CPU, so every whole-channel transient uses it. The channel, zin and trim tones are now measured from 2.5 ms, the trim bench runs its 1 mVpp and 2 mVpp periods in one transient, and the trim procedure reads its predicted code with both neighbours in one run. The budget is still missed: inside the sign-off run, with the extracted core and eight runs on eight cores, the channel costs 87.6 s for each ms at tt and 90.8 s at ss_cold (channel bench), about seven times the plan.
 
 1.4 Measurement code
 --------------------
