@@ -137,7 +137,7 @@ The first cut was read netlist by netlist, with runs outside the sign-off on its
      - ota_p and ota_m differ by 29 mV on average over a 100 Hz period at ff_hot with no mismatch, so A1 and A2 track 15 mV apart and H2 does not cancel.
      - The cause is the charge that the OTA gates keep when settle falls, which holds a sample of the input. The chopper plates are now joined while settle is high.
      - channel bench, own row ota_dc (at most 5 mV)
-     - The channel bench read 2.26 mV at tt, 18.3 mV at ss_cold and 0.18 mV at ff_hot with a 1 um plate short (extracted core). At ss_cold that short's Ron stood against the source resistors, so it is now 40 um; its ss_cold figure comes from the later sign-off run.
+     - The channel bench read 2.26 mV at tt, 18.3 mV at ss_cold and 0.18 mV at ff_hot with a 1 um plate short (extracted core). At ss_cold that short's Ron stood against the source resistors, so it is now 40 um, and the channel bench reads 0.04 mV at tt, 0.27 mV at ss_cold and 0.002 mV at ff_hot (extracted core, later sign-off run). Met.
    * - R14
      - A code chosen at 27 C and 1.8 V drifts by 1.2 dB to 49.24 dB at ff_hot.
      - The ladder stands on a varactor threshold replica, so vcm less the threshold holds over temperature and supply, and the operating point sits on the flatter part of the curve (R12).

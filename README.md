@@ -46,11 +46,11 @@ The table gives every row of the locked specification and the project's own rows
 | nonoverlap (own) | at least 5 ns | 31249 | 31249 | 31249 | clockgen_phases, schematic (ss_cold and ff_hot: single-bench run) | met |
 | code_fall (own) | at most 0.2 dB | 0.003 | 0.002 | 0.004 | codes, extracted (ff_hot: schematic core and first-cut clock generator, single-bench run) | met |
 | headroom (own) | at least 50 mV | 67.1 | 58.7 | 63.2 | headroom, schematic, single-bench run | met |
-| ota_dc (own) | at most 5 mV | 2.26 | 18.3 | 0.18 | channel, extracted, 1 um plate short | missed at ss_cold with the 1 um short |
+| ota_dc (own) | at most 5 mV | 0.04 | 0.27 | 0.002 | channel, extracted, 40 um plate short, sign-off run of commit "State the trim range figures of the extracted core" | met (2.26, 18.3 and 0.18 mV with the 1 um short) |
 | trim_reading_gap (own) | at most 0.1 dB | 0.006 | | | trim, extracted | met (tt only) |
 | open_input_loop_gain (own) | at most 0.9 | 0.81 | | | openinput, first cut's sign-off run | met in the first cut (tt only) |
 
-The OTA differential DC at ss_cold (18.3 mV) came from the 1 um plate short, whose Ron stood against the 100 kOhm source resistors, so about half of the input at the instant settle fell stayed stored on the OTA gates (design notes, OTA group). The short is now 40 um. The ss_cold trim run, and the zin, startup and openinput runs, had not finished when that sign-off run was stopped, so their figures above come from the first cut or are missing.
+The OTA differential DC at ss_cold (18.3 mV) came from the 1 um plate short, whose Ron stood against the 100 kOhm source resistors, so about half of the input at the instant settle fell stayed stored on the OTA gates (design notes, OTA group). The short is now 40 um, and the later sign-off run reads 0.04 mV at tt, 0.27 mV at ss_cold and 0.002 mV at ff_hot (channel bench, extracted core), with channel gains of 47.75 dB, 47.39 dB and 48.02 dB. The ss_cold trim run, and the zin, startup and openinput runs, had not finished when that sign-off run was stopped, so their figures above come from the first cut or are missing.
 
 The trim procedure chose code 9 at tt and at ff_hot, at 27 C and 1.8 V, and the part then kept that code at the corner's own temperature and supply. At tt its reading (48.098 dB, DC steps) and the 100 Hz gain at 1 mVpp (48.092 dB) differ by 0.006 dB. The whole offset spread comes from 10 fixed-seed mismatch samples at tt, and every sample gave a figure at chgtol 1e-16.
 
