@@ -132,7 +132,7 @@ The first cut was read netlist by netlist, with runs outside the sign-off on its
      - At ff_hot and code 6 the varactors track in weak inversion, and the hold nodes show H2 at -12.6 dB and H3 at -27 dB. Channel THD is -27.0 dB at ff_hot and -39.5 dB at tt.
      - A MIM capacitor on each floating gate holds the boost near 11 dB at the top of the curve, the varactors are 272 um, and the code that gives 48 dB sits on the flat upper part of the gain curve. The lower codes give the span.
      - trim bench (thd) at every corner, demod block bench (THD at 45 mV a side, gain against common mode at every code)
-     - Met at tt and ff_hot: THD -41.8 dB and -42.4 dB at 2 mVpp (trim bench, extracted core); the ss_cold trim run did not finish in the sign-off run that was stopped. The block bench gives -52.3 dB, -51.7 dB and -52.2 dB at code 8 and 45 mV a side (demod bench, extracted core).
+     - Met: THD -41.9 dB at tt, -41.5 dB at ss_cold and -42.5 dB at ff_hot at 2 mVpp (trim bench, extracted core, CI run). The block bench gives -52.3 dB, -51.7 dB and -52.2 dB at code 8 and 45 mV a side (demod bench, extracted core).
    * - R13
      - ota_p and ota_m differ by 29 mV on average over a 100 Hz period at ff_hot with no mismatch, so A1 and A2 track 15 mV apart and H2 does not cancel.
      - The cause is the charge that the OTA gates keep when settle falls, which holds a sample of the input. The chopper plates are now joined while settle is high.
@@ -142,12 +142,12 @@ The first cut was read netlist by netlist, with runs outside the sign-off on its
      - A code chosen at 27 C and 1.8 V drifts by 1.2 dB to 49.24 dB at ff_hot.
      - The ladder stands on a varactor threshold replica, so vcm less the threshold holds over temperature and supply, and the operating point sits on the flatter part of the curve (R12).
      - trim bench at every corner, code chosen at 27 C and 1.8 V
-     - Met at tt and ff_hot: code 9 chosen at 27 C and 1.8 V gives 48.09 dB at tt and 48.34 dB at ff_hot (trim bench, extracted core), against 49.24 dB in the first cut.
+     - Met: code 9 chosen at 27 C and 1.8 V gives 48.09 dB at tt, 47.76 dB at ss_cold and 48.34 dB at ff_hot (trim bench, extracted core, CI run), against 49.24 dB at ff_hot in the first cut.
    * - R15
      - The 48-cell delay line doubles the clock generator's cost, and flops take wrong states at the default charge tolerance, so 3 of 10 offset samples give no value.
      - The chopper phases open on the falling clock edge, so every gap is half a clk period with no delay line, and every run of the channel configuration sets chgtol 1e-16.
      - offset bench (10 samples), clockgen_phases bench at every corner, channel bench's CPU time
-     - Met: all 10 offset samples give a figure, from -6.6 uV to +30.1 uV (offset bench, extracted core, tt). Every gap is 31249 ns at tt, ss_cold and ff_hot (clockgen_phases bench, schematic).
+     - Met: all 10 offset samples give a figure, from -6.8 uV to +8.6 uV (offset bench, extracted core, tt, CI run). Every gap is 31249 ns at tt, ss_cold and ff_hot (clockgen_phases bench, schematic).
    * - R16
      - A re-settle of 32 clk periods after a code change would cover every reading of the codes and trim benches.
      - settle rises for 6 clk periods after a change of the synchronised code.
@@ -157,7 +157,7 @@ The first cut was read netlist by netlist, with runs outside the sign-off on its
      - The whole channel costs 58 s of CPU for each simulated ms against 12 s planned.
      - KLU, a 5 us largest step, no delay line and no hold cells, and shorter transients in the channel, zin and trim benches.
      - channel bench's CPU time, CI's time on a clean clone
-     - Open: 87.6 s for each simulated ms at tt and 90.8 s at ss_cold inside the sign-off run with eight runs on eight cores (channel bench, extracted core), against 12 s, and the channel configuration's sign-off run is longer than 60 minutes.
+     - Open: 87.6 s for each simulated ms at tt and 90.8 s at ss_cold inside the sign-off run with eight runs on eight cores (channel bench, extracted core), against 12 s, while the whole CI run took 49 minutes on a clean clone, within its 60 minutes.
    * - R18
      - Removing every delay cell would also remove the hold cells that cured a skipped counter state at ss_cold.
      - The hold cells were removed only after a copy without them ran clean over 10 mismatch samples of 2.5 ms at ss_cold and at ff_hot.

@@ -16,43 +16,43 @@ Luzpar is one ECG lead of a wearable biopotential sensor hub, built as a hard ma
 
 ## Results
 
-The table gives every row of the locked specification and the project's own rows at each corner that the row names. Unless the Source column says otherwise, a figure comes from the sign-off run `signoff run signoff/luzpar.toml` on a clean clone of commit "Check for Magic in CI", with the demodulator core extracted from its layout and every other block as its schematic, the clock generator as kit cells. That run was stopped after its channel, codes (tt and ss_cold), trim (tt and ff_hot), noise, offset and block benches had finished, because it showed the OTA differential DC over its limit at ss_cold (below). The plate short in chopper_in was then widened from 1 um to 40 um, and the figures of the later sign-off run are not in this table. A row marked pending is listed in `signoff/pending` with its reason.
+The table gives every row of the locked specification and the project's own rows at each corner that the row names. Every figure comes from one CI run (`.ci/run`, which runs `signoff run` on both configurations) on a clean clone of commit "State the trim range figures of the extracted core", with the demodulator core extracted from its layout, every other analog block as its schematic and the clock generator as kit cells. It finished in 49 minutes with SIGNOFF PASS for the core and SIGNOFF OPEN for the channel. A row marked pending is listed in `signoff/pending` with its reason.
 
-| Row | Limit | tt | ss_cold | ff_hot | Source | Status |
+| Row | Limit | tt | ss_cold | ff_hot | Bench | Status |
 |---|---|---|---|---|---|---|
-| function_tt | 46 to 50 dB | 47.75 | | | channel, extracted | met |
-| function | 44 to 52 dB | 47.75 | 47.42 | 48.02 | channel, extracted | met |
-| trimmed_gain | 47 to 49 dB | 48.09 (code 9) | not reached | 48.34 (code 9) | trim, extracted | met at tt and ff_hot |
-| demod_gain | at least 6 dB | 7.75 | 7.42 | 8.02 | channel, extracted | met |
-| demod_gain_stretch | at least 8 dB | 7.75 | 7.42 | 8.02 | channel, extracted | stretch, missed at tt and ss_cold |
-| trim_step | at most 1 dB | 0.55 | 0.84 | 0.50 | codes, extracted (ff_hot: schematic core and first-cut clock generator, single-bench run) | met |
-| trim_range | at least 6 dB | 6.52 | 7.05 | 5.96 | codes, extracted (ff_hot: schematic core and first-cut clock generator, single-bench run) | pending at ff_hot |
-| thd | below -40 dB | -41.8 | not reached | -42.4 | trim, extracted | met at tt and ff_hot |
-| noise (estimate) | at most 5 uVrms | 2.12 | 2.08 | 2.24 | noise, schematic | met |
-| noise_stretch (estimate) | at most 3 uVrms | 2.12 | 2.08 | 2.24 | noise, schematic | stretch, met |
-| offset | within +-100 uV | -6.6 to +30.1 (10 of 10 samples) | | | offset, extracted | met |
-| zin | at least 30 MOhm | 77.0 | 72.1 | 101.2 | zin, first cut's sign-off run | met in the first cut |
-| supply_current | at most 5 uA | 3.44 | | | channel, extracted | met |
-| loop_pm | at least 60 deg | 92.1 | 92.8 | 91.5 | loop, schematic | met |
-| cmloop_pm | at least 45 deg | 63.2 | 72.8 | 57.1 | cmloop, schematic | met |
-| startup | at most 10 ms | 0 | 0 | 0 | startup, first cut's sign-off run | met in the first cut |
+| function_tt | 46 to 50 dB | 47.75 | | | channel | met |
+| function | 44 to 52 dB | 47.75 | 47.39 | 48.02 | channel | met |
+| trimmed_gain | 47 to 49 dB | 48.09 | 47.76 | 48.34 | trim (code 9 at every corner) | met |
+| demod_gain | at least 6 dB | 7.75 | 7.39 | 8.02 | channel | met |
+| demod_gain_stretch | at least 8 dB | 7.75 | 7.39 | 8.02 | channel | stretch, met at ff_hot only |
+| trim_step | at most 1 dB | 0.55 | 0.84 | 0.48 | codes | met |
+| trim_range | at least 6 dB | 6.52 | 7.05 | 5.75 | codes | pending at ff_hot |
+| thd | below -40 dB | -41.9 | -41.5 | -42.5 | trim | met |
+| noise (estimate) | at most 5 uVrms | 2.12 | 2.08 | 2.24 | noise (schematic .noise and folding) | met |
+| noise_stretch (estimate) | at most 3 uVrms | 2.12 | 2.08 | 2.24 | noise | stretch, met |
+| offset | within +-100 uV | -6.8 to +8.6 (10 of 10 samples) | | | offset | met |
+| zin | at least 30 MOhm | 54.6 | 47.4 | 61.8 | zin | met |
+| supply_current | at most 5 uA | 3.44 | | | channel | met |
+| loop_pm | at least 60 deg | 92.1 | 92.8 | 91.5 | loop | met |
+| cmloop_pm | at least 45 deg | 63.2 | 72.8 | 57.1 | cmloop | met |
+| startup | at most 10 ms | 0 | 0 | 0 | startup | met |
 | model_agreement | at most 0.5 dB | | | | model | pending, not built |
 | logic_bench, logic_reset | 0 | | | | logic | pending, not built |
 | setup_slack, hold_slack, route_violations | at least 0 ns, 0 | | | | flow | pending, not built |
 | cin_over_cf (own) | 39.99 to 40.01 dB | 40.00 | 40.00 | 40.00 | caps | met |
-| sfin_bandwidth (own) | 16 to 28 kHz | 21.01 | 21.19 | 19.96 | sfin_bw, schematic | met |
-| demod_thd (own) | below -40 dB | -52.3 | -51.7 | -52.2 | demod, extracted | met |
-| chopper_ron (own) | at most 20 kOhm | 1.28 | 12.16 | 0.44 | chopper, schematic | met |
-| nonoverlap (own) | at least 5 ns | 31249 | 31249 | 31249 | clockgen_phases, schematic (ss_cold and ff_hot: single-bench run) | met |
-| code_fall (own) | at most 0.2 dB | 0.003 | 0.002 | 0.004 | codes, extracted (ff_hot: schematic core and first-cut clock generator, single-bench run) | met |
-| headroom (own) | at least 50 mV | 67.1 | 58.7 | 63.2 | headroom, schematic, single-bench run | met |
-| ota_dc (own) | at most 5 mV | 0.04 | 0.27 | 0.002 | channel, extracted, 40 um plate short, sign-off run of commit "State the trim range figures of the extracted core" | met (2.26, 18.3 and 0.18 mV with the 1 um short) |
-| trim_reading_gap (own) | at most 0.1 dB | 0.006 | | | trim, extracted | met (tt only) |
-| open_input_loop_gain (own) | at most 0.9 | 0.81 | | | openinput, first cut's sign-off run | met in the first cut (tt only) |
+| sfin_bandwidth (own) | 16 to 28 kHz | 21.01 | 21.19 | 19.96 | sfin_bw | met |
+| demod_thd (own) | below -40 dB | -52.3 | -51.7 | -52.2 | demod | met |
+| chopper_ron (own) | at most 20 kOhm | 1.28 | 12.16 | 0.44 | chopper | met |
+| nonoverlap (own) | at least 5 ns | 31249 | 31249 | 31249 | clockgen_phases | met |
+| code_fall (own) | at most 0.2 dB | 0.002 | 0.001 | 0.005 | codes | met |
+| headroom (own) | at least 50 mV | 67.1 | 58.7 | 63.2 | headroom | met |
+| ota_dc (own) | at most 5 mV | 0.04 | 0.27 | 0.002 | channel | met |
+| trim_reading_gap (own) | at most 0.1 dB | 0.007 | | | trim | met (tt only) |
+| open_input_loop_gain (own) | at most 0.9 | 0.81 | | | openinput | met (tt only) |
 
-The OTA differential DC at ss_cold (18.3 mV) came from the 1 um plate short, whose Ron stood against the 100 kOhm source resistors, so about half of the input at the instant settle fell stayed stored on the OTA gates (design notes, OTA group). The short is now 40 um, and the later sign-off run reads 0.04 mV at tt, 0.27 mV at ss_cold and 0.002 mV at ff_hot (channel bench, extracted core), with channel gains of 47.75 dB, 47.39 dB and 48.02 dB. The ss_cold trim run, and the zin, startup and openinput runs, had not finished when that sign-off run was stopped, so their figures above come from the first cut or are missing.
+The trim procedure chose code 9 at every corner, at 27 C and 1.8 V on the corner's process, and the part then kept that code at the corner's own temperature and supply. At tt its reading (DC steps) and the 100 Hz gain at 1 mVpp differ by 0.007 dB. Elsewhere the gap (0.22 dB at ss_cold, 0.25 dB at ff_hot) also holds the drift with temperature and supply, which the trimmed gain row judges. Every one of the 10 fixed-seed offset samples gave a figure at chgtol 1e-16.
 
-The trim procedure chose code 9 at tt and at ff_hot, at 27 C and 1.8 V, and the part then kept that code at the corner's own temperature and supply. At tt its reading (48.098 dB, DC steps) and the 100 Hz gain at 1 mVpp (48.092 dB) differ by 0.006 dB. The whole offset spread comes from 10 fixed-seed mismatch samples at tt, and every sample gave a figure at chgtol 1e-16.
+The trim range at ff_hot (5.75 dB on the extracted core, 5.96 dB on the schematic core) is the only specification row left open in this issue. The three attempts are in the design notes, and the row is in `signoff/pending`. zin fell from 77.0 MOhm to 54.6 MOhm at tt against the first cut. The cause has not been isolated, because the plate short, the new clock scheme and the bias change all came in between. It is still above its 30 MOhm limit.
 
 The noise figure is an estimate: ngspice has no periodic noise analysis, so the bench runs .noise on the schematic with the chopper and switches held in one phase, and the project's folding model moves, folds and integrates it (noise bench). The source resistors are noiseless in that run, and their own noise over the band is 0.70 uVrms at tt (noise bench).
 
@@ -70,10 +70,10 @@ The channel's transient CPU time is given in the following table, for the channe
 | No delay line, KLU | tt | 59.3 | 5 to 8 runs | channel bench alone, schematic core |
 | No delay line, KLU | ss_cold | 68.8 | 5 to 8 runs | channel bench alone, schematic core |
 | No hold cells, KLU, 5 us largest step | tt | 84.6 | 5 runs | channel bench alone, extracted core |
-| No hold cells, KLU, 5 us largest step | tt | 87.6 | 8 runs (sign-off run) | sign-off run, extracted core |
-| No hold cells, KLU, 5 us largest step | ss_cold | 90.8 | 8 runs (sign-off run) | sign-off run, extracted core |
+| No hold cells, KLU, 5 us largest step | tt | 87.6 | 8 runs (sign-off run) | sign-off run of commit "Check for Magic in CI", extracted core |
+| No hold cells, KLU, 5 us largest step | ss_cold | 90.8 | 8 runs (sign-off run) | same run |
 
-The figures move with the load on the machine by up to half, so only rows taken side by side compare. KLU cut the channel's time by a quarter with the gain unchanged to 0.001 dB. A 5 us largest step cut a further 10% (gain within 0.001 dB, side by side with 1 us). The clock generator's own bench costs 62 s to 74 s for each ms, so it is still most of the channel's cost, and the channel stays about seven times over the plan. The sign-off run of the channel configuration takes about 75 minutes on eight cores, against the 60 minutes allowed for CI, so the CPU budget and CI's time remain open.
+The figures move with the load on the machine by up to half, so only rows taken side by side compare. KLU cut the channel's time by a quarter with the gain unchanged to 0.001 dB. A 5 us largest step cut a further 10% (gain within 0.001 dB, side by side with 1 us). The clock generator's own bench costs 62 s to 74 s for each ms, so it is still most of the channel's cost, and the channel stays about seven times over the plan. The whole CI run took 49 minutes on eight cores, within the 60 minutes allowed, while the channel's CPU budget of 12 s for each ms remains open.
 
 ## Demodulator core layout
 
