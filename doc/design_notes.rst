@@ -61,7 +61,7 @@ Each failure met while building the channel is kept here with its cause and its 
    * - Replica moved to tap 1 at 20 nA, so that the lowest codes follow the threshold fully
      - no gain: code 0 stays at 0.234 V at ff_hot (ladder operating point, outside the sign-off), because a replica this deep in weak inversion falls less with temperature than the varactor's threshold
 
-The next step is to widen the lower steps at tt towards the 0.6 dB limit and to raise code 0 at ss_cold, where the first step is already 0.95 dB.
+The next step is to widen the lower steps at tt towards the 0.6 dB limit and to raise code 0 at ss_cold, where the first step is already 0.95 dB. With the drawn core, the CI run reads 5.75 dB at ff_hot, 6.52 dB at tt and 7.05 dB at ss_cold (codes bench, extracted core), so the row stays open.
 
 1.3 Chopper and clock generator
 -------------------------------
