@@ -3,7 +3,7 @@
 * Each code runs from its own operating point. For the gain curve the input
 * is a chopped DC step of +-5 mV a side, read after two read-outs. For THD at
 * codes 0, 8 and 15 the chopped envelope is a sine of 45 mV a side, held for
-* one track phase per sample, eight samples a period after one lead sample.
+* one track phase per sample, eight samples a period after one discarded first sample.
 * The hold nodes are read at the end of each read phase, so the DFT of the
 * eight differential readings gives the DTPA transfer curve's harmonics
 * without any filter in the way.
@@ -84,7 +84,7 @@ csv  svf 0 1
 vstp ips1 svf pulse({-gstep*vstep} {gstep*vstep} 62.5u {ramp} {ramp} {125u-ramp} 250u)
 vstm ims1 svf pulse({gstep*vstep} {-gstep*vstep} 62.5u {ramp} {ramp} {125u-ramp} 250u)
 
-* stepped sine, sample k held from 62.5 us + k 125 us, sample 0 is the lead
+* stepped sine, sample k held from 62.5 us + k 125 us, sample 0 is discarded
 .param root = 0.70710678
 .param s0 = {-gsine*amp*root}
 .param s1 = 0

@@ -78,7 +78,7 @@ The next step is to widen the lower steps at tt towards the 0.6 dB limit and to 
 
 **Chopper phases on the falling clock edge.** The delay line is removed. The chopper phases now close on the rising clk edge and open on the falling one, so ch1 is high from the start of p2 to the middle of p3, ch2 from the start of p4 to the middle of p1, and every gap between phases that must not overlap is half a clk period. One falling-edge flop (dfrtn_1) retimes phase1, and each chopper phase is the AND of a rising-edge flop and that flop, whose inputs never change together. p2 and p4 start on the same edge as their chopper phase, so each is gated by the driven chopper phase to close the chopper first. The netlist is 72 kit cells, the 10 hold cells included. The clock generator bench reads 31249 ns as the smallest gap at tt, ss_cold and ff_hot (clockgen_phases bench, schematic). settle falls 32 clk periods after reset and rises for 6 clk periods after a code change. The channel gain at the mid code is 49.41 dB at tt against 49.40 dB with the delay line, so the new phases leave it unchanged (channel bench, schematic).
 
-**Track phase read as starting before its chopper phase.** The clock generator bench first took the lead of ch1 over p2 (and of ch2 over p4) from interpolated crossing times. At the default reltol it read p2 and p4 starting 0.12 ns to 0.29 ns before their chopper phases at tt and ff_hot, and at reltol 1e-4 it read a steady 0.61 ns at tt but still -0.57 ns at ss_cold and -0.24 ns at ff_hot, varying from cycle to cycle. Both edges come from one clock edge, a fraction of a ns apart, and the step across that edge is coarser than that, so interpolation between steps put the crossings in either order. The bench now compares levels at the solved points instead: the lowest level of the chopper pair while either rail of its track pair is asserted. It reads 1.45 V for ch1 in p2 and 1.04 V for ch2 in p4 at tt, 1.37 V and 1.36 V at ss_cold, 1.54 V and 1.53 V at ff_hot (clockgen_phases bench, schematic, default reltol). The p2 and p4 gates take the driven chopper phase as an input, so the order does not rest on the step.
+**Track phase read as starting before its chopper phase.** The clock generator bench first took the time by which ch1 precedes p2 (and ch2 precedes p4) from interpolated crossing times. At the default reltol it read p2 and p4 starting 0.12 ns to 0.29 ns before their chopper phases at tt and ff_hot, and at reltol 1e-4 it read a steady 0.61 ns at tt but still -0.57 ns at ss_cold and -0.24 ns at ff_hot, varying from cycle to cycle. Both edges come from one clock edge, a fraction of a ns apart, and the step across that edge is coarser than that, so interpolation between steps put the crossings in either order. The bench now compares levels at the solved points instead: the lowest level of the chopper pair while either rail of its track pair is asserted. It reads 1.45 V for ch1 in p2 and 1.04 V for ch2 in p4 at tt, 1.37 V and 1.36 V at ss_cold, 1.54 V and 1.53 V at ff_hot (clockgen_phases bench, schematic, default reltol). The p2 and p4 gates take the driven chopper phase as an input, so the order does not rest on the step.
 
 **Flop faults in mismatch samples.** In offset samples 3, 5 and 7 settle never fell, so the measurement code stopped them. Saving the clock generator's state in sample 3 (a copy of the offset deck with more nodes saved, run outside the sign-off, tt, schematic) showed flops losing their state at a clock edge with no cause in the logic: trim_sync and the count fell to 0 together while rst_n stayed at 1.8 V. A copy of the clockgen_phases deck with mismatch on, run outside the sign-off for 2.5 ms at tt over ten samples, showed the same kind of fault in two of them (a Johnson state skipped or repeated). The default charge tolerance of 1e-14 C is above the charge on a kit cell's internal node (about 1 fF, 2e-15 C at 1.8 V), so the truncation-error control does not limit the step across a cell's edge, and a latch can be solved into the wrong state. The failing clock-generator-only sample runs clean at chgtol 1e-15 and at 1e-16, at 2.4 and 3.4 times the CPU time. Gear integration let settle fall in offset samples 3, 5 and 7 but still left count faults in sample 3. A variant of the logic in which every register is read through a copy taken on the opposite clock edge still showed count faults in two of twelve clock-generator-only samples, so that change was not kept. The fault is numerical. Every run of the channel configuration now sets chgtol 1e-16, and all 10 offset samples give a figure, from -7.5 uV to +3.2 uV with a sigma of 3.8 uV (offset bench, schematic, tt). Samples 3, 5 and 7 read -6.4 uV, -4.1 uV and -2.2 uV.
 

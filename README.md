@@ -1,6 +1,6 @@
 # Luzpar ECG channel
 
-Luzpar is one ECG lead of a wearable biopotential sensor hub, built as a hard macro in SKY130. It is a capacitively coupled chopper amplifier: the input chopper moves the electrode signal to 4 kHz, 10 pF input and 100 fF feedback MIM capacitors around a current-reuse telescopic OTA give 40 dB, and a demodulator of four interlaced MOS varactors brings the signal back to baseband while adding gain. Each varactor tracks the chopped signal at a set common mode with its channel grounded, then its source and drain are pulled to the supply, which empties the channel and raises the floating gate (a discrete-time parametric amplifier). The track common mode comes from a res_high_po ladder selected by a 4-bit code, which a production tester sets so that the channel gain is 48 dB. A clock generator in SystemVerilog, synthesised to sky130_fd_sc_hd cells, makes the chopping and demodulator phases from a 16 kHz clock.
+Luzpar is one ECG channel of a wearable biopotential sensor hub, built as a hard macro in SKY130. It is a capacitively coupled chopper amplifier: the input chopper moves the electrode signal to 4 kHz, 10 pF input and 100 fF feedback MIM capacitors around a current-reuse telescopic OTA give 40 dB, and a demodulator of four interlaced MOS varactors brings the signal back to baseband while adding gain. Each varactor tracks the chopped signal at a set common mode with its channel grounded, then its source and drain are pulled to the supply, which empties the channel and raises the floating gate (a discrete-time parametric amplifier). The track common mode comes from a res_high_po ladder selected by a 4-bit code, which a production tester sets so that the channel gain is 48 dB. A clock generator in SystemVerilog, synthesised to sky130_fd_sc_hd cells, makes the chopping and demodulator phases from a 16 kHz clock.
 
 ```
  in_p ─100k─┐                                     vcm (trim_ladder, trim[3:0])
@@ -52,7 +52,7 @@ The table gives every row of the locked specification and the project's own rows
 
 The trim procedure chose code 9 at every corner, at 27 C and 1.8 V on the corner's process, and the part then kept that code at the corner's own temperature and supply. At tt its reading (DC steps) and the 100 Hz gain at 1 mVpp differ by 0.007 dB. Elsewhere the gap (0.22 dB at ss_cold, 0.25 dB at ff_hot) also holds the drift with temperature and supply, which the trimmed gain row judges. Every one of the 10 fixed-seed offset samples gave a figure at chgtol 1e-16.
 
-The trim range at ff_hot (5.75 dB on the extracted core, 5.96 dB on the schematic core) is the only specification row left open in this issue. The three attempts are in the design notes, and the row is in `signoff/pending`. zin fell from 77.0 MOhm to 54.6 MOhm at tt against the first cut. The cause has not been isolated, because the plate short, the new clock scheme and the bias change all came in between. It is still above its 30 MOhm limit.
+The trim range at ff_hot (5.75 dB on the extracted core, 5.96 dB on the schematic core) is the only specification row of the channel still open, apart from those whose parts are not built yet. The three attempts are in the design notes, and the row is in `signoff/pending`. zin fell from 77.0 MOhm to 54.6 MOhm at tt against the first cut. The cause has not been isolated, because the plate short, the new clock scheme and the bias change all came in between. It is still above its 30 MOhm limit.
 
 The noise figure is an estimate: ngspice has no periodic noise analysis, so the bench runs .noise on the schematic with the chopper and switches held in one phase, and the project's folding model moves, folds and integrates it (noise bench). The source resistors are noiseless in that run, and their own noise over the band is 0.70 uVrms at tt (noise bench).
 
