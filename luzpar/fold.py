@@ -126,31 +126,45 @@ def estimate(frequency, density, chop_frequency, duty, bandwidth_3db, hold_capac
     times the chopping frequency. bandwidth_3db is the -3 dB bandwidth at the
     varactor input, whose noise bandwidth is pi/2 of it for one pole.
     """
-    frequency, density = _spectrum(frequency, density)
     if not 0 < band[0] < band[1] < chop_frequency / 2:
         raise NoiseError(f"band {band} must lie below half the chopping frequency")
+    grid = np.linspace(band[0], band[1], 400)
+    parts = output_density(frequency, density, chop_frequency, duty, bandwidth_3db, hold_capacitance, read_gain,
+                           temperature, grid, white_span)
+    total = np.trapezoid(parts.folded ** 2 + parts.flicker ** 2 + parts.read ** 2, grid)
+    return Estimate(
+        total_uvrms=math.sqrt(total) * 1e6,
+        white_nv=parts.white * 1e9,
+        folded_nv=float(parts.folded[0]) * 1e9,
+        flicker_uvrms=math.sqrt(np.trapezoid(parts.flicker ** 2, grid)) * 1e6,
+        read_uvrms=float(parts.read[0]) * math.sqrt(band[1] - band[0]) * 1e6,
+        fold_factor=float((parts.folded[0] / parts.white) ** 2),
+        folds=int(round(math.pi / 2 * bandwidth_3db / chop_frequency)),
+    )
+
+
+@dataclasses.dataclass
+class Density:
+    white: float               # V/rtHz, one-phase white floor
+    folded: np.ndarray         # V/rtHz on the grid, white floor after Eq. 9
+    flicker: np.ndarray        # V/rtHz on the grid, flicker part after the chopper
+    read: np.ndarray           # V/rtHz on the grid, read kT/C
+
+
+def output_density(frequency, density, chop_frequency, duty, bandwidth_3db, hold_capacitance, read_gain,
+                   temperature, grid, white_span=(2.0, 4.0)):
+    """Input-referred density of each part on grid (below fchop/2), from a one-phase density."""
+    frequency, density = _spectrum(frequency, density)
     if bandwidth_3db <= 0:
         raise NoiseError("the varactor input bandwidth must be positive")
     span = (frequency >= white_span[0] * chop_frequency) & (frequency <= white_span[1] * chop_frequency)
     if span.sum() < 3:
         raise NoiseError("too few points in the white span of the spectrum")
     white = float(np.median(density[span]))
+    grid = np.asarray(grid, dtype=float)
 
     flicker = np.sqrt(np.maximum(density ** 2 - white ** 2, 0.0))
-    grid = np.linspace(band[0], band[1], 400)
-    flicker_power = chopped(frequency, flicker, chop_frequency, grid) ** 2
-    noise_bandwidth = math.pi / 2 * bandwidth_3db
-    factor = track_hold_factor(grid, duty, noise_bandwidth, chop_frequency)
+    factor = track_hold_factor(grid, duty, math.pi / 2 * bandwidth_3db, chop_frequency)
     read = read_ktc_density(temperature, hold_capacitance, chop_frequency, read_gain)
-
-    folded_power = factor * white ** 2
-    total = np.trapezoid(folded_power + flicker_power + read ** 2, grid)
-    return Estimate(
-        total_uvrms=math.sqrt(total) * 1e6,
-        white_nv=white * 1e9,
-        folded_nv=math.sqrt(float(factor[0])) * white * 1e9,
-        flicker_uvrms=math.sqrt(np.trapezoid(flicker_power, grid)) * 1e6,
-        read_uvrms=read * math.sqrt(band[1] - band[0]) * 1e6,
-        fold_factor=float(factor[0]),
-        folds=int(round(noise_bandwidth / chop_frequency)),
-    )
+    return Density(white, np.sqrt(factor) * white, chopped(frequency, flicker, chop_frequency, grid),
+                   np.full_like(grid, read))
