@@ -86,6 +86,8 @@ The next step is to widen the lower steps at tt towards the 0.6 dB limit and to 
 
 **Whole-channel cost over the plan.** At chgtol 1e-16 the channel bench costs 82.5 s of CPU for each simulated ms at tt and 87.6 s at ss_cold with the Sparse solver, against 12 s planned (channel bench, schematic, one thread each on a shared machine). The clock generator is most of it, because its bench alone costs 62 s to 74 s for each ms at the same tolerance. KLU brings the channel to 59.3 s at tt and 68.8 s at ss_cold with the gain unchanged to 0.001 dB, and every whole-channel transient now uses it. Device bypass gave a further 12% at tt but moved the gain by 0.059 dB, so it is not used. A largest step of 5 us instead of 1 us left the gain within 0.001 dB at tt (47.753 dB against 47.754 dB, channel bench, extracted core, two runs side by side) with 24% fewer time points and 10% less CPU, so every whole-channel transient uses it. The channel, zin and trim tones are now measured from 2.5 ms, the trim bench runs its 1 mVpp and 2 mVpp periods in one transient, and the trim procedure reads its predicted code with both neighbours in one run. The budget is still missed: inside the sign-off run, with the extracted core and eight runs on eight cores, the channel costs 87.6 s for each ms at tt and 90.8 s at ss_cold (channel bench), about seven times the plan.
 
+**settle one period short after a second code change.** The synchronised trim code could change on the edge that ends p4 while the settle count stood at 6, which happens at the start of the eighth chopping period after reset and when a second change lands on the edge that ends the period of a first one. The count then moved on to 7 on that edge, so settle fell after the rest of that period alone (4 clk periods) and not after one more. The logic bench met it three times, twice at the start of the eighth period and once after a second change, with 48 mismatches on settle and settle_b in the RTL and 48 in the netlist (logic bench, tt, before the fix). A change now sets the count to 6 when it is 6 or above, so settle rises for 5 to 8 clk periods after every change that lands after start-up, and the bench reads no mismatch (logic bench, tt). The netlist grew from 59 to 62 kit cells.
+
 1.4 Measurement code
 --------------------
 

@@ -124,7 +124,9 @@ module clockgen (
     // Chopping periods since reset, counted at the end of p4 up to 8, which
     // is 32 clk periods. A code change sets the count back to 6 at most, so
     // settle rises again for the rest of the period and one more, and a
-    // change during start-up never shortens settle.
+    // change during start-up never shortens settle. A change on the edge
+    // where the count would leave 6 holds it at 6, because counting on to 7
+    // there ends settle one period early.
     logic [3:0] count;
     logic       count_enable;
 
@@ -133,7 +135,7 @@ module clockgen (
     always_ff @(posedge clk_core or negedge rst_n) begin
         if (!rst_n)
             count <= 4'd0;
-        else if (trim_change && count > 4'd6)
+        else if (trim_change && count >= 4'd6)
             count <= 4'd6;
         else if (!count[3] && count_enable)
             count <= count + 4'd1;
