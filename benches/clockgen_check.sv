@@ -140,7 +140,7 @@ module clockgen_check;
 
         // reset asserted mid-run, in the low half of p3
         wait_phase(3);
-        #(PERIOD / 2);
+        #(PERIOD * 3 / 4 - SAMPLE / 2);
         rst_n = 1'b0;
         wait_periods(1);
         release_reset();
