@@ -15,6 +15,7 @@ all: clockgen layout
 
 include mk/clockgen.mk
 include mk/layout.mk
+include mk/flow.mk
 
 # ----------------------------------------------------------------------------
 # Python environment
@@ -48,5 +49,5 @@ test: pytest signoff
 crossings: all $(PYTHON)
 	python3 scripts/crossings.py -j 3
 
-clean: clockgen-clean layout-clean
+clean: clockgen-clean layout-clean flow-clean
 	rm -rf build/signoff
