@@ -86,6 +86,10 @@ The next step is to widen the lower steps at tt towards the 0.6 dB limit and to 
 
 **Whole-channel cost over the plan.** At chgtol 1e-16 the channel bench costs 82.5 s of CPU for each simulated ms at tt and 87.6 s at ss_cold with the Sparse solver, against 12 s planned (channel bench, schematic, one thread each on a shared machine). The clock generator is most of it, because its bench alone costs 62 s to 74 s for each ms at the same tolerance. KLU brings the channel to 59.3 s at tt and 68.8 s at ss_cold with the gain unchanged to 0.001 dB, and every whole-channel transient now uses it. Device bypass gave a further 12% at tt but moved the gain by 0.059 dB, so it is not used. A largest step of 5 us instead of 1 us left the gain within 0.001 dB at tt (47.753 dB against 47.754 dB, channel bench, extracted core, two runs side by side) with 24% fewer time points and 10% less CPU, so every whole-channel transient uses it. The channel, zin and trim tones are now measured from 2.5 ms, the trim bench runs its 1 mVpp and 2 mVpp periods in one transient, and the trim procedure reads its predicted code with both neighbours in one run. The budget is still missed: inside the sign-off run, with the extracted core and eight runs on eight cores, the channel costs 87.6 s for each ms at tt and 90.8 s at ss_cold (channel bench), about seven times the plan.
 
+**Kit cells removed by the flow.** In the first run of the stock OpenROAD flow, global placement removed six buffers (flow log, run by hand). These were the clock buffer and the five true output buffers that the RTL instantiates with keep, and port buffering put clkdlybuf4s15_1 cells in their place, so the layout no longer held the netlist that the channel simulates. The flow now marks the RTL's kit cells dont_touch.
+
+**Kit cells left without supply.** Marked dont_touch before the floorplan, the kept cells were skipped by the power grid's global_connect (ODB-0383), and all 44 of their VPWR, VGND, VPB and VNB pins stayed open in the floorplan database, while detailed routing reported no violation. They are now marked once the power grid is built, and every supply pin of the final layout is connected. The flow then gives a worst setup slack of 18746.16 ns (slow corner, p4 output), a worst hold slack of 0.234 ns (fast corner, trim synchroniser's second stage) and no violation after detailed routing (flow bench, signoff sim at tt).
+
 1.4 Measurement code
 --------------------
 
