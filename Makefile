@@ -16,6 +16,7 @@ all: clockgen layout
 include mk/clockgen.mk
 include mk/layout.mk
 include mk/logic.mk
+include mk/flow.mk
 
 # ----------------------------------------------------------------------------
 # Python environment
@@ -49,5 +50,5 @@ test: pytest signoff
 crossings: all $(PYTHON)
 	python3 scripts/crossings.py -j 3
 
-clean: clockgen-clean layout-clean logic-clean
+clean: clockgen-clean layout-clean logic-clean flow-clean
 	rm -rf build/signoff

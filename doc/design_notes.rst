@@ -88,6 +88,10 @@ The next step is to widen the lower steps at tt towards the 0.6 dB limit and to 
 
 **settle one period short after a second code change.** The synchronised trim code could change on the edge that ends p4 while the settle count stood at 6, which happens at the start of the eighth chopping period after reset and when a second change lands on the edge that ends the period of a first one. The count then moved on to 7 on that edge, so settle fell after the rest of that period alone (4 clk periods) and not after one more. The logic bench met it three times, twice at the start of the eighth period and once after a second change, with 48 mismatches on settle and settle_b in the RTL and 48 in the netlist (logic bench, tt, before the fix). A change now sets the count to 6 when it is 6 or above, so settle rises for 5 to 8 clk periods after every change that lands after start-up, and the bench reads no mismatch (logic bench, tt). The netlist grew from 59 to 62 kit cells.
 
+**Kit cells removed by the flow.** In the first run of the stock OpenROAD flow, global placement removed six buffers (flow log, run by hand). These were the clock buffer and the five true output buffers that the RTL instantiates with keep, and port buffering put clkdlybuf4s15_1 cells in their place, so the layout no longer held the netlist that the channel simulates. The flow now marks the RTL's kit cells dont_touch.
+
+**Kit cells left without supply.** Marked dont_touch before the floorplan, the kept cells were skipped by the power grid's global_connect (ODB-0383), and all 44 of their VPWR, VGND, VPB and VNB pins stayed open in the floorplan database, while detailed routing reported no violation. They are now marked once the power grid is built, and every supply pin of the final layout is connected. The flow then gives a worst setup slack of 18746.16 ns (slow corner, p4 output), a worst hold slack of 0.234 ns (fast corner, trim synchroniser's second stage) and no violation after detailed routing (flow bench, signoff sim at tt).
+
 1.4 Measurement code
 --------------------
 
