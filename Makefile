@@ -9,7 +9,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 # benches call python3 -m luzpar..., which must find numpy and scipy
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: all channel test pytest signoff crossings clean
+.PHONY: all channel test pytest signoff crossings records plots clean
 
 all: clockgen layout
 
@@ -49,6 +49,17 @@ test: pytest signoff
 # block testbenches at the range crossings, recorded in crossings/record.md
 crossings: all $(PYTHON)
 	python3 scripts/crossings.py -j 3
+
+# model records at each corner, in records/
+records: all $(PYTHON)
+	python3 scripts/model_records.py
+
+# datasheet curves from records/; SIGNOFF_RUN names a sign-off run folder
+# (build/signoff/luzpar) whose codes bench gives the transistor points, and
+# RUN_NAME says which run that was
+plots: $(PYTHON)
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements-plots.txt
+	$(PYTHON) scripts/plot_datasheet.py $(if $(SIGNOFF_RUN),--signoff $(SIGNOFF_RUN) --name "$(RUN_NAME)")
 
 clean: clockgen-clean layout-clean logic-clean flow-clean
 	rm -rf build/signoff

@@ -119,3 +119,15 @@ The core is drawn by layout/demod_core.tcl and signed off by its own configurati
 **Core gain below 6 dB after the resizing.** With 68 um units and the MIM gate capacitors, the core gave 6.03 dB at tt, 5.53 dB at ss_cold and 6.63 dB at ff_hot (core bench, extracted), because the single-replica ladder still in the project set code 8 to 0.384 V at tt, low on the gain curve of the resized varactors. The two-replica ladder that belongs with the resizing gives 0.492 V at tt, and the core then gives 8.11 dB at tt, 8.13 dB at ss_cold and 8.04 dB at ff_hot (core bench, extracted).
 
 **Core bench figures lost.** The first core bench read the first run's measures after the second transient, when ngspice had already made a new plot, so no figure was printed. The values are now kept in variables. Under the planted circuit fault the differential gain came out negative, and the logarithm voided the run, which a fault check does not count as a catch. An inverted or lost output is now printed as the figure's floor of -60 dB, with the linear gain beside it.
+
+1.6 Model
+---------
+
+**Charge curve kinked at ss_cold.** The first block run read each varactor's charge against the level of the ramp source. Near mid-supply at ss_cold both devices of the minimum track switch are barely on, so the gate lagged the ramp by a varying amount, and the tracking capacitance read 8.8 pF, 7.1 pF and then 12.5 pF over 0.1 V (model bench block runs, ss_cold, extracted core). The model's gain at ss_cold then stood still from code 5 to code 6 and jumped 1.32 dB to code 7. The charge is now taken against the gate's own level, and the largest model step at ss_cold is 0.77 dB.
+
+**Top codes clipped by the follower record.** sf_out's DC transfer was swept only up to vdd, and at ss_cold the boosted level of code 15 is 1.61 V, so the model's interpolation held the output flat beyond the sweep and gave 45.0 dB at code 15 against 49.4 dB on the transistors (codes bench). The sweep now runs to 0.4 V above vdd, and every sampled curve is joined by a monotonic cubic and extended linearly past its ends.
+
+**Kinks read as distortion.** Linear interpolation of the charge curves put kinks every 17 mV, which the model read as harmonics. Its THD jumped from code to code between -86 dB and -22 dB (model, tt). A monotonic cubic (PCHIP) now joins the samples.
+
+**Track level taken from the ladder.** The model first tracked the varactors at the ladder's vcm. cmfb sets sf_in's output common mode through replica followers, which sit up to about 30 mV from vcm at the corners, and the model read 0.35 dB high at ss_cold and 0.3 dB low at ff_hot at the mid code against the codes bench. The model now takes the track level of each code from sf_in's outputs in the held-phase operating point of the channel core. The model's trim range is then 6.54 dB at tt, 7.58 dB at ss_cold and 5.76 dB at ff_hot, against 6.52 dB, 7.05 dB and 5.75 dB from the codes bench.
+
