@@ -36,14 +36,7 @@ vin_m   src_m  0      sin({{vdd/2}} {-SMALL / 2:g} 100 0 0 -90)
 rsrc_p  src_p  in_p   100k
 rsrc_m  src_m  in_m   100k
 {DUT}
-.option klu
-.control
-save {SAVE}
-tran 0.5u {START + 1 / post.SIGNAL:.9g} 0 5u
-set wr_singlescale
-set wr_vecnames
-wrdata tone.dat {SAVE}
-.endc"""
+{simulate.channel_transient(START + 1 / post.SIGNAL, "tone.dat", SAVE)}"""
 
 
 def main():

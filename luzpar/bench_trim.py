@@ -68,14 +68,7 @@ vminus_m src_m mid_m pulse(0 {STEP / 2:g}  {FIRST + ZERO + HOLD:g} 10u 10u {HOLD
 rsrc_p   src_p in_p  100k
 rsrc_m   src_m in_m  100k
 {DUT}
-.option klu
-.control
-save {SAVE}
-tran 0.5u {stop:.9g} 0 5u
-set wr_singlescale
-set wr_vecnames
-wrdata reading.dat {SAVE}
-.endc"""
+{simulate.channel_transient(stop, "reading.dat", SAVE)}"""
 
 
 def tone_deck(corner, code):
@@ -96,14 +89,7 @@ vmore_m join_m 0      sin(0 {-SMALL / 2:g} 100 {SWITCH:g} 0 0)
 rsrc_p  src_p  in_p   100k
 rsrc_m  src_m  in_m   100k
 {DUT}
-.option klu
-.control
-save {SAVE}
-tran 0.5u {LARGE_START + 1 / post.SIGNAL:.9g} 0 5u
-set wr_singlescale
-set wr_vecnames
-wrdata tones.dat {SAVE}
-.endc"""
+{simulate.channel_transient(LARGE_START + 1 / post.SIGNAL, "tones.dat", SAVE)}"""
 
 
 # ----------------------------------------------------------------------------

@@ -52,6 +52,18 @@ def preamble(corner, temp=None, vdd=None):
     return "\n".join(lines) + "\n"
 
 
+def channel_transient(stop, record, save):
+    """Control block of a whole-channel transient that writes the saved vectors to record."""
+    return f""".option klu
+.control
+save {save}
+tran 0.5u {stop:.9g} 0 5u
+set wr_singlescale
+set wr_vecnames
+wrdata {record} {save}
+.endc"""
+
+
 def run(corner, name, body, minutes=30):
     """Write name.sp in the run folder, run ngspice on it there, and return the log."""
     deck = corner.folder / f"{name}.sp"
