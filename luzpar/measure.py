@@ -116,6 +116,23 @@ def tone_amplitude(time, value, frequency, start, periods=1):
     return float(abs(harmonics(time, value, frequency, start, 1, periods)[0]))
 
 
+def fitted_amplitude(time, value, frequency, start, stop, points=1 << 14):
+    """Peak amplitude of a tone of known frequency, by a least-squares fit of offset, sine and cosine.
+
+    The window may be shorter than a period. Half a period or more keeps the
+    fit well conditioned.
+    """
+    if frequency <= 0:
+        raise MeasureError("a tone needs a positive frequency")
+    if (stop - start) * frequency < 0.5 - 1e-9:
+        raise MeasureError(f"a window of {stop - start:g} s is under half a period of {frequency:g} Hz")
+    grid, sampled = resample(time, value, start, stop, points)
+    phase = 2 * math.pi * frequency * grid
+    basis = np.column_stack([np.ones_like(grid), np.sin(phase), np.cos(phase)])
+    solution, *_ = np.linalg.lstsq(basis, sampled, rcond=None)
+    return float(math.hypot(solution[1], solution[2]))
+
+
 def thd_db(time, value, frequency, start, periods=1, count=7):
     """Total harmonic distortion, harmonics 2..count against the fundamental, in dB."""
     tones = np.abs(harmonics(time, value, frequency, start, count, periods))

@@ -81,6 +81,16 @@ def tone(folder, name, start):
     }
 
 
+def fitted_gain(folder, name, start, stop):
+    """100 Hz gain from a fit of the tone over start to stop, which may be shorter than a period."""
+    record = measure.read_record(folder / f"{name}.dat", ["v(src_p)", "v(src_m)", "v(out_p)", "v(out_m)", "v(xdut.settle)"])
+    time = record["time"]
+    released(record, start, stop)
+    source = measure.fitted_amplitude(time, differential(record, "v(src_p)", "v(src_m)"), SIGNAL, start, stop)
+    output = measure.fitted_amplitude(time, differential(record, "v(out_p)", "v(out_m)"), SIGNAL, start, stop)
+    return measure.gain_db(output, source)
+
+
 def step_gains(record, slots, step, zero=ZERO, hold=HOLD):
     """Gain in dB of each slot (start time, code) from the +step and -step averages.
 

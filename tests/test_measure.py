@@ -126,3 +126,19 @@ def test_input_offset_sign_and_size():
 def test_input_offset_without_gain_fails():
     with pytest.raises(measure.MeasureError):
         measure.input_offset(0.01, 0.01, 0.5e-3)
+
+
+def test_fitted_amplitude_over_part_of_a_period():
+    time = np.linspace(0.0, 20e-3, 20001)
+    value = 0.3 + 0.05 * np.sin(2 * math.pi * 100 * time + 0.7)
+    assert measure.fitted_amplitude(time, value, 100.0, 2.5e-3, 8.5e-3) == pytest.approx(0.05, rel=1e-4)
+    assert measure.fitted_amplitude(time, 2 * value, 100.0, 2.5e-3, 8.5e-3) == pytest.approx(0.1, rel=1e-4)
+
+
+def test_fitted_amplitude_needs_half_a_period_inside_the_record():
+    time = np.linspace(0.0, 10e-3, 1001)
+    value = np.sin(2 * math.pi * 100 * time)
+    with pytest.raises(measure.MeasureError, match="half a period"):
+        measure.fitted_amplitude(time, value, 100.0, 2e-3, 6e-3)
+    with pytest.raises(measure.MeasureError):
+        measure.fitted_amplitude(time, value, 100.0, 6e-3, 12e-3)
