@@ -1,0 +1,213 @@
+=============================
+Luzpar ECG channel, datasheet
+=============================
+
+1 Description
+=============
+
+Luzpar is one ECG channel of a wearable biopotential sensor hub, a hard macro in SKY130. The input chopper moves the electrode signal to 4 kHz, where 10 pF input and 100 fF feedback MIM capacitors around a current-reuse telescopic OTA give 40 dB. Source followers (sf_in) drive a demodulator of four interlaced MOS varactors. Each varactor tracks the chopped signal with its channel grounded, then its source and drain are pulled to the supply, which empties the channel and raises the floating gate. This discrete-time parametric amplifier adds about 8 dB while it brings the signal back to baseband, as in "A Discrete-Time MOS Parametric Amplifier-Based Chopped Signal Demodulator" (Sections II and III). The varactors' track common mode comes from a res_high_po ladder selected by a 4-bit code, which a production tester sets so that the channel gain is 48 dB. Output followers (sf_out) drive the 2 pF sampling load. A clock generator of 62 sky130_fd_sc_hd cells makes the chopper and demodulator phases from a 16 kHz clock.
+
+::
+
+    in_p ─100k─┐                                     vcm (trim_ladder, trim[3:0])
+    in_m ─100k─┤                                            │
+          ┌────┴─────┐  Cin 10p  ┌──────┐  ┌───────┐  ┌─────┴────┐  ┌────────┐
+          │chopper_in├─┬────────►│ ota  ├─►│ sf_in ├─►│demod_core├─►│ sf_out ├─► out_p, out_m
+          └──────────┘ │         │ +Cf  │  │  x2   │  │ 4 DTPA + │  │   x2   │   2 pF each
+                       │ Cpf     │ cmfb │  └───────┘  │ switches │  └────────┘
+                       └─────────┤      │             └─────▲────┘
+                                 └──────┘                   │ ch1 ch2 p2 p4 (+ inverses)
+    clk 16 kHz, rst_n, trim ─► clockgen (sky130_fd_sc_hd) ──┘     ibias ─► bias ─► all blocks
+
+2 Pins
+======
+
+The pins of the luzpar subcircuit are listed in the following table.
+
+=========== ========= ===========================================================
+Pin         Direction Function
+=========== ========= ===========================================================
+in_p, in_m  input     Differential input, up to 2 mVpp from 0.5 Hz to 150 Hz, each
+                      through the electrode's 100 kOhm
+out_p, out_m output   Differential output into a 2 pF sampling load on each pin
+clk         input     16 kHz clock, 1 ns edges through 1 kOhm in the testbenches
+rst_n       input     Asynchronous reset, active low
+trim0-trim3 input     Gain-trim code, trim3 the most significant bit
+ibias       input     Bias current of 100 nA, sunk by an nMOS diode to vss
+vdd         supply    1.62 V to 1.98 V
+vss         supply    Ground
+=========== ========= ===========================================================
+
+3 Electrical characteristics
+============================
+
+3.1 Conditions
+--------------
+
+Every figure is given at the three corners of the following table. Each figure names the netlist that gave it: schematic (every analog block as its hand-written subcircuit), extracted (the demodulator core extracted from its layout with capacitance, the other analog blocks as schematics and the clock generator as kit cells) or model (luzpar/model.py with parameters from block runs at that corner).
+
+======= ======= ====== =========== ============================
+Corner  Process Supply Temperature Resistors and capacitors
+======= ======= ====== =========== ============================
+tt      tt      1.80 V 27 C        typical
+ss_cold ss      1.62 V 0 C         high
+ff_hot  ff      1.98 V 70 C        low
+======= ======= ====== =========== ============================
+
+The figures in sections 3.2 to 3.4 come from one sign-off run, ``.ci/run`` on a clean clone of commit "Add the model records and the datasheet curves, and close the model items" (``signoff run`` on both configurations), except the model's agreement. That row comes from the model bench run by ``signoff sim`` at each corner on commit "Read the model bench's transistor gain from a fit over 0.6 of a period", which shortened the bench's transient without changing any circuit.
+
+3.2 Channel
+-----------
+
+The specification's rows of the whole channel are given in the following table. The loop and cmloop benches hold no demodulator core, so their figures are schematic, and every other figure is extracted.
+
+===================================== ================ ======== ======== ======== =========== ==============
+Parameter                             Limit            tt       ss_cold  ff_hot   Bench       Status
+===================================== ================ ======== ======== ======== =========== ==============
+Gain at the mid code (dB)             46 to 50 at tt,  47.75    47.39    48.02    channel     met
+                                      44 to 52
+Trimmed gain, 100 Hz, 1 mVpp (dB)     47 to 49         48.09    47.75    48.34    trim        met
+Trimmed code                                           9        9        9        trim
+Demodulator gain above Cin/Cf (dB)    at least 6       7.75     7.39     8.02     channel     met
+Demodulator gain, stretch (dB)        at least 8       7.75     7.39     8.02     channel     missed at tt
+                                                                                              and ss_cold
+Largest trim step (dB)                at most 1        0.55     0.85     0.48     codes       met
+Trim range (dB)                       at least 6       6.51     7.02     5.74     codes       open at ff_hot
+THD, 100 Hz, 2 mVpp (dB)              below -40        -41.8    -41.1    -42.1    trim        met
+Input noise, 0.5 Hz to 150 Hz         at most 5        2.12     2.08     2.24     noise       met
+(uVrms, estimate)
+Input noise, stretch (uVrms)          at most 3        2.12     2.08     2.24     noise       met
+Input impedance, 100 Hz (MOhm)        at least 30      54.7     47.4     61.5     zin         met
+Supply current (uA)                   at most 5        3.44                       channel     met
+Phase margin, differential loop (deg) at least 60      92.1     92.8     91.5     loop        met
+Phase margin, common-mode loop (deg)  at least 45      63.2     72.8     57.1     cmloop      met
+Settling after power-up (ms)          at most 10       0        0        0        startup     met
+Model against transistors,            at most 0.5      0.09     0.24     0.14     model       met
+trimmed gain (dB)
+===================================== ================ ======== ======== ======== =========== ==============
+
+The input-referred offset, untrimmed, lies between -12.2 uV and +12.5 uV over the 10 fixed-seed mismatch samples at tt (offset bench, limit +-100 uV). The noise is an estimate. ngspice has no periodic noise analysis, so the noise bench runs .noise with the chopper and switches held in one phase, and the project's folding model chops, folds (Eq. 9 of the reference, Section III-B) and integrates it. The source resistors are noiseless in that run, and their own noise over the band is 0.70 uVrms at tt.
+
+The trim range at ff_hot is open. It stands in the pending list with its three recorded attempts (design notes, trim range short at ff_hot).
+
+3.3 Clock generator
+-------------------
+
+The clock generator's rows come from Icarus and the stock OpenROAD flow, which no analog corner bears on, so they stand at tt alone. The flow times its own slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty corners with a 5% derate.
+
+================================ =========== ========= ======== ==============
+Parameter                        Limit       Figure    Bench    Status
+================================ =========== ========= ======== ==============
+Self-checking bench mismatches   0           0         logic    met
+Unknown outputs after reset      0           0         logic    met
+Worst setup slack (ns)           at least 0  18746.21  flow     met
+Worst hold slack (ns)            at least 0  0.235     flow     met
+Violations after routing         0           0         flow     met
+================================ =========== ========= ======== ==============
+
+3.4 Project rows
+----------------
+
+The project's own rows guard the blocks' margins. They are given in the following table.
+
+====================================== ============== ======== ======== ======== ================ =========
+Parameter                              Limit          tt       ss_cold  ff_hot   Bench            Netlist
+====================================== ============== ======== ======== ======== ================ =========
+Cin/Cf (dB)                            39.99 to 40.01 40.00    40.00    40.00    caps             schematic
+sf_in bandwidth, mid code (kHz)        16 to 28       21.01    21.19    19.96    sfin_bw          extracted
+Demodulator block THD, 45 mV (dB)      below -40      -52.3    -51.7    -52.2    demod            extracted
+Chopper on-resistance (kOhm)           at most 20     1.28     12.16    0.44     chopper          schematic
+Smallest phase gap (ns)                at least 5     31249    31249    31249    clockgen_phases  schematic
+Code 0 after a fall from code 15 (dB)  at most 0.2    0.001    0.001    0.005    codes            extracted
+Saturation margin (mV)                 at least 50    67.1     58.7     63.2     headroom         extracted
+OTA differential DC (mV)               at most 5      0.04     0.27     0.001    channel          extracted
+Trim reading against 100 Hz gain (dB)  at most 0.1    0.005                      trim             extracted
+Open-input loop gain                   at most 0.9    0.81                       openinput        extracted
+====================================== ============== ======== ======== ======== ================ =========
+
+3.5 Model
+---------
+
+The model (luzpar/model.py) follows the signal through the chopper, the closed loop (Cin/Cf and the finite loop gain), sf_in's gain and settling, the varactor's boost by charge conservation on its floating gate with the gate parasitic sharing the boosted charge (Eq. 5 of the reference), the read-out by charge sharing onto the hold node and sf_out. Its noise estimate folds the one-phase .noise density (Eq. 9) and adds the read kT/C. Every parameter comes from block runs that the model bench makes at the same corner on the extracted core: the varactors' charge against gate level, tracking and boosted, the ladder and the track level at each code, the OTA's gain in its loop, sf_in's gain and bandwidth, sf_out's transfer, the hold-node capacitance and the capacitors.
+
+The model's figures are given in the following table. The transistor gain is the model bench's own 100 Hz run at the model's code (extracted), and the rest are model figures from the model bench and ``make records``.
+
+======================================== ======== ======== ========
+Parameter                                tt       ss_cold  ff_hot
+======================================== ======== ======== ========
+Code chosen from the model's readings    9        10       8
+Model gain at that code (dB)             48.00    47.87    47.87
+Transistor gain at that code (dB)        48.09    48.11    48.02
+Model gain at the mid code (dB)          47.65    47.10    47.87
+Model trim range (dB)                    6.54     7.58     5.76
+Model largest trim step (dB)             0.55     0.77     0.48
+Model THD, varactors alone, 2 mVpp (dB)  -69.3    -65.7    -74.0
+Model noise, estimate (uVrms)            1.89     1.86     1.98
+======================================== ======== ======== ========
+
+The model's THD holds the varactors' charge-curve distortion alone. The transistor THD of the channel is about 25 dB higher, so other sources set it, and the model does not bound it.
+
+4 Trim procedure
+================
+
+The gain is trimmed once, at 27 C and 1.8 V, by reading the channel gain at a few codes and keeping the code whose reading is nearest 48 dB. A reading sets the code, waits 0.75 ms with zero input while settle runs, then applies a differential DC step of +0.5 mV and -0.5 mV for 0.5 ms each. The gain is the difference of the output averaged over the last chopping period of each step, divided by the 1 mV input step.
+
+The procedure reads codes 15, 8 and 0, predicts the code nearest the target by interpolation, reads that code and its two neighbours, walks further only when the target lies beyond them, and keeps the read code nearest the target. A missing or unusable reading stops it with no code. It is ``luzpar.trim.choose_code(read_gains)``, where ``read_gains(codes)`` sets each code in turn and returns the readings. From readings already taken, one ``code,gain_db`` line each, the same choice is made by the following command.
+
+::
+
+    python3 -m luzpar.trim readings.csv --target 48
+
+The trim bench runs this procedure on the transistor channel. At tt the reading at the chosen code and the 100 Hz gain at 1 mVpp differ by 0.005 dB (trim bench).
+
+5 Phase timing
+==============
+
+The clock generator divides the 16 kHz clock into a chopping period of four clk periods (250 us). The phases are given in the following table, with p1 starting the period.
+
+=========== ============================== =============================================
+Phase       High                           Function
+=========== ============================== =============================================
+p1, p3      one clk period each            no load in the channel
+p2          second clk period              A1 and B1 track, A2 and B2 are read
+p4          fourth clk period              A2 and B2 track, A1 and B1 are read
+ch1         start of p2 to middle of p3    input chopper straight, boosts A2 and B2
+ch2         start of p4 to middle of p1    input chopper crossed, boosts A1 and B1
+settle      from reset for 32 clk periods, OTA gates and chopper plates held, output
+            and 5 to 8 clk periods after   readings not valid
+            each change of the trim code
+=========== ============================== =============================================
+
+Each chopper phase closes on a rising clk edge and opens on a falling one, so the smallest gap between phases that must not overlap is half a clk period, 31249 ns at every corner (clockgen_phases bench, schematic). p2 and p4 are gated by the driven chopper phase, so the chopper closes before its track phase starts. The trim pins pass a two-flop synchroniser.
+
+6 Layout
+========
+
+The demodulator core is drawn by ``layout/demod_core.tcl`` in Magic from the PDK's device generators. Each varactor is four units of 68 um (L = 5 um). Pair A and pair B each form a 2 by 4 common-centroid array inside abutting guard rings tied to vss, with the MIM gate capacitors below each pair and the switches above. The core measures 188.9 um by 99.7 um (18,831 um2). Its own configuration gives zero DRC errors, an LVS match and a core gain of 8.11 dB at tt, 8.13 dB at ss_cold and 8.04 dB at ff_hot on the extracted core (core bench).
+
+.. image:: demod_core_layout.png
+
+7 Typical characteristics
+=========================
+
+The curves are made by ``make records`` and ``make plots`` from the model. The model's parameters come from block runs at each corner on the extracted core. The points on the gain curve are the transistor readings of the codes bench (extracted), taken from the sign-off run named in records/codes_signoff.csv.
+
+Gain against trim code, with the trimmed band of 47 dB to 49 dB shaded:
+
+.. image:: gain_code.png
+
+Boost gain against the track common mode, the mean of the four varactors:
+
+.. image:: boost_cm.png
+
+THD of the varactors alone against input amplitude, trimmed code:
+
+.. image:: thd_amplitude.png
+
+Input-referred noise density (estimate):
+
+.. image:: noise_density.png
+
+Gain against frequency at the trimmed code:
+
+.. image:: gain_frequency.png
