@@ -24,19 +24,19 @@ Luzpar is one ECG channel of a wearable biopotential sensor hub, a hard macro in
 
 The pins of the luzpar subcircuit are listed in the following table.
 
-=========== ========= ===========================================================
-Pin         Direction Function
-=========== ========= ===========================================================
-in_p, in_m  input     Differential input, up to 2 mVpp from 0.5 Hz to 150 Hz, each
-                      through the electrode's 100 kOhm
-out_p, out_m output   Differential output into a 2 pF sampling load on each pin
-clk         input     16 kHz clock, 1 ns edges through 1 kOhm in the testbenches
-rst_n       input     Asynchronous reset, active low
-trim0-trim3 input     Gain-trim code, trim3 the most significant bit
-ibias       input     Bias current of 100 nA, sunk by an nMOS diode to vss
-vdd         supply    1.62 V to 1.98 V
-vss         supply    Ground
-=========== ========= ===========================================================
+============ ========= ===========================================================
+Pin          Direction Function
+============ ========= ===========================================================
+in_p, in_m   input     Differential input, up to 2 mVpp from 0.5 Hz to 150 Hz, each
+                       through the electrode's 100 kOhm
+out_p, out_m output    Differential output into a 2 pF sampling load on each pin
+clk          input     16 kHz clock, 1 ns edges through 1 kOhm in the testbenches
+rst_n        input     Asynchronous reset, active low
+trim0-trim3  input     Gain-trim code, trim3 the most significant bit
+ibias        input     Bias current of 100 nA, sunk by an nMOS diode to vss
+vdd          supply    1.62 V to 1.98 V
+vss          supply    Ground
+============ ========= ===========================================================
 
 3 Electrical characteristics
 ============================
@@ -74,19 +74,17 @@ Demodulator gain, stretch (dB)        at least 8       7.75     7.39     8.02   
 Largest trim step (dB)                at most 1        0.55     0.85     0.48     codes       met
 Trim range (dB)                       at least 6       6.51     7.02     5.74     codes       open at ff_hot
 THD, 100 Hz, 2 mVpp (dB)              below -40        -41.8    -41.1    -42.1    trim        met
-Input noise, 0.5 Hz to 150 Hz         at most 5        2.12     2.08     2.24     noise       met
-(uVrms, estimate)
+Input noise, 0.5 Hz to 150 Hz (uVrms) at most 5        2.12     2.08     2.24     noise       met
 Input noise, stretch (uVrms)          at most 3        2.12     2.08     2.24     noise       met
 Input impedance, 100 Hz (MOhm)        at least 30      54.7     47.4     61.5     zin         met
 Supply current (uA)                   at most 5        3.44                       channel     met
 Phase margin, differential loop (deg) at least 60      92.1     92.8     91.5     loop        met
 Phase margin, common-mode loop (deg)  at least 45      63.2     72.8     57.1     cmloop      met
 Settling after power-up (ms)          at most 10       0        0        0        startup     met
-Model against transistors,            at most 0.5      0.09     0.24     0.14     model       met
-trimmed gain (dB)
+Model against transistors (dB)        at most 0.5      0.09     0.24     0.14     model       met
 ===================================== ================ ======== ======== ======== =========== ==============
 
-The input-referred offset, untrimmed, lies between -12.2 uV and +12.5 uV over the 10 fixed-seed mismatch samples at tt (offset bench, limit +-100 uV). The noise is an estimate. ngspice has no periodic noise analysis, so the noise bench runs .noise with the chopper and switches held in one phase, and the project's folding model chops, folds (Eq. 9 of the reference, Section III-B) and integrates it. The source resistors are noiseless in that run, and their own noise over the band is 0.70 uVrms at tt.
+The model row compares the trimmed gain of the model and of the transistors at the model's own code. The input-referred offset, untrimmed, lies between -12.2 uV and +12.5 uV over the 10 fixed-seed mismatch samples at tt (offset bench, limit +-100 uV). The noise is an estimate, because ngspice has no periodic noise analysis. The noise bench runs .noise with the chopper and switches held in one phase, and the project's folding model chops, folds (Eq. 9 of the reference, Section III-B) and integrates it. The source resistors are noiseless in that run, and their own noise over the band is 0.70 uVrms at tt.
 
 The trim range at ff_hot is open. It stands in the pending list with its three recorded attempts (design notes, trim range short at ff_hot).
 

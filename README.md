@@ -30,7 +30,7 @@ The table gives every row of the locked specification and the project's own rows
 | trim_step | at most 1 dB | 0.55 | 0.85 | 0.48 | codes | met |
 | trim_range | at least 6 dB | 6.51 | 7.02 | 5.74 | codes | pending at ff_hot |
 | thd | below -40 dB | -41.8 | -41.1 | -42.1 | trim | met |
-| noise (estimate) | at most 5 uVrms | 2.12 | 2.08 | 2.24 | noise (schematic .noise and folding) | met |
+| noise (estimate) | at most 5 uVrms | 2.12 | 2.08 | 2.24 | noise (.noise with the extracted core, and folding) | met |
 | noise_stretch (estimate) | at most 3 uVrms | 2.12 | 2.08 | 2.24 | noise | stretch, met |
 | offset | within +-100 uV | -12.2 to +12.5 (10 of 10 samples) | | | offset | met |
 | zin | at least 30 MOhm | 54.7 | 47.4 | 61.5 | zin | met |
@@ -61,7 +61,7 @@ The four planted faults were caught in that run: the read switch on the wrong ho
 
 The trim range at ff_hot (5.74 dB on the extracted core, 5.96 dB on the schematic core) is the only specification row of the channel still open. The three attempts are in the design notes, and the row is in `signoff/pending`. zin fell from 77.0 MOhm to 54.7 MOhm at tt against the first cut. The cause has not been isolated, because the plate short, the new clock scheme and the bias change all came in between. It is still above its 30 MOhm limit.
 
-The noise figure is an estimate: ngspice has no periodic noise analysis, so the bench runs .noise on the schematic with the chopper and switches held in one phase, and the project's folding model moves, folds and integrates it (noise bench). The source resistors are noiseless in that run, and their own noise over the band is 0.70 uVrms at tt (noise bench).
+The noise figure is an estimate: ngspice has no periodic noise analysis, so the bench runs .noise on the channel core (extracted demodulator core, the other blocks as schematics) with the chopper and switches held in one phase, and the project's folding model moves, folds and integrates it (noise bench). The source resistors are noiseless in that run, and their own noise over the band is 0.70 uVrms at tt (noise bench).
 
 Every block bench was also run at the crossings of the specification's ranges (ss at 0 C with 1.98 V, ff at 70 C with 1.62 V, ss with low resistors and capacitors, ff with high ones) by `make crossings`, which writes `crossings/record.md`. Every row fed by those benches was met there. That record predates the clock generator's 62-cell netlist.
 
