@@ -54,7 +54,7 @@ ss_cold ss      1.62 V 0 C         high
 ff_hot  ff      1.98 V 70 C        low
 ======= ======= ====== =========== ============================
 
-The figures in sections 3.2 to 3.4 come from one sign-off run, ``.ci/run`` on a clean clone of commit "Add the model records and the datasheet curves, and close the model items" (``signoff run`` on both configurations), except the model's agreement. That row comes from the model bench run by ``signoff sim`` at each corner on commit "Read the model bench's transistor gain from a fit over 0.6 of a period", which shortened the bench's transient without changing any circuit.
+The figures in sections 3.2 to 3.5 come from one sign-off run, ``.ci/run`` on a clean clone of commit "Add the datasheet, give the figures of the CI run with the model, logic and flow, and close the datasheet item" (``signoff run`` on both configurations), unless the text says otherwise.
 
 3.2 Channel
 -----------

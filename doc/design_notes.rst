@@ -131,5 +131,5 @@ The core is drawn by layout/demod_core.tcl and signed off by its own configurati
 
 **Track level taken from the ladder.** The model first tracked the varactors at the ladder's vcm. cmfb sets sf_in's output common mode through replica followers, which sit up to about 30 mV from vcm at the corners, and the model read 0.35 dB high at ss_cold and 0.3 dB low at ff_hot at the mid code against the codes bench. The model now takes the track level of each code from sf_in's outputs in the held-phase operating point of the channel core. The model's trim range is then 6.54 dB at tt, 7.58 dB at ss_cold and 5.76 dB at ff_hot (model records), against 6.51 dB, 7.02 dB and 5.74 dB from the codes bench (extracted core, CI run of commit "Add the model records and the datasheet curves, and close the model items"). The model reads 0.1 dB to 0.3 dB below the transistors at the mid code, and the model bench's agreement is 0.09 dB at tt, 0.24 dB at ss_cold and 0.14 dB at ff_hot.
 
-**Model bench last in the sign-off queue.** The sign-off run starts benches in the order of their rows, so the model bench's three whole-channel transients started 33 to 39 minutes into the run and ended it. With one 100 Hz period read from 2.5 ms (12.5 ms of transient, about 20 minutes each) the whole CI run took 51 minutes 49 seconds (CI run of commit "Add the model records and the datasheet curves, and close the model items"), close to the 60 minutes allowed. The bench now fits the tone's offset, sine and cosine over 6 ms, 0.6 of a period, which reads within 0.004 dB of the whole-period DFT on that run's records at every corner, and its transient is 8.5 ms.
+**Model bench last in the sign-off queue.** The sign-off run starts benches in the order of their rows, so the model bench's three whole-channel transients started 33 to 39 minutes into the run and ended it. With one 100 Hz period read from 2.5 ms (12.5 ms of transient, about 20 minutes each) the whole CI run took 51 minutes 49 seconds (CI run of commit "Add the model records and the datasheet curves, and close the model items"), close to the 60 minutes allowed. The bench now fits the tone's offset, sine and cosine over 6 ms, 0.6 of a period, which reads within 0.004 dB of the whole-period DFT on that run's records at every corner, and its transient is 8.5 ms. The next CI run took 54 minutes 52 seconds (CI run of commit "Add the datasheet, give the figures of the CI run with the model, logic and flow, and close the datasheet item"), because its codes and trim benches ran 35 to 41 minutes against 28 to 33 on the same netlists, with 411 minutes of CPU in all against 364. The model bench still ends the run, so the margin to 60 minutes rests on the machine's speed.
 
