@@ -54,7 +54,7 @@ ss_cold ss      1.62 V 0 C         high
 ff_hot  ff      1.98 V 70 C        low
 ======= ======= ====== =========== ============================
 
-The figures in sections 3.2 to 3.5 come from one sign-off run, ``.ci/run`` on a clean clone of commit "Add the datasheet, give the figures of the CI run with the model, logic and flow, and close the datasheet item" (``signoff run`` on both configurations), unless the text says otherwise.
+The figures in sections 3.2 to 3.5 come from one sign-off run, ``.ci/run`` on a clean clone of commit "Drop unused names from the model code and name the final CI run" (``signoff run`` on both configurations), unless the text says otherwise.
 
 3.2 Channel
 -----------

@@ -13,7 +13,7 @@ own temperature and supply.
 import os
 import sys
 
-from luzpar import blocks, measure, model, post, simulate, trim
+from luzpar import blocks, model, post, simulate, trim
 from luzpar.measure import MeasureError
 from luzpar.simulate import SimulationError
 

@@ -17,15 +17,12 @@ import re
 import numpy as np
 
 from luzpar import bench_noise, measure, simulate
-from luzpar.measure import MeasureError
 
 CODES = range(16)
 CHOP_FREQUENCY = 4e3
 RAMP = 500e-6              # quasi-static gate ramp, 0 to vdd
 SIDES = ("a1", "a2", "b1", "b2")
 GATES = {"a1": "ga1", "a2": "ga2", "b1": "gb1", "b2": "gb2"}
-HOLDS = ("out_p", "out_m")
-LOOP_FREQUENCIES = np.geomspace(10.0, 1e6, 101)
 
 
 class BlockError(RuntimeError):

@@ -32,21 +32,21 @@ class ModelError(ValueError):
 # Varactor
 # ----------------------------------------------------------------------------
 
-def charge(voltage, charges, level):
+def sampled(inputs, values, level):
     """Value at level on a sampled curve (a charge curve or a DC transfer), extended linearly past its ends.
 
     A monotonic cubic joins the samples, because the kinks of a linear
     interpolation would add harmonics of their own.
     """
-    voltage = np.asarray(voltage, dtype=float)
-    charges = np.asarray(charges, dtype=float)
+    inputs = np.asarray(inputs, dtype=float)
+    values = np.asarray(values, dtype=float)
     level = np.asarray(level, dtype=float)
-    inside = interpolate.PchipInterpolator(voltage, charges, extrapolate=True)(level)
-    low_slope = (charges[1] - charges[0]) / (voltage[1] - voltage[0])
-    high_slope = (charges[-1] - charges[-2]) / (voltage[-1] - voltage[-2])
-    below = charges[0] + low_slope * (level - voltage[0])
-    above = charges[-1] + high_slope * (level - voltage[-1])
-    return np.where(level < voltage[0], below, np.where(level > voltage[-1], above, inside))
+    inside = interpolate.PchipInterpolator(inputs, values, extrapolate=True)(level)
+    low_slope = (values[1] - values[0]) / (inputs[1] - inputs[0])
+    high_slope = (values[-1] - values[-2]) / (inputs[-1] - inputs[-2])
+    below = values[0] + low_slope * (level - inputs[0])
+    above = values[-1] + high_slope * (level - inputs[-1])
+    return np.where(level < inputs[0], below, np.where(level > inputs[-1], above, inside))
 
 
 def boosted_level(curve, gate_parasitic, track_level):
@@ -57,12 +57,12 @@ def boosted_level(curve, gate_parasitic, track_level):
     together is kept, and the parasitic shares it (Eq. 5).
     """
     voltage = np.asarray(curve.voltage, dtype=float)
-    held = charge(voltage, curve.track, track_level) + gate_parasitic * np.asarray(track_level, dtype=float)
+    held = sampled(voltage, curve.track, track_level) + gate_parasitic * np.asarray(track_level, dtype=float)
     boosted = np.asarray(curve.boost, dtype=float) + gate_parasitic * voltage
     if np.any(np.diff(boosted) <= 0):
         raise ModelError("the boosted charge curve does not rise with the gate level")
     # the curve is monotonic, so the inverse is an interpolation, extended linearly
-    return charge(boosted, voltage, held)
+    return sampled(boosted, voltage, held)
 
 
 def shared_gain(track_capacitance, boost_capacitance, gate_parasitic):
@@ -183,8 +183,8 @@ def output_transfer(parameters, code):
 
     def output(signal):
         plus, minus = transfer(signal)
-        return (charge(parameters.sfout_input, parameters.sfout_output, plus)
-                - charge(parameters.sfout_input, parameters.sfout_output, minus))
+        return (sampled(parameters.sfout_input, parameters.sfout_output, plus)
+                - sampled(parameters.sfout_input, parameters.sfout_output, minus))
 
     return output
 

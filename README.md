@@ -18,7 +18,7 @@ The datasheet is [doc/datasheet.rst](doc/datasheet.rst). It gives the pins, the 
 
 ## Results
 
-The table gives every row of the locked specification and the project's own rows at each corner that the row names. Every figure comes from one CI run (`.ci/run`, which runs `signoff run` on both configurations) on a clean clone of commit "Add the datasheet, give the figures of the CI run with the model, logic and flow, and close the datasheet item", with the demodulator core extracted from its layout, every other analog block as its schematic and the clock generator as kit cells. It finished in 55 minutes with SIGNOFF PASS for the core and SIGNOFF OPEN for the channel, whose only failing item is the trim range at ff_hot, listed in `signoff/pending`. An earlier CI run of commit "Add the model records and the datasheet curves, and close the model items", whose model bench read a whole 100 Hz period, gave the same figures in every other row.
+The table gives every row of the locked specification and the project's own rows at each corner that the row names. Every figure comes from one CI run (`.ci/run`, which runs `signoff run` on both configurations) on a clean clone of commit "Drop unused names from the model code and name the final CI run", with the demodulator core extracted from its layout, every other analog block as its schematic and the clock generator as kit cells. It ended with SIGNOFF PASS for the core and SIGNOFF OPEN for the channel, whose only failing item is the trim range at ff_hot, listed in `signoff/pending`. The CI run of commit "Add the datasheet, give the figures of the CI run with the model, logic and flow, and close the datasheet item", which took 54 minutes 52 seconds, gave the same figures in every row. An earlier CI run of commit "Add the model records and the datasheet curves, and close the model items", whose model bench read a whole 100 Hz period, gave the same figures in every row but the model agreement.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench | Status |
 |---|---|---|---|---|---|---|
@@ -80,7 +80,7 @@ The channel's transient CPU time is given in the following table, for the channe
 | No hold cells, KLU, 5 us largest step | tt | 87.6 | 8 runs (sign-off run) | sign-off run of commit "Check for Magic in CI", extracted core |
 | No hold cells, KLU, 5 us largest step | ss_cold | 90.8 | 8 runs (sign-off run) | same run |
 
-The figures move with the load on the machine by up to half, so only rows taken side by side compare. KLU cut the channel's time by a quarter with the gain unchanged to 0.001 dB. A 5 us largest step cut a further 10% (gain within 0.001 dB, side by side with 1 us). The clock generator's own bench costs 62 s to 74 s for each ms, so it is still most of the channel's cost, and the channel stays about seven times over the plan. The whole CI run took 55 minutes on eight cores, within the 60 minutes allowed, while the channel's CPU budget of 12 s for each ms remains open.
+The figures move with the load on the machine by up to half, so only rows taken side by side compare. KLU cut the channel's time by a quarter with the gain unchanged to 0.001 dB. A 5 us largest step cut a further 10% (gain within 0.001 dB, side by side with 1 us). The clock generator's own bench costs 62 s to 74 s for each ms, so it is still most of the channel's cost, and the channel stays about seven times over the plan. The CI run of commit "Add the datasheet, give the figures of the CI run with the model, logic and flow, and close the datasheet item" took 54 minutes 52 seconds on eight cores, within the 60 minutes allowed, while the channel's CPU budget of 12 s for each ms remains open.
 
 ## Demodulator core layout
 
