@@ -133,6 +133,40 @@ def fitted_amplitude(time, value, frequency, start, stop, points=1 << 14):
     return float(math.hypot(solution[1], solution[2]))
 
 
+def fitted_tones(time, value, frequencies, start, stop, ripple_period=None, points=1 << 14):
+    """Peak amplitudes of several tones of known frequencies, fitted together with an offset.
+
+    Each tone gets a sine and a cosine in one least-squares fit, so tones
+    that do not complete whole periods inside the window are kept apart.
+    With ripple_period, the record is first averaged over one such period,
+    which removes that ripple and its harmonics but also scales each tone
+    by its sinc, so only ratios of records treated alike are exact. The
+    window left must hold half a period of the lowest tone.
+    """
+    frequencies = [float(frequency) for frequency in frequencies]
+    if not frequencies or min(frequencies) <= 0:
+        raise MeasureError("tones need positive frequencies")
+    if len(set(frequencies)) != len(frequencies):
+        raise MeasureError("each tone's frequency must differ from the others")
+    grid, sampled = resample(time, value, start, stop, points)
+    if ripple_period:
+        if not 0 < ripple_period < stop - start:
+            raise MeasureError(f"a ripple period of {ripple_period:g} s does not fit the window")
+        step = grid[1] - grid[0]
+        running = np.concatenate(([0.0], np.cumsum((sampled[1:] + sampled[:-1]) / 2) * step))
+        keep = grid <= grid[-1] - ripple_period
+        sampled = (np.interp(grid[keep] + ripple_period, grid, running) - running[keep]) / ripple_period
+        grid = grid[keep]
+    if (grid[-1] - grid[0]) * min(frequencies) < 0.5 - 1e-9:
+        raise MeasureError(f"a window of {grid[-1] - grid[0]:g} s is under half a period of {min(frequencies):g} Hz")
+    columns = [np.ones_like(grid)]
+    for frequency in frequencies:
+        phase = 2 * math.pi * frequency * grid
+        columns += [np.sin(phase), np.cos(phase)]
+    solution, *_ = np.linalg.lstsq(np.column_stack(columns), sampled, rcond=None)
+    return np.hypot(solution[1::2], solution[2::2])
+
+
 def thd_db(time, value, frequency, start, periods=1, count=7):
     """Total harmonic distortion, harmonics 2..count against the fundamental, in dB."""
     tones = np.abs(harmonics(time, value, frequency, start, count, periods))

@@ -142,3 +142,34 @@ def test_fitted_amplitude_needs_half_a_period_inside_the_record():
         measure.fitted_amplitude(time, value, 100.0, 2e-3, 6e-3)
     with pytest.raises(measure.MeasureError):
         measure.fitted_amplitude(time, value, 100.0, 6e-3, 12e-3)
+
+
+def test_fitted_tones_keep_close_tones_apart():
+    time = np.linspace(0.0, 16e-3, 16001)
+    value = 0.8 + 2e-3 * np.sin(2 * math.pi * 50 * time + 0.3) + 5e-4 * np.sin(2 * math.pi * 100 * time - 1.1)
+    value += 0.12 * np.sin(2 * math.pi * 250 * time + 2.0)
+    amplitudes = measure.fitted_tones(time, value, [50.0, 100.0, 250.0], 2.5e-3, 14.5e-3)
+    assert amplitudes == pytest.approx([2e-3, 5e-4, 0.12], rel=1e-3)
+    swapped = measure.fitted_tones(time, value, [250.0, 50.0, 100.0], 2.5e-3, 14.5e-3)
+    assert swapped == pytest.approx([0.12, 2e-3, 5e-4], rel=1e-3)
+
+
+def test_fitted_tones_average_out_the_chopping_ripple():
+    time, value = tone(2e-3, frequency=50.0, ripple=3e-3, stop=16e-3)
+    value = value + 5e-4 * np.sin(2 * math.pi * 100 * time)
+    amplitudes = measure.fitted_tones(time, value, [50.0, 100.0], 2.5e-3, 14.5e-3, ripple_period=250e-6)
+    sinc = np.sinc(np.array([50.0, 100.0]) * 250e-6)
+    assert amplitudes == pytest.approx(np.array([2e-3, 5e-4]) * sinc, rel=0.03)
+
+
+def test_fitted_tones_refuse_a_short_window_or_repeated_tone():
+    time = np.linspace(0.0, 16e-3, 1601)
+    value = np.sin(2 * math.pi * 50 * time)
+    with pytest.raises(measure.MeasureError, match="half a period"):
+        measure.fitted_tones(time, value, [50.0, 100.0], 2.5e-3, 10e-3)
+    with pytest.raises(measure.MeasureError, match="differ"):
+        measure.fitted_tones(time, value, [50.0, 50.0], 2.5e-3, 14.5e-3)
+    with pytest.raises(measure.MeasureError, match="ripple period"):
+        measure.fitted_tones(time, value, [50.0], 2.5e-3, 14.5e-3, ripple_period=20e-3)
+    with pytest.raises(measure.MeasureError):
+        measure.fitted_tones(time, value, [50.0], 2.5e-3, 20e-3)
