@@ -21,7 +21,7 @@ xbias   ibias ib_sfin ib_sfout ib_lad vbn vbp vbc vdd 0 bias
 * ---------------------------------------------------------------------------
 
 xota    gn_p gp_p gn_m gp_m o_p o_m vcmfb settle settle_b vbn vbp vbc vdd_ota 0 ota
-xcmfb   o_p o_m vcm vcmfb vbn vbp vdd_cmfb 0 cmfb
+xcmfb   o_p o_m vcm vcmfb settle settle_b vbn vbp vdd_cmfb 0 cmfb
 xsfin   o_p o_m sf_p sf_m ib_sfin vdd 0 sf_in
 cgnp    gn_p     0      5p
 cgpp    gp_p     0      5p
@@ -42,7 +42,7 @@ egpp    gpd_p    gp_c   ind 0 0.5
 egpm    gpd_m    gp_c   ind 0 -0.5
 vind    ind      0      dc 0 ac 1
 xotb    gnd_p gpd_p gnd_m gpd_m ob_p ob_m vcmfb_b settle settle_b vbn vbp vbc vdd 0 ota
-xcmfbb  ob_p ob_m vcm vcmfb_b vbn vbp vdd 0 cmfb
+xcmfbb  ob_p ob_m vcm vcmfb_b settle settle_b vbn vbp vdd 0 cmfb
 cwbp    ob_p     0      20f
 cwbm    ob_m     0      20f
 

@@ -2,7 +2,7 @@
 * cmfb.spice   OTA common-mode loop through sf_in replicas
 * ---------------------------------------------------------------------------
 
-.subckt cmfb out_p out_m vcm vcmfb vbn vbp vdd vss
+.subckt cmfb out_p out_m vcm vcmfb settle settle_b vbn vbp vdd vss
 
 * ---------------------------------------------------------------------------
 * Replica followers
@@ -19,15 +19,42 @@ xmsm0   rep_m  vbn    sm1    vss    sky130_fd_pr__nfet_01v8     w=4 l=4 as=1.16 
 xmsm1   sm1    vbn    vss    vss    sky130_fd_pr__nfet_01v8     w=4 l=4 as=1.16 ad=1.16 ps=8.58  pd=8.58
 
 * ---------------------------------------------------------------------------
+* Replica average
+* ---------------------------------------------------------------------------
+
+* The chopped swing (up to 100 mV a side) is averaged on two matched MIM
+* capacitors ahead of the pair. A weak-inversion pair fed by each replica
+* would sum them through an exponential and servo a cosh of the swing.
+xcap    rep_p  avg    sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+xcam    rep_m  avg    sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+
+* DC path, back-to-back in isolated p-wells as in the OTA. Both halves see
+* equal and opposite swings, so their odd I-V leaves no net current.
+xrap1   rep_p  ra_p   ra_p   ra_p   sky130_fd_pr__nfet_01v8     w=0.42 l=0.5 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xrap2   avg    ra_p   ra_p   ra_p   sky130_fd_pr__nfet_01v8     w=0.42 l=0.5 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xram1   rep_m  ra_m   ra_m   ra_m   sky130_fd_pr__nfet_01v8     w=0.42 l=0.5 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xram2   avg    ra_m   ra_m   ra_m   sky130_fd_pr__nfet_01v8     w=0.42 l=0.5 as=0.12 ad=0.12 ps=1.42 pd=1.42
+
+* The pseudo-resistors take seconds at ss_cold, so settle sets avg at
+* power-up and after a code change. Each switch has its body on its replica
+* (isolated p-well, own n-well), because a junction to a rail would leak
+* through 1e13 Ohm at ss_cold and move avg by several mV. Minimum-size gates
+* keep the charge injected at release near 1 mV.
+xsap_n  rep_p  settle   avg  rep_p  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xsap_p  rep_p  settle_b avg  rep_p  sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xsam_n  rep_m  settle   avg  rep_m  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xsam_p  rep_m  settle_b avg  rep_m  sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
+
+* ---------------------------------------------------------------------------
 * Error pair
 * ---------------------------------------------------------------------------
 
-* lvt pMOS pair, because its gates sit at vcm and the replica outputs (0.24 V to
-* 0.6 V), where an nMOS pair leaves its tail no room. Both replicas against
-* two vcm devices, so the sensed level is the mean.
+* lvt pMOS pair, because its gates sit at vcm and the replica average (0.24 V
+* to 0.6 V), where an nMOS pair leaves its tail no room. Both sense devices
+* take avg, so the operating point is that of the first pair.
 xmet    csrc   vbp    vdd    vdd    sky130_fd_pr__pfet_01v8     w=0.42 l=20 as=0.12 ad=0.12 ps=1.42 pd=1.42
-xmep    nrep   rep_p  csrc   vdd    sky130_fd_pr__pfet_01v8_lvt w=2 l=1 as=0.58 ad=0.58 ps=4.58  pd=4.58
-xmem    nrep   rep_m  csrc   vdd    sky130_fd_pr__pfet_01v8_lvt w=2 l=1 as=0.58 ad=0.58 ps=4.58  pd=4.58
+xmep    nrep   avg    csrc   vdd    sky130_fd_pr__pfet_01v8_lvt w=2 l=1 as=0.58 ad=0.58 ps=4.58  pd=4.58
+xmem    nrep   avg    csrc   vdd    sky130_fd_pr__pfet_01v8_lvt w=2 l=1 as=0.58 ad=0.58 ps=4.58  pd=4.58
 xmrp    vss    vcm    csrc   vdd    sky130_fd_pr__pfet_01v8_lvt w=2 l=1 as=0.58 ad=0.58 ps=4.58  pd=4.58
 xmrm    vss    vcm    csrc   vdd    sky130_fd_pr__pfet_01v8_lvt w=2 l=1 as=0.58 ad=0.58 ps=4.58  pd=4.58
 

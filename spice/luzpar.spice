@@ -81,7 +81,7 @@ cw_gpm   gp_m   vss 5f
 
 * amplifier, common-mode loop and bias
 xota     gn_p gp_p gn_m gp_m ota_p ota_m vcmfb settle settle_b vbn vbp vbc vdd vss ota
-xcmfb    ota_p ota_m vcm vcmfb vbn vbp vdd vss cmfb
+xcmfb    ota_p ota_m vcm vcmfb settle settle_b vbn vbp vdd vss cmfb
 xbias    ibias ib_sfin ib_sfout ib_lad vbn vbp vbc vdd vss bias
 
 * varactor common mode
