@@ -30,6 +30,7 @@ LARGE_START = SWITCH + 1e-3
 
 DUT = "xdut in_p in_m out_p out_m clk rst_n trim0 trim1 trim2 trim3 ibias vdd 0 luzpar"
 SAVE = "v(src_p) v(src_m) v(out_p) v(out_m) v(xdut.settle)"
+TONE_SAVE = SAVE + " v(xdut.xcore.ota_p) v(xdut.xcore.ota_m)"
 
 
 # ----------------------------------------------------------------------------
@@ -89,7 +90,7 @@ vmore_m join_m 0      sin(0 {-SMALL / 2:g} 100 {SWITCH:g} 0 0)
 rsrc_p  src_p  in_p   100k
 rsrc_m  src_m  in_m   100k
 {DUT}
-{simulate.channel_transient(LARGE_START + 1 / post.SIGNAL, "tones.dat", SAVE)}"""
+{simulate.channel_transient(LARGE_START + 1 / post.SIGNAL, "tones.dat", TONE_SAVE)}"""
 
 
 # ----------------------------------------------------------------------------
@@ -117,6 +118,7 @@ def main():
         simulate.run(corner, "tones", tone_deck(corner, chosen.code))
         small = post.tone(corner.folder, "tones", SMALL_START)
         large = post.tone(corner.folder, "tones", LARGE_START)
+        ota_cm_2f = post.ota_common_mode(corner.folder, "tones", LARGE_START)
     except (SimulationError, MeasureError, trim.TrimError) as error:
         print(f"trim: {error}", file=sys.stderr)
         return 1
@@ -128,6 +130,7 @@ def main():
     # is the reading error there and reading error plus drift elsewhere
     print(f"trim_reading_gap_db = {abs(small['gain_db'] - chosen.gain_db):.4f}")
     print(f"thd_db = {large['thd_db']:.3f}")
+    print(f"ota_cm_2f_mv = {ota_cm_2f:.4f}")
     for code, gain in sorted(chosen.readings.items()):
         print(f"reading_db_code{code} = {gain:.4f}")
     return 0

@@ -81,6 +81,20 @@ def tone(folder, name, start):
     }
 
 
+def ota_common_mode(folder, name, start):
+    """200 Hz on the mean of the OTA outputs over the THD's 100 Hz period, in mV peak.
+
+    The mean holds the chopped signal's square, so twice the signal frequency
+    is where a nonlinear common-mode sense shows.
+    """
+    ota_p, ota_m = "v(xdut.xcore.ota_p)", "v(xdut.xcore.ota_m)"
+    record = measure.read_record(folder / f"{name}.dat", [ota_p, ota_m, "v(xdut.settle)"])
+    time = record["time"]
+    released(record, start, start + 1 / SIGNAL)
+    common = (record[ota_p] + record[ota_m]) / 2
+    return measure.tone_amplitude(time, common, 2 * SIGNAL, start, periods=2) * 1e3
+
+
 def fitted_gain(folder, name, start, stop):
     """100 Hz gain from a fit of the tone over start to stop, which may be shorter than a period."""
     record = measure.read_record(folder / f"{name}.dat", ["v(src_p)", "v(src_m)", "v(out_p)", "v(out_m)", "v(xdut.settle)"])

@@ -67,6 +67,57 @@ def test_channel_missing_record_fails(tmp_path):
 
 
 # ----------------------------------------------------------------------------
+# OTA common mode at twice the signal frequency
+# ----------------------------------------------------------------------------
+
+TONE_START = 13.5e-3
+
+
+def tones_record(folder, second, release=2.1e-3, nan_at=None, names=None):
+    time = np.arange(0, 23.5e-3 + STEP, STEP)
+    chop = np.sign(np.sin(2 * np.pi * 4000 * time))
+    signal = 0.1 * np.sin(2 * np.pi * 100 * time) * chop
+    # a 100 Hz and a 4 kHz common mode beside the 200 Hz one, which a
+    # correct window and harmonic must leave out
+    common = 1.0 + second * np.sin(2 * np.pi * 200 * time + 0.4) + 2e-3 * np.sin(2 * np.pi * 100 * time) + 5e-3 * chop
+    ota_p = common + signal / 2
+    if nan_at is not None:
+        ota_p[int(nan_at / STEP)] = np.nan
+    columns = {"time": time, "v(xdut.settle)": settle(time, release),
+               "v(xdut.xcore.ota_p)": ota_p, "v(xdut.xcore.ota_m)": common - signal / 2}
+    write(folder / "tones.dat", {name: value for name, value in columns.items() if names is None or name in names})
+
+
+@pytest.mark.parametrize("second", [0.3e-3, 0.6e-3, 10.3e-3])
+def test_ota_common_mode_reads_the_200hz_peak(tmp_path, second):
+    tones_record(tmp_path, second)
+    assert post.ota_common_mode(tmp_path, "tones", TONE_START) == pytest.approx(second * 1e3, rel=0.02)
+
+
+def test_ota_common_mode_ignores_the_differential_signal(tmp_path):
+    tones_record(tmp_path, 0.0)
+    assert post.ota_common_mode(tmp_path, "tones", TONE_START) < 0.01
+
+
+def test_ota_common_mode_without_its_nodes_fails(tmp_path):
+    tones_record(tmp_path, 0.3e-3, names=["time", "v(xdut.settle)", "v(xdut.xcore.ota_p)"])
+    with pytest.raises(MeasureError, match="missing vectors"):
+        post.ota_common_mode(tmp_path, "tones", TONE_START)
+
+
+def test_ota_common_mode_with_nan_fails(tmp_path):
+    tones_record(tmp_path, 0.3e-3, nan_at=15e-3)
+    with pytest.raises(MeasureError, match="nan"):
+        post.ota_common_mode(tmp_path, "tones", TONE_START)
+
+
+def test_ota_common_mode_past_the_record_fails(tmp_path):
+    tones_record(tmp_path, 0.3e-3)
+    with pytest.raises(MeasureError, match="outside the record"):
+        post.ota_common_mode(tmp_path, "tones", TONE_START + 1e-3)
+
+
+# ----------------------------------------------------------------------------
 # Codes
 # ----------------------------------------------------------------------------
 
