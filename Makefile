@@ -9,7 +9,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 # benches call python3 -m luzpar..., which must find numpy and scipy
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: all channel test pytest signoff crossings records plots clean
+.PHONY: all channel test pytest signoff crossings records thd-curve plots clean
 
 all: clockgen layout
 
@@ -53,6 +53,10 @@ crossings: all $(PYTHON)
 # model records at each corner, in records/
 records: all $(PYTHON)
 	python3 scripts/model_records.py
+
+# channel THD against amplitude at tt and code 9, in records/, two runs at once
+thd-curve: all $(PYTHON)
+	python3 scripts/thd_curve.py -j 2
 
 # datasheet curves from records/; SIGNOFF_RUN names a sign-off run folder
 # (build/signoff/luzpar) whose codes bench gives the transistor points, and

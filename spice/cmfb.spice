@@ -23,10 +23,11 @@ xmsm1   sm1    vbn    vss    vss    sky130_fd_pr__nfet_01v8     w=4 l=4 as=1.16 
 * ---------------------------------------------------------------------------
 
 * The chopped swing (up to 100 mV a side) is averaged on two matched MIM
-* capacitors ahead of the pair. A weak-inversion pair fed by each replica
-* would sum them through an exponential and servo a cosh of the swing.
-xcap    rep_p  avg    sky130_fd_pr__cap_mim_m3_1 w=8 l=8
-xcam    rep_m  avg    sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+* capacitors (about 0.13 pF each) ahead of the pair. A weak-inversion pair
+* fed by each replica would sum them through an exponential and servo a cosh
+* of the swing. Bottom plates face the replicas, which drive them.
+xcap    avg    rep_p  sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+xcam    avg    rep_m  sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 
 * DC path, back-to-back in isolated p-wells as in the OTA. Both halves see
 * equal and opposite swings, so their odd I-V leaves no net current.
@@ -38,8 +39,10 @@ xram2   avg    ra_m   ra_m   ra_m   sky130_fd_pr__nfet_01v8     w=0.42 l=0.5 as=
 * The pseudo-resistors take seconds at ss_cold, so settle sets avg at
 * power-up and after a code change. Each switch has its body on its replica
 * (isolated p-well, own n-well), because a junction to a rail would leak
-* through 1e13 Ohm at ss_cold and move avg by several mV. Minimum-size gates
-* keep the charge injected at release near 1 mV.
+* through 1e13 Ohm at ss_cold and move avg by several mV. The junctions that
+* face avg then conduct a little at ff_hot under the swing, about 1 mV of
+* shift at 100 mV a side. Minimum-size gates keep the charge injected at
+* release near 1.5 mV.
 xsap_n  rep_p  settle   avg  rep_p  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
 xsap_p  rep_p  settle_b avg  rep_p  sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
 xsam_n  rep_m  settle   avg  rep_m  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
