@@ -4,7 +4,41 @@
 * capacitance is taken from the current. The plate parasitic is the chopper
 * plate's estimated wire load.
 
-.include ../spice/luzpar.spice
+* ----------------------------------------------------------------------------
+* MIM units
+* ----------------------------------------------------------------------------
+* Local copies of the cap_array units, because the configuration may hand the
+* deck an extracted cap_array, which holds no unit subcircuit.
+
+.subckt caps_unit top bottom
+xc top bottom sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+.ends
+
+.subckt caps_bank10 top bottom
+x0 top bottom caps_unit
+x1 top bottom caps_unit
+x2 top bottom caps_unit
+x3 top bottom caps_unit
+x4 top bottom caps_unit
+x5 top bottom caps_unit
+x6 top bottom caps_unit
+x7 top bottom caps_unit
+x8 top bottom caps_unit
+x9 top bottom caps_unit
+.ends
+
+.subckt caps_bank100 top bottom
+x0 top bottom caps_bank10
+x1 top bottom caps_bank10
+x2 top bottom caps_bank10
+x3 top bottom caps_bank10
+x4 top bottom caps_bank10
+x5 top bottom caps_bank10
+x6 top bottom caps_bank10
+x7 top bottom caps_bank10
+x8 top bottom caps_bank10
+x9 top bottom caps_bank10
+.ends
 
 .param plate = 200f
 
@@ -12,10 +46,10 @@ vdrive    drive   0     dc 0 ac 1
 vcin      drive   n_cin dc 0
 vcf       drive   n_cf  dc 0
 vcpf      drive   n_cpf dc 0
-xcin      n_cin   0     cap_bank100
-xcin2     n_cin   0     cap_bank100
-xcf       n_cf    0     cap_unit
-xcf2      n_cf    0     cap_unit
+xcin      n_cin   0     caps_bank100
+xcin2     n_cin   0     caps_bank100
+xcf       n_cf    0     caps_unit
+xcf2      n_cf    0     caps_unit
 xcpf      n_cpf   0     sky130_fd_pr__cap_mim_m3_1 w=6.55 l=6.55
 
 .control

@@ -1,40 +1,6 @@
 * loop.sp   OTA differential loop gain in its capacitor network
 
 * ---------------------------------------------------------------------------
-* Capacitor banks
-* ---------------------------------------------------------------------------
-
-.subckt loop_unit top bottom
-xc top bottom sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-.ends
-
-.subckt loop_bank10 top bottom
-x0 top bottom loop_unit
-x1 top bottom loop_unit
-x2 top bottom loop_unit
-x3 top bottom loop_unit
-x4 top bottom loop_unit
-x5 top bottom loop_unit
-x6 top bottom loop_unit
-x7 top bottom loop_unit
-x8 top bottom loop_unit
-x9 top bottom loop_unit
-.ends
-
-.subckt loop_bank100 top bottom
-x0 top bottom loop_bank10
-x1 top bottom loop_bank10
-x2 top bottom loop_bank10
-x3 top bottom loop_bank10
-x4 top bottom loop_bank10
-x5 top bottom loop_bank10
-x6 top bottom loop_bank10
-x7 top bottom loop_bank10
-x8 top bottom loop_bank10
-x9 top bottom loop_bank10
-.ends
-
-* ---------------------------------------------------------------------------
 * Supplies and bias
 * ---------------------------------------------------------------------------
 
@@ -56,31 +22,17 @@ xsfin   o_p o_m sf_p sf_m ib_sfin vdd 0 sf_in
 * Input side, chopper in one phase
 * ---------------------------------------------------------------------------
 
-* 100 kOhm source plus about 10 kOhm of chopper on-resistance
+* 100 kOhm sources, chopper closed in ch1, and the capacitor network
 vinc    inc      0      {vdd/2}
-rsp     inc      cp     110k
-rsm     inc      cm     110k
-cxp     cp       0      250f
-cxm     cm       0      250f
+vch1    ch1      0      {vdd}
+vch1b   ch1_b    0      0
+vch2    ch2      0      0
+vch2b   ch2_b    0      {vdd}
+rsp     inc      in_p   100k
+rsm     inc      in_m   100k
 
-xcinnp  gn_p cp loop_bank100
-xcinpp  gp_p cp loop_bank100
-xcinnm  gn_m cm loop_bank100
-xcinpm  gp_m cm loop_bank100
-
-* ---------------------------------------------------------------------------
-* Feedback and positive feedback
-* ---------------------------------------------------------------------------
-
-xcfnp   gn_p o_m loop_unit
-xcfpp   gp_p o_m loop_unit
-xcfnm   gn_m o_p loop_unit
-xcfpm   gp_m o_p loop_unit
-xcpfp   cp o_p sky130_fd_pr__cap_mim_m3_1 w=6.55 l=6.55
-xcpfm   cm o_m sky130_fd_pr__cap_mim_m3_1 w=6.55 l=6.55
-
-cwop    o_p      0      20f
-cwom    o_m      0      20f
+xchop   in_p in_m cp cm ch1 ch1_b ch2 ch2_b settle settle_b vdd 0 chopper_in
+xcaps   cp cm gn_p gp_p gn_m gp_m o_p o_m 0 cap_array
 
 * ---------------------------------------------------------------------------
 * Loop break

@@ -38,6 +38,10 @@ rkick_m   kick_src_m kick_m   1k
 ckick_p   kick_p     xdut.xcore.cp  1f
 ckick_m   kick_m     xdut.xcore.cm  1f
 
+* Cpf of the kit's model, read from a copy with its plates shorted, because an
+* extracted cap_array holds no instance by that name
+xcpf_ref  0          0        sky130_fd_pr__cap_mim_m3_1 w=6.55 l=6.55
+
 .control
 save v(vdd) v(xdut.settle) v(out_p) v(out_m) v(xdut.xcore.ota_p) v(xdut.xcore.ota_m) v(xdut.xcore.cp) v(xdut.xcore.cm)
 tran 0.5u 6m 0 5u
@@ -93,7 +97,7 @@ let plate_step  = (2 * plate_after_up - plate_before_up - plate_after_down) / 2
 let ota_step    = (2 * ota_after_up - ota_before_up - ota_after_down) / 2
 let kick_charge = 1f * (1 - plate_step / 2)
 let plate_ceff  = kick_charge / (plate_step / 2)
-let cpf = (@c.xdut.xcore.xcpf_p.c1[capacitance] + @c.xdut.xcore.xcpf_m.c1[capacitance]) / 2
+let cpf = @c.xcpf_ref.c1[capacitance]
 
 let pfl_plate_step_mv = 1e3 * plate_step
 let pfl_ceff_pf       = 1e12 * plate_ceff

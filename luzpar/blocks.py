@@ -150,24 +150,28 @@ wrdata charge_{track_phase}.dat back i(vin_p) i(vin_m) {gates}
 
 
 def caps_deck(corner, mim_sizes):
-    """Cin, Cf and the gate MIM capacitors from the kit's model, at 100 Hz."""
+    """Cin and Cf of the p side from cap_array, and the gate MIM capacitors, at 100 Hz.
+
+    Each gate node sits on a 0 V source, an ideal virtual ground, so only the
+    capacitance between the driven node and the gates is read.
+    """
     mims = "\n".join(f"vm{index} drive nm{index} dc 0\nxm{index} nm{index} 0 sky130_fd_pr__cap_mim_m3_1 w={w:g} l={l:g}"
                      for index, (w, l) in enumerate(mim_sizes))
     names = " ".join(f"cm{index}" for index in range(len(mim_sizes)))
     lets = "\n".join(f"let cm{index} = mag(i(vm{index})) / (2*pi*100)" for index in range(len(mim_sizes)))
     return f"""{simulate.preamble(corner)}
 vdrive   drive 0     dc 0 ac 1
-vcin     drive n_cin dc 0
-vcf      drive n_cf  dc 0
-xcin     n_cin 0     cap_bank100
-xcin2    n_cin 0     cap_bank100
-xcf      n_cf  0     cap_unit
-xcf2     n_cf  0     cap_unit
+vgin_n   gin_n 0     dc 0
+vgin_p   gin_p 0     dc 0
+vgf_n    gf_n  0     dc 0
+vgf_p    gf_p  0     dc 0
+xin      drive 0 gin_n gin_p 0 0 0 0 0 cap_array
+xf       0 0 gf_n gf_p 0 0 0 drive 0 cap_array
 {mims}
 .control
 ac lin 1 100 100
-let cin = mag(i(vcin)) / (2*pi*100)
-let cf = mag(i(vcf)) / (2*pi*100)
+let cin = mag(i(vgin_n) + i(vgin_p)) / (2*pi*100)
+let cf = mag(i(vgf_n) + i(vgf_p)) / (2*pi*100)
 {lets}
 print cin cf {names}
 .endc"""

@@ -29,10 +29,4 @@ xp4 in_m ch2_b out_p vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 as=1.74 ad=1.74 ps=1
 xsn out_p settle   out_m vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 as=11.6 ad=11.6 ps=80.58 pd=80.58
 xsp out_p settle_b out_m vdd sky130_fd_pr__pfet_01v8 w=40 l=0.15 as=11.6 ad=11.6 ps=80.58 pd=80.58
 
-* Estimated wire loads
-cw_in_p  in_p  vss 3f
-cw_in_m  in_m  vss 3f
-cw_out_p out_p vss 5f
-cw_out_m out_m vss 5f
-
 .ends chopper_in
