@@ -54,7 +54,8 @@ crossings: all $(PYTHON)
 records: all $(PYTHON)
 	python3 scripts/model_records.py
 
-# channel THD against amplitude at tt and code 9, in records/, two runs at once
+# channel THD against amplitude at tt and the trimmed code of
+# luzpar/bench_amplitude.py, in records/, two runs at once
 thd-curve: all $(PYTHON)
 	python3 scripts/thd_curve.py -j 2
 

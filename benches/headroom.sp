@@ -72,8 +72,9 @@ set lvt  = ( $lvt xsfout.xfp xsfout.xfm )
 set nmos = ( $nmos xsfout.xdi xsfout.xsp1 xsfout.xsp2 xsfout.xsp3 xsfout.xsp4 )
 set nmos = ( $nmos xsfout.xsm1 xsfout.xsm2 xsfout.xsm3 xsfout.xsm4 )
 
-* ladder replica diodes, the top one at its drain
-set nmos = ( $nmos xladder.xdm xladder.xdt0 )
+* ladder replica and span current, one unit of each parallel group
+set nmos = ( $nmos xladder.xdm xladder.xm2_0 xladder.xm2b_0 )
+set pmos = ( $pmos xladder.xpd xladder.xpo )
 
 * kit device names
 set devices = ( )
@@ -91,14 +92,22 @@ foreach stem $plvt
 end
 
 * ----------------------------------------------------------------------------
-* Margins at codes 0, 8 and 15
+* Margins at codes 0, 8 and 15, and at code 0 on 1.62 V
 * ----------------------------------------------------------------------------
 * BSIM4 reports pMOS vds and vdsat with the sign of the device type, so the
-* absolute values serve both types.
+* absolute values serve both types. Code 0 is run again at the lowest supply,
+* where the nMOS tail has least room at the fast corner.
 
+set codes  = ( 0 8 15 0 )
+set labels = ( code0 code8 code15 code0_1v62 )
 set lowest = 1e6
-foreach trim 0 8 15
+foreach pass 1 2 3 4
+  set trim = $codes[$pass]
+  set label = $labels[$pass]
   alterparam code = $trim
+  if $pass = 4
+    alterparam vdd = 1.62
+  end
   reset
   op
 
@@ -106,7 +115,7 @@ foreach trim 0 8 15
   set weakest = none
   foreach device $devices
     let margin = 1e3 * (abs(@m.xcore.{$device}[vds]) - abs(@m.xcore.{$device}[vdsat]))
-    echo "code $trim  $device  $&margin mV"
+    echo "$label  $device  $&margin mV"
     if margin < worst
       let worst = margin
       set weakest = $device
@@ -115,19 +124,19 @@ foreach trim 0 8 15
 
   let vcm_level = v(xcore.vcm)
   let ota_level = (v(xcore.ota_p) + v(xcore.ota_m)) / 2
-  echo "headroom_mv_code$trim = $&worst"
-  echo "vcm_v_code$trim = $&vcm_level"
-  echo "ota_cm_v_code$trim = $&ota_level"
-  echo "weakest device at code $trim: $weakest"
+  echo "headroom_mv_$label = $&worst"
+  echo "vcm_v_$label = $&vcm_level"
+  echo "ota_cm_v_$label = $&ota_level"
+  echo "weakest device at $label: $weakest"
 
   if worst < $lowest
     set lowest = $&worst
-    set lowest_code = $trim
+    set lowest_code = $label
     set lowest_device = $weakest
   end
 end
 
 echo "headroom_mv = $lowest"
-echo "worst code $lowest_code, weakest device $lowest_device"
+echo "worst at $lowest_code, weakest device $lowest_device"
 .endc
 .end

@@ -16,7 +16,7 @@ from luzpar.bench_trim import DUT, TONE_SAVE
 from luzpar.measure import MeasureError
 from luzpar.simulate import SimulationError
 
-CODE = 9                   # the code that the trim chose at every corner
+CODE = 8                   # the code that the trim chose at every corner
 START = 2.5e-3             # one 100 Hz period from here, as in the channel bench
 
 

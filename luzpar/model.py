@@ -207,7 +207,15 @@ def boost_capacitance_at(parameters, side, level):
 
 
 def thd_db(parameters, code, amplitude=2e-3):
-    """THD of the differential output from the varactors' charge curves, at a code and amplitude."""
+    """THD of the differential output from the varactors' charge curves, at a code and amplitude.
+
+    The track level is held at the code's level. The channel's OTA output
+    common mode, which moves with the square of the signal by as much as the
+    common-mode sense lets it, reaches the varactors' track level through
+    sf_in and modulates the boost gain at twice the signal frequency. That
+    third harmonic is left out, so the channel's THD may be higher than this
+    figure, which is not an estimate of it.
+    """
     check_code(parameters, code)
     side = amplitude / 4 * front_end(parameters)
     harmonics = first_harmonic(output_transfer(parameters, code), 0.0, side)

@@ -19,7 +19,7 @@ import sys
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 CONFIG = "crossings/crossings.toml"
 CORNERS = ["ss_cold", "ss_cold_1v98", "ff_hot_1v62", "ss_cold_rc_low", "ff_hot_rc_high"]
-BENCHES = ["caps", "chopper", "ota_op", "loop", "cmloop", "sfin_bw", "demod", "headroom", "clockgen_phases"]
+BENCHES = ["caps", "chopper", "ota_op", "loop", "cmloop", "sfin_bw", "demod", "headroom", "cmsense", "clockgen_phases"]
 OUT = "build/crossings"
 RECORD = ROOT / "crossings" / "record.md"
 

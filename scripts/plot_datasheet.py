@@ -4,7 +4,8 @@
 # ----------------------------------------------------------------------------
 """Small PNG plots of the datasheet's main curves.
 
-The curves come from records/ (scripts/model_records.py). With --signoff, the
+The curves come from records/ (scripts/model_records.py, and
+scripts/thd_curve.py for the transistor THD curve). With --signoff, the
 transistor gain of each code is read from the codes bench of that sign-off
 run folder and written to records/codes_signoff.csv first, so the gain plot
 shows both.
@@ -99,11 +100,18 @@ def main():
         axes.plot(boost["vcm_v"], boost[f"boost_db_{corner}"], color=COLOURS[corner], label=corner)
     save(fig, axes, "boost_cm.png")
 
-    # THD against amplitude
+    # THD against amplitude: the model's varactors at every corner, and the
+    # whole transistor channel at tt from make thd-curve where it has run
     thd = read(records / "thd_amplitude.csv")
-    fig, axes = figure("Input amplitude (mVpp)", "THD, varactors alone (dB)")
+    fig, axes = figure("Input amplitude (mVpp)", "THD (dB)")
     for corner in CORNERS:
-        axes.semilogx(thd["amplitude_mvpp"], thd[f"thd_db_{corner}"], color=COLOURS[corner], label=corner)
+        axes.semilogx(thd["amplitude_mvpp"], thd[f"thd_db_{corner}"], color=COLOURS[corner],
+                      label=f"{corner}, model, varactors alone")
+    channel = records / "thd_amplitude_transistors.csv"
+    if channel.is_file():
+        points = read(channel)
+        axes.semilogx(points["amplitude_mvpp"], points["thd_db"], "o-", markersize=4, color=COLOURS["tt"],
+                      linewidth=0.8, label="tt, transistors, whole channel")
     axes.axhline(-40, color="#888888", linewidth=0.8, linestyle="--")
     save(fig, axes, "thd_amplitude.png")
 

@@ -2,7 +2,7 @@
 # ----------------------------------------------------------------------------
 # thd_curve.py   Transistor THD against input amplitude
 # ----------------------------------------------------------------------------
-"""Run the whole channel at tt and code 9 at each amplitude, and record the THD.
+"""Run the whole channel at tt and the trimmed code at each amplitude, and record the THD.
 
     python3 scripts/thd_curve.py [-j CORES]
 
@@ -19,6 +19,10 @@ import subprocess
 import sys
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from luzpar.bench_amplitude import CODE  # noqa: E402
+
 CONFIG = "scripts/thd_curve.toml"
 AMPLITUDES = ["0.5", "1", "2", "3", "4"]
 OUT = "build/thd_curve"
@@ -62,7 +66,7 @@ def main():
     with RECORD.open("w", newline="") as handle:
         writer = csv.writer(handle)
         writer.writerow([f"# thd_amplitude_transistors.csv, written by scripts/thd_curve.py from a thd_curve run "
-                         f"(whole channel, tt, code 9, extracted demodulator core) of commit {commit()}"])
+                         f"(whole channel, tt, code {CODE}, core, array and chopper extracted) of commit {commit()}"])
         writer.writerow(["amplitude_mvpp", "gain_db", "thd_db", "ota_cm_2f_mv"])
         for row in rows:
             writer.writerow([f"{row[0]:.2f}", f"{row[1]:.4f}", f"{row[2]:.3f}", f"{row[3]:.4f}"])

@@ -2,76 +2,101 @@
 * trim_ladder.spice   Trim-selected DTPA track common mode
 * ----------------------------------------------------------------------------
 
-.subckt trim_ladder trim0 trim1 trim2 trim3 ib vcm vdd vss
+.subckt trim_ladder trim0 trim1 trim2 trim3 tap3 vcm vdd vss
 
 * ----------------------------------------------------------------------------
-* Threshold replicas
+* Threshold replica
 * ----------------------------------------------------------------------------
-* The ladder stands on a diode-connected replica of the varactor (L = 5) at
-* tap3, about 60 nA at tt, and its top is a long diode at about 30 nA. The
-* taps above tap3 are resistor ratios between the two Vgs, so they follow
-* the varactor threshold over process and temperature, and the resistor
-* corner moves only the current. Keep both diodes nfet_01v8 with L of at
-* least 5 um, or the tracking is lost.
+* The 200 nA ladder current enters at tap3, where a diode-connected replica
+* of the varactor (L = 5) sets the level that every code follows. About
+* 140 nA of it runs down the lower string and 60 nA through the replica.
+* Keep the replica and its copies nfet_01v8 with L of at least 5 um, or the
+* tracking is lost.
 
-xdm tap3   tap3   vss vss sky130_fd_pr__nfet_01v8 w=116 l=5 as=33.64 ad=33.64 ps=232.6 pd=232.6
+xdm     tap3    tap3    vss  vss sky130_fd_pr__nfet_01v8 w=116 l=5 as=33.64 ad=33.64 ps=232.6 pd=232.6
 
-* top diode, one L = 48 device in 3 parts (the kit has no model above L = 20)
-xdt0 ib    ib     dtop1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xdt1 dtop1 ib     dtop2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xdt2 dtop2 ib     vss   vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+* ----------------------------------------------------------------------------
+* Span current
+* ----------------------------------------------------------------------------
+* xm2 is four replica units whose Vgs sits below the replica's by
+* n kT/q ln(4 Irep/Ispan), which xr1 turns into a span current that grows
+* with temperature. The upper string and xr1 are the same res_xhigh_po, so
+* each tap sits a resistor ratio times that Vgs difference above tap3 and the
+* resistor corner cancels to first order. xm2b is a copy of xm2 that sinks
+* the span current back out of tap3, so the replica keeps its own current.
+
+xm2_0   pd      tap3    r1      vss sky130_fd_pr__nfet_01v8 w=116 l=5 as=33.64 ad=33.64 ps=232.6 pd=232.6
+xm2_1   pd      tap3    r1      vss sky130_fd_pr__nfet_01v8 w=116 l=5 as=33.64 ad=33.64 ps=232.6 pd=232.6
+xm2_2   pd      tap3    r1      vss sky130_fd_pr__nfet_01v8 w=116 l=5 as=33.64 ad=33.64 ps=232.6 pd=232.6
+xm2_3   pd      tap3    r1      vss sky130_fd_pr__nfet_01v8 w=116 l=5 as=33.64 ad=33.64 ps=232.6 pd=232.6
+xr1_0  r1      r1_1    vss sky130_fd_pr__res_xhigh_po w=0.35 l=136.50
+xr1_1  r1_1    vss     vss sky130_fd_pr__res_xhigh_po w=0.35 l=136.50
+
+xm2b_0  tap3    tap3    r1b     vss sky130_fd_pr__nfet_01v8 w=116 l=5 as=33.64 ad=33.64 ps=232.6 pd=232.6
+xm2b_1  tap3    tap3    r1b     vss sky130_fd_pr__nfet_01v8 w=116 l=5 as=33.64 ad=33.64 ps=232.6 pd=232.6
+xm2b_2  tap3    tap3    r1b     vss sky130_fd_pr__nfet_01v8 w=116 l=5 as=33.64 ad=33.64 ps=232.6 pd=232.6
+xm2b_3  tap3    tap3    r1b     vss sky130_fd_pr__nfet_01v8 w=116 l=5 as=33.64 ad=33.64 ps=232.6 pd=232.6
+xr1b_0  r1b     r1b_1   vss sky130_fd_pr__res_xhigh_po w=0.35 l=136.50
+xr1b_1  r1b_1   vss     vss sky130_fd_pr__res_xhigh_po w=0.35 l=136.50
+
+* mirror into the top of the upper string
+xpd     pd      pd      vdd  vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xpo     top     pd      vdd  vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 as=0.12 ad=0.12 ps=1.42 pd=1.42
 
 * ----------------------------------------------------------------------------
 * Ladder
 * ----------------------------------------------------------------------------
 * Taps placed on the block gain curve measured at tt: 0.57 dB a code up to
 * code 8 and 0.36 dB a code above, where the curve flattens. The codes below
-* tap3 hang from it to ground as fixed fractions of the replica's Vgs,
-* which follow only part of a threshold shift. They set the span and are
-* never the trimmed code.
+* tap3 hang from it to ground as fixed fractions of the replica's Vgs. They
+* set the low end of the span and are never the trimmed code.
 
 * base, no tap
-xrb0   vss    base1  vss sky130_fd_pr__res_high_po w=0.35 l=169.99
-xrb1   base1  base2  vss sky130_fd_pr__res_high_po w=0.35 l=169.99
-xrb2   base2  base3  vss sky130_fd_pr__res_high_po w=0.35 l=169.99
-xrb3   base3  base4  vss sky130_fd_pr__res_high_po w=0.35 l=169.99
-xrb4   base4  base5  vss sky130_fd_pr__res_high_po w=0.35 l=169.99
-xrb5   base5  base6  vss sky130_fd_pr__res_high_po w=0.35 l=169.99
-xrb6   base6  base7  vss sky130_fd_pr__res_high_po w=0.35 l=169.99
-xrb7   base7  base8  vss sky130_fd_pr__res_high_po w=0.35 l=169.99
-xrb8   base8  base9  vss sky130_fd_pr__res_high_po w=0.35 l=169.99
-xrb9   base9  base10 vss sky130_fd_pr__res_high_po w=0.35 l=169.99
-xrb10  base10 base11 vss sky130_fd_pr__res_high_po w=0.35 l=169.99
-xrb11  base11 base12 vss sky130_fd_pr__res_high_po w=0.35 l=169.99
-xrb12  base12 base13 vss sky130_fd_pr__res_high_po w=0.35 l=169.99
-xrb13  base13 base14 vss sky130_fd_pr__res_high_po w=0.35 l=169.99
-xrb14  base14 tap0   vss sky130_fd_pr__res_high_po w=0.35 l=169.99
+xrb0   vss    base1  vss sky130_fd_pr__res_high_po w=0.35 l=133.61
+xrb1   base1  base2  vss sky130_fd_pr__res_high_po w=0.35 l=133.61
+xrb2   base2  base3  vss sky130_fd_pr__res_high_po w=0.35 l=133.61
+xrb3   base3  base4  vss sky130_fd_pr__res_high_po w=0.35 l=133.61
+xrb4   base4  base5  vss sky130_fd_pr__res_high_po w=0.35 l=133.61
+xrb5   base5  base6  vss sky130_fd_pr__res_high_po w=0.35 l=133.61
+xrb6   base6  base7  vss sky130_fd_pr__res_high_po w=0.35 l=133.61
+xrb7   base7  base8  vss sky130_fd_pr__res_high_po w=0.35 l=133.61
+xrb8   base8  base9  vss sky130_fd_pr__res_high_po w=0.35 l=133.61
+xrb9   base9  base10 vss sky130_fd_pr__res_high_po w=0.35 l=133.61
+xrb10  base10 base11 vss sky130_fd_pr__res_high_po w=0.35 l=133.61
+xrb11  base11 base12 vss sky130_fd_pr__res_high_po w=0.35 l=133.61
+xrb12  base12 base13 vss sky130_fd_pr__res_high_po w=0.35 l=133.61
+xrb13  base13 base14 vss sky130_fd_pr__res_high_po w=0.35 l=133.61
+xrb14  base14 tap0   vss sky130_fd_pr__res_high_po w=0.35 l=133.61
 
-* lower taps, about 110 nA
-xrl0   tap0   low0_1 vss sky130_fd_pr__res_high_po w=0.35 l=107.41
-xrl1   low0_1 tap1   vss sky130_fd_pr__res_high_po w=0.35 l=107.41
-xrl2   tap1   low1_1 vss sky130_fd_pr__res_high_po w=0.35 l=109.58
-xrl3   low1_1 tap2   vss sky130_fd_pr__res_high_po w=0.35 l=109.58
-xrl4   tap2   low2_1 vss sky130_fd_pr__res_high_po w=0.35 l=108.75
-xrl5   low2_1 tap3   vss sky130_fd_pr__res_high_po w=0.35 l=108.75
+* lower taps, about 140 nA
+xrl0   tap0   low0_1 vss sky130_fd_pr__res_high_po w=0.35 l=84.42
+xrl1   low0_1 tap1   vss sky130_fd_pr__res_high_po w=0.35 l=84.42
+xrl2   tap1   low1_1 vss sky130_fd_pr__res_high_po w=0.35 l=86.13
+xrl3   low1_1 tap2   vss sky130_fd_pr__res_high_po w=0.35 l=86.13
+xrl4   tap2   low2_1 vss sky130_fd_pr__res_high_po w=0.35 l=85.48
+xrl5   low2_1 tap3   vss sky130_fd_pr__res_high_po w=0.35 l=85.48
 
-* upper taps, about 170 nA
-xru0   tap3   tap4   vss sky130_fd_pr__res_high_po w=0.35 l=144.46
-xru1   tap4   tap5   vss sky130_fd_pr__res_high_po w=0.35 l=153.18
-xru2   tap5   tap6   vss sky130_fd_pr__res_high_po w=0.35 l=155.42
-xru3   tap6   tap7   vss sky130_fd_pr__res_high_po w=0.35 l=164.51
-xru4   tap7   up7_1  vss sky130_fd_pr__res_high_po w=0.35 l=90.24
-xru5   up7_1  tap8   vss sky130_fd_pr__res_high_po w=0.35 l=90.24
-xru6   tap8   tap9   vss sky130_fd_pr__res_high_po w=0.35 l=130.36
-xru7   tap9   tap10  vss sky130_fd_pr__res_high_po w=0.35 l=139.54
-xru8   tap10  tap11  vss sky130_fd_pr__res_high_po w=0.35 l=155.88
-xru9   tap11  tap12  vss sky130_fd_pr__res_high_po w=0.35 l=173.30
-xru10  tap12  up12_1 vss sky130_fd_pr__res_high_po w=0.35 l=97.02
-xru11  up12_1 tap13  vss sky130_fd_pr__res_high_po w=0.35 l=97.02
-xru12  tap13  up13_1 vss sky130_fd_pr__res_high_po w=0.35 l=114.80
-xru13  up13_1 tap14  vss sky130_fd_pr__res_high_po w=0.35 l=114.80
-xru14  tap14  up14_1 vss sky130_fd_pr__res_high_po w=0.35 l=124.65
-xru15  up14_1 ib     vss sky130_fd_pr__res_high_po w=0.35 l=124.65
+* upper taps, span current. The step from tap 14 to the top is a quarter of
+* a code step: with a whole step, code 15 read 1.57 dB below code 14 at
+* ff_hot in the channel (codes bench), a fall that the demod block bench
+* does not show, while a quarter step leaves it within 0.06 dB of code 14
+* (codes 14 and 15 alone at ff_hot, a run outside the sign-off)
+xru0   tap3    tap4    vss sky130_fd_pr__res_xhigh_po w=0.35 l=119.68
+xru1   tap4    tap5    vss sky130_fd_pr__res_xhigh_po w=0.35 l=126.91
+xru2   tap5    tap6    vss sky130_fd_pr__res_xhigh_po w=0.35 l=128.76
+xru3   tap6    tap7    vss sky130_fd_pr__res_xhigh_po w=0.35 l=136.29
+xru4   tap7    up7_1   vss sky130_fd_pr__res_xhigh_po w=0.35 l=74.76
+xru5   up7_1   tap8    vss sky130_fd_pr__res_xhigh_po w=0.35 l=74.76
+xru6   tap8    tap9    vss sky130_fd_pr__res_xhigh_po w=0.35 l=108.00
+xru7   tap9    tap10   vss sky130_fd_pr__res_xhigh_po w=0.35 l=115.61
+xru8   tap10   tap11   vss sky130_fd_pr__res_xhigh_po w=0.35 l=129.14
+xru9   tap11   tap12   vss sky130_fd_pr__res_xhigh_po w=0.35 l=143.57
+xru10  tap12   up12_1  vss sky130_fd_pr__res_xhigh_po w=0.35 l=80.38
+xru11  up12_1  tap13   vss sky130_fd_pr__res_xhigh_po w=0.35 l=80.38
+xru12  tap13   up13_1  vss sky130_fd_pr__res_xhigh_po w=0.35 l=95.11
+xru13  up13_1  tap14   vss sky130_fd_pr__res_xhigh_po w=0.35 l=95.11
+xru14  tap14   up14_1  vss sky130_fd_pr__res_xhigh_po w=0.35 l=25.82
+xru15  up14_1  top     vss sky130_fd_pr__res_xhigh_po w=0.35 l=25.82
 
 * ----------------------------------------------------------------------------
 * Code inverters
@@ -87,7 +112,6 @@ xip3 trim3_b trim3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.
 xin3 trim3_b trim3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 
 * ----------------------------------------------------------------------------
-* Selection tree
 * Selection tree
 * ----------------------------------------------------------------------------
 
@@ -122,8 +146,8 @@ xna13   tap13  trim0   one6   vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.121
 xpa13   tap13  trim0_b one6   vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 xna14   tap14  trim0_b one7   vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 xpa14   tap14  trim0   one7   vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xna15   ib     trim0   one7   vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xpa15   ib     trim0_b one7   vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xna15   top     trim0   one7   vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xpa15   top     trim0_b one7   vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 
 * level 2, trim1
 xnb0    one0   trim1_b two0   vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
