@@ -5,7 +5,7 @@ Luzpar ECG channel, datasheet
 1 Description
 =============
 
-Luzpar is one ECG channel of a wearable biopotential sensor hub, a hard macro in SKY130. The input chopper moves the electrode signal to 4 kHz, where 10 pF input and 100 fF feedback MIM capacitors around a current-reuse telescopic OTA give 40 dB. Source followers (sf_in) drive a demodulator of four interlaced MOS varactors. Each varactor tracks the chopped signal with its channel grounded, then its source and drain are pulled to the supply, which empties the channel and raises the floating gate. This discrete-time parametric amplifier adds about 8 dB while it brings the signal back to baseband, as in "A Discrete-Time MOS Parametric Amplifier-Based Chopped Signal Demodulator" (Sections II and III). The varactors' track common mode comes from a res_high_po ladder selected by a 4-bit code, which a production tester sets so that the channel gain is 48 dB. Output followers (sf_out) drive the 2 pF sampling load. A clock generator of 62 sky130_fd_sc_hd cells makes the chopper and demodulator phases from a 16 kHz clock.
+Luzpar is one ECG channel of a wearable biopotential sensor hub, a hard macro in SKY130. The input chopper moves the electrode signal to 4 kHz, where 10 pF input and 100 fF feedback MIM capacitors around a current-reuse telescopic OTA give 40 dB. Source followers (sf_in) drive a demodulator of four interlaced MOS varactors. Each varactor tracks the chopped signal with its channel grounded, then its source and drain are pulled to the supply, which empties the channel and raises the floating gate. This discrete-time parametric amplifier adds about 8 dB while it brings the signal back to baseband, as in "A Discrete-Time MOS Parametric Amplifier-Based Chopped Signal Demodulator" (Sections II and III). The varactors' track common mode comes from a resistor ladder on a varactor threshold replica, selected by a 4-bit code, which a production tester sets so that the channel gain is 48 dB. Output followers (sf_out) drive the 2 pF sampling load. A clock generator of 62 sky130_fd_sc_hd cells makes the chopper and demodulator phases from a 16 kHz clock.
 
 ::
 
@@ -44,7 +44,7 @@ vss          supply    Ground
 3.1 Conditions
 --------------
 
-Every figure is given at the three corners of the following table. Each figure names the netlist that gave it: schematic (every analog block as its hand-written subcircuit), extracted (the demodulator core extracted from its layout with capacitance, the other analog blocks as schematics and the clock generator as kit cells) or model (luzpar/model.py with parameters from block runs at that corner).
+Every figure is given at the three corners of the following table. Each figure names the netlist that gave it: schematic (every analog block as its hand-written subcircuit), extracted (the demodulator core, the capacitor array and the input chopper extracted from their layouts with capacitance, the other analog blocks as schematics and the clock generator as kit cells) or model (luzpar/model.py with parameters from block runs at that corner).
 
 ======= ======= ====== =========== ============================
 Corner  Process Supply Temperature Resistors and capacitors
@@ -54,7 +54,7 @@ ss_cold ss      1.62 V 0 C         high
 ff_hot  ff      1.98 V 70 C        low
 ======= ======= ====== =========== ============================
 
-The figures in sections 3.2 to 3.5 come from one sign-off run, ``.ci/run`` on a clean clone of commit "Drop unused names from the model code and name the final CI run" (``signoff run`` on both configurations), unless the text says otherwise.
+The figures in sections 3.2 to 3.5 come from one sign-off run, ``.ci/run`` on a clean clone of commit "List the rejection rows as pending with their measurement bound, close the trim range, and record the crossings on the current netlists" (``signoff run`` on every configuration), unless the text says otherwise.
 
 3.2 Channel
 -----------
@@ -64,29 +64,29 @@ The specification's rows of the whole channel are given in the following table. 
 ===================================== ================ ======== ======== ======== =========== ==============
 Parameter                             Limit            tt       ss_cold  ff_hot   Bench       Status
 ===================================== ================ ======== ======== ======== =========== ==============
-Gain at the mid code (dB)             46 to 50 at tt,  47.75    47.39    48.02    channel     met
+Gain at the mid code (dB)             46 to 50 at tt,  47.95    47.36    48.49    channel     met
                                       44 to 52
-Trimmed gain, 100 Hz, 1 mVpp (dB)     47 to 49         48.09    47.75    48.34    trim        met
-Trimmed code                                           9        9        9        trim
-Demodulator gain above Cin/Cf (dB)    at least 6       7.75     7.39     8.02     channel     met
-Demodulator gain, stretch (dB)        at least 8       7.75     7.39     8.02     channel     missed at tt
+Trimmed gain, 100 Hz, 1 mVpp (dB)     47 to 49         47.95    47.36    48.49    trim        met
+Trimmed code                                           8        8        8        trim
+Demodulator gain above Cin/Cf (dB)    at least 6       7.95     7.36     8.49     channel     met
+Demodulator gain, stretch (dB)        at least 8       7.95     7.36     8.49     channel     missed at tt
                                                                                               and ss_cold
-Largest trim step (dB)                at most 1        0.55     0.85     0.48     codes       met
-Trim range (dB)                       at least 6       6.51     7.02     5.74     codes       open at ff_hot
-THD, 100 Hz, 2 mVpp (dB)              below -40        -41.8    -41.1    -42.1    trim        met
+Largest trim step (dB)                at most 1        0.60     0.86     0.60     codes       met
+Trim range (dB)                       at least 6       6.55     7.11     6.03     codes       met
+THD, 100 Hz, 2 mVpp (dB)              below -40        -75.8    -71.1    -67.3    trim        met
 Input noise, 0.5 Hz to 150 Hz (uVrms) at most 5        2.12     2.08     2.24     noise       met
 Input noise, stretch (uVrms)          at most 3        2.12     2.08     2.24     noise       met
-Input impedance, 100 Hz (MOhm)        at least 30      54.7     47.4     61.5     zin         met
-Supply current (uA)                   at most 5        3.44                       channel     met
-Phase margin, differential loop (deg) at least 60      92.1     92.8     91.5     loop        met
-Phase margin, common-mode loop (deg)  at least 45      63.2     72.8     57.1     cmloop      met
+Input impedance, 100 Hz (MOhm)        at least 30      39.1     35.4     42.5     zin         met
+Supply current (uA)                   at most 5        3.52                       channel     met
+Phase margin, differential loop (deg) at least 60      93.9     94.8     93.5     loop        met
+Phase margin, common-mode loop (deg)  at least 45      64.6     73.8     59.0     cmloop      met
 Settling after power-up (ms)          at most 10       0        0        0        startup     met
-Model against transistors (dB)        at most 0.5      0.09     0.24     0.14     model       met
+Model against transistors (dB)        at most 0.5      0.06     0.19     0.11     model       met
 ===================================== ================ ======== ======== ======== =========== ==============
 
-The model row compares the trimmed gain of the model and of the transistors at the model's own code. The input-referred offset, untrimmed, lies between -12.2 uV and +12.5 uV over the 10 fixed-seed mismatch samples at tt (offset bench, limit +-100 uV). The noise is an estimate, because ngspice has no periodic noise analysis. The noise bench runs .noise with the chopper and switches held in one phase, and the project's folding model chops, folds (Eq. 9 of the reference, Section III-B) and integrates it. The source resistors are noiseless in that run, and their own noise over the band is 0.70 uVrms at tt.
+The model row compares the trimmed gain of the model and of the transistors at the model's own code. The input-referred offset, untrimmed, lies between -17.6 uV and +6.0 uV over the 10 fixed-seed mismatch samples at tt (offset bench, limit +-100 uV). The noise is an estimate, because ngspice has no periodic noise analysis. The noise bench runs .noise with the chopper and switches held in one phase, and the project's folding model chops, folds (Eq. 9 of the reference, Section III-B) and integrates it. The source resistors are noiseless in that run, and their own noise over the band is 0.70 uVrms at tt.
 
-The trim range at ff_hot is open. It stands in the pending list with its three recorded attempts (design notes, trim range short at ff_hot).
+The trim range at ff_hot has 0.03 dB of margin. It was met by the fourth attempt (design notes, trim range short at ff_hot), a span above the threshold replica that grows with temperature.
 
 3.3 Clock generator
 -------------------
@@ -112,38 +112,47 @@ The project's own rows guard the blocks' margins. They are given in the followin
 Parameter                              Limit          tt       ss_cold  ff_hot   Bench            Netlist
 ====================================== ============== ======== ======== ======== ================ =========
 Cin/Cf (dB)                            39.99 to 40.01 40.00    40.00    40.00    caps             schematic
-sf_in bandwidth, mid code (kHz)        16 to 28       21.01    21.19    19.96    sfin_bw          extracted
-Demodulator block THD, 45 mV (dB)      below -40      -52.3    -51.7    -52.2    demod            extracted
+Cin/Cf of the drawn array (dB)         39.9 to 40.1   39.972   39.976   39.968   array            extracted
+Chopper injection (fC)                 at most 0.2    0.0103   0.0111   0.0157   injection        extracted
+Core gain (dB)                         at least 6     8.29     8.10     8.57     core             extracted
+sf_in bandwidth, mid code (kHz)        16 to 28       20.68    21.24    19.11    sfin_bw          extracted
+Demodulator block THD, 45 mV (dB)      below -40      -52.4    -51.7    -53.2    demod            extracted
 Chopper on-resistance (kOhm)           at most 20     1.28     12.16    0.44     chopper          schematic
 Smallest phase gap (ns)                at least 5     31249    31249    31249    clockgen_phases  schematic
-Code 0 after a fall from code 15 (dB)  at most 0.2    0.001    0.001    0.005    codes            extracted
-Saturation margin (mV)                 at least 50    67.1     58.7     63.2     headroom         extracted
-OTA differential DC (mV)               at most 5      0.04     0.27     0.001    channel          extracted
-Trim reading against 100 Hz gain (dB)  at most 0.1    0.005                      trim             extracted
-Open-input loop gain                   at most 0.9    0.81                       openinput        extracted
+Code 0 after a fall from code 15 (dB)  at most 0.2    0.001    0.001    0.002    codes            extracted
+Saturation margin (mV)                 at least 50    67.1     58.9     54.6     headroom         extracted
+OTA differential DC (mV)               at most 5      0.05     0.42     0.004    channel          extracted
+Trim reading against 100 Hz gain (dB)  at most 0.1    0.012                      trim             extracted
+Open-input loop gain                   at most 0.9    0.74                       openinput        extracted
+OTA output common mode at 200 Hz (mV)  at most 1      0.027    0.0008   0.059    trim             extracted
+THD margin, 2 mVpp (dB)                at most -43    -75.8    -71.1    -67.3    trim             extracted
+Common-mode rejection (dB)             at least 80    72.3     71.4     72.6     rejection        extracted
+Supply rejection (dB)                  at least 63    56.3     54.5     57.9     rejection        extracted
 ====================================== ============== ======== ======== ======== ================ =========
+
+The two rejection rows are open and stand in the pending list. The common-mode figure is bounded by its measurement: with no common-mode tone the same bench still reads 3.76 mV in the fitted 50 Hz term at tt, against 3.02 mV with the tone (design notes, rejection figures bounded by the fit). The saturation margin includes code 0 at 1.62 V.
 
 3.5 Model
 ---------
 
-The model (luzpar/model.py) follows the signal through the chopper, the closed loop (Cin/Cf and the finite loop gain), sf_in's gain and settling, the varactor's boost by charge conservation on its floating gate with the gate parasitic sharing the boosted charge (Eq. 5 of the reference), the read-out by charge sharing onto the hold node and sf_out. Its noise estimate folds the one-phase .noise density (Eq. 9) and adds the read kT/C. Every parameter comes from block runs that the model bench makes at the same corner on the extracted core: the varactors' charge against gate level, tracking and boosted, the ladder and the track level at each code, the OTA's gain in its loop, sf_in's gain and bandwidth, sf_out's transfer, the hold-node capacitance and the capacitors.
+The model (luzpar/model.py) follows the signal through the chopper, the closed loop (Cin/Cf and the finite loop gain), sf_in's gain and settling, the varactor's boost by charge conservation on its floating gate with the gate parasitic sharing the boosted charge (Eq. 5 of the reference), the read-out by charge sharing onto the hold node and sf_out. Its noise estimate folds the one-phase .noise density (Eq. 9) and adds the read kT/C. Every parameter comes from block runs that the model bench makes at the same corner with the core, array and chopper extracted: the varactors' charge against gate level, tracking and boosted, the ladder and the track level at each code, the OTA's gain in its loop, sf_in's gain and bandwidth, sf_out's transfer, the hold-node capacitance and the capacitors.
 
 The model's figures are given in the following table. The transistor gain is the model bench's own 100 Hz run at the model's code (extracted), and the rest are model figures from the model bench and ``make records``.
 
 ======================================== ======== ======== ========
 Parameter                                tt       ss_cold  ff_hot
 ======================================== ======== ======== ========
-Code chosen from the model's readings    9        10       8
-Model gain at that code (dB)             48.00    47.87    47.87
-Transistor gain at that code (dB)        48.09    48.11    48.02
-Model gain at the mid code (dB)          47.65    47.10    47.87
-Model trim range (dB)                    6.54     7.58     5.76
-Model largest trim step (dB)             0.55     0.77     0.48
-Model THD, varactors alone, 2 mVpp (dB)  -69.3    -65.7    -74.0
-Model noise, estimate (uVrms)            1.89     1.86     1.98
+Code chosen from the model's readings    8        10       7
+Model gain at that code (dB)             47.88    47.88    47.82
+Transistor gain at that code (dB)        47.94    48.07    47.93
+Model gain at the mid code (dB)          47.88    47.13    48.37
+Model trim range (dB)                    6.53     7.23     6.12
+Model largest trim step (dB)             0.60     0.74     0.60
+Model THD, varactors alone, 2 mVpp (dB)  -69.6    -65.5    -74.2
+Model noise, estimate (uVrms)            1.89     1.86     1.97
 ======================================== ======== ======== ========
 
-The model's THD holds the varactors' charge-curve distortion alone. The transistor THD of the channel is about 25 dB higher, so other sources set it, and the model does not bound it.
+The model's THD holds the varactors' charge-curve distortion alone, with the track level held at the code's level. It leaves out the OTA output common mode that reaches the track level through sf_in, so it is not an estimate of the channel's THD. With the linear common-mode sense, the transistor THD at 2 mVpp is -75.8 dB at tt (trim bench), below the model's -69.6 dB. The cause of that gap was not looked into.
 
 4 Trim procedure
 ================
@@ -156,7 +165,7 @@ The procedure reads codes 15, 8 and 0, predicts the code nearest the target by i
 
     python3 -m luzpar.trim readings.csv --target 48
 
-The trim bench runs this procedure on the transistor channel. At tt the reading at the chosen code and the 100 Hz gain at 1 mVpp differ by 0.005 dB (trim bench).
+The trim bench runs this procedure on the transistor channel. At tt the reading at the chosen code and the 100 Hz gain at 1 mVpp differ by 0.012 dB (trim bench).
 
 5 Phase timing
 ==============
@@ -181,14 +190,22 @@ Each chopper phase closes on a rising clk edge and opens on a falling one, so th
 6 Layout
 ========
 
-The demodulator core is drawn by ``layout/demod_core.tcl`` in Magic from the PDK's device generators. Each varactor is four units of 68 um (L = 5 um). Pair A and pair B each form a 2 by 4 common-centroid array inside abutting guard rings tied to vss, with the MIM gate capacitors below each pair and the switches above. The core measures 188.9 um by 99.7 um (18,831 um2). Its own configuration gives zero DRC errors, an LVS match and a core gain of 8.11 dB at tt, 8.13 dB at ss_cold and 8.04 dB at ff_hot on the extracted core (core bench).
+The demodulator core is drawn by ``layout/demod_core.tcl`` in Magic from the PDK's device generators. Each varactor is four units of 68 um (L = 5 um). Pair A and pair B each form a 2 by 4 common-centroid array inside abutting guard rings tied to vss, with the MIM gate capacitors below each pair and the switches above. The core measures 188.9 um by 99.7 um (18,831 um2). Its own configuration gives zero DRC errors, an LVS match and a core gain of 8.29 dB at tt, 8.10 dB at ss_cold and 8.57 dB at ff_hot on the extracted core (core bench).
 
 .. image:: demod_core_layout.png
+
+The capacitor array is drawn by ``layout/cap_array.tcl``. Every Cin and Cf unit is one 5 um MIM cell on one pitch inside a ring of dummies, so each has the same neighbours, and the two halves of each Cin are interleaved in ABBA columns on either side of the central Cf column. It covers 36,976 um2, and its own configuration gives zero DRC errors, an LVS match and Cin/Cf of 39.972 dB at tt, 39.976 dB at ss_cold and 39.968 dB at ff_hot on the extracted array (array bench).
+
+.. image:: cap_array_layout.png
+
+The input chopper is drawn by ``layout/chopper_in.tcl``, with its outputs facing the array's chopper-side edge and the 40 um plate short split into eight devices. It measures 49.02 um by 17.92 um (878.44 um2), and its own configuration gives zero DRC errors, an LVS match and a differential injection of 0.0103 fC at tt, 0.0111 fC at ss_cold and 0.0157 fC at ff_hot into a balanced 10 pF load (injection bench, extracted).
+
+.. image:: chopper_in_layout.png
 
 7 Typical characteristics
 =========================
 
-The curves are made by ``make records`` and ``make plots`` from the model. The model's parameters come from block runs at each corner on the extracted core. The points on the gain curve are the transistor readings of the codes bench (extracted), taken from the sign-off run named in records/codes_signoff.csv.
+The curves are made by ``make records`` and ``make plots`` from the model. The model's parameters come from block runs at each corner with the core, array and chopper extracted. The points on the gain curve are the transistor readings of the codes bench (extracted), taken from the sign-off run named in records/codes_signoff.csv.
 
 Gain against trim code, with the trimmed band of 47 dB to 49 dB shaded:
 
@@ -198,7 +215,7 @@ Boost gain against the track common mode, the mean of the four varactors:
 
 .. image:: boost_cm.png
 
-THD of the varactors alone against input amplitude, trimmed code:
+THD against input amplitude at the trimmed code: the model's varactors alone at each corner, and the whole transistor channel at tt and code 8 (``make thd-curve``, outside CI, core, array and chopper extracted, from records/thd_amplitude_transistors.csv). The transistor channel reads -66.3 dB at 0.5 mVpp, -71.7 dB at 1 mVpp, -76.2 dB at 2 mVpp, -63.9 dB at 3 mVpp and -60.1 dB at 4 mVpp. Below 2 mVpp its THD rises as the signal falls, so a floor that does not scale with the signal sets it there; that floor was not located:
 
 .. image:: thd_amplitude.png
 

@@ -22,6 +22,8 @@ Each failure met while building the channel is kept here with its cause and its 
 
 **cmfb error pair out of room at the low codes.** The first error pair was an nfet_01v8_lvt pair with its gates at vcm and at the replica outputs, 0.24 V to 0.42 V at codes 0 and 8. Its common source then sat within 25 mV of ground, the two-unit tail left saturation, and at code 0 the tail carried about 2 nA, so the common-mode loop was lost and the OTA output sat at 0.58 V (headroom bench, schematic, tt). The pair is now a pfet_01v8_lvt pair with a 50 nA tail from vdd. Its replica side is folded onto vcmfb through an nMOS mirror, which keeps the loop's sign. A plain pfet_01v8 pair left its tail 80 mV out of saturation at ss_cold and code 15, hence the lvt devices. The smallest margin in cmfb is now above 42 mV at every corner and code, and the common-mode loop keeps 63.6 degrees at tt and 73.8 degrees at ss_cold (cmloop bench, schematic, with the 2:3 fold below). With a 1:1 fold the pair sat 2:1 out of balance, because the fixed sink and the 1:16 tail mirror leave about 18 nA for it to supply, and the sensed common mode was 26 mV above vcm at tt. The channel's mid-code gain rose to 50.2 dB, outside 46 dB to 50 dB (channel bench, schematic, tt). The fold is now 2:3, which gives -2 mV at tt, -31 mV at ss_cold and +15 mV at ff_hot in the operating point with the phases held, and the trim absorbs what is left.
 
+**Common-mode sense squared the signal.** At ss_cold, code 9 and 2 mVpp at 100 Hz, the channel's THD was -41.1 dB. In a run outside the sign-off with inner nodes saved, the OTA and sf_in outputs, sampled differentially in the track phase and demodulated, read -70.8 dB, while the hold nodes read H3 at -41.0 dB. The OTA output common mode carried 10.3 mV at 200 Hz, which sf_in passed to the varactors' track level, and the boost gain's slope of about 20 dB/V against that level modulated the gain at twice the signal frequency. The source was the cmfb error pair. Its pMOS devices ran in weak inversion on one small tail, each fed by one replica output, so the pair summed the two sides through an exponential and the loop servoed a cosh of the chopped swing, not its mean. The replica outputs are now averaged on two matched 8 um by 8 um MIM capacitors, with back-to-back pseudo-resistors as the DC path and a switch that sets the average while settle is high, and both devices of the sensing half take the average. With a 4 kHz chopped swing of 100 mV a side, the OTA output common mode moved by 62.5 mV with the first pair and moves by 0.025 mV now at tt, and by 62.7 mV and 0.010 mV at ss_cold (cmsense bench, schematic, the first pair in a copy run outside the sign-off). The trim bench then reads a THD at 2 mVpp of -74.8 dB at tt, -71.2 dB at ss_cold and -67.6 dB at ff_hot at the chosen code 8, against -41.8 dB, -41.1 dB and -42.1 dB before, and the OTA output common mode at 200 Hz is 0.027 mV, 0.0008 mV and 0.059 mV, against 10.3 mV at ss_cold before (trim bench, core, array and chopper extracted, with the ladder of the fourth trim range attempt, runs outside the sign-off). The signoff command took figures below 0.1 mV for a missing unit prefix, so the trim bench lists ota_cm_2f_mv as printed in mV.
+
 **Differential DC at the OTA outputs after settle.** At ff_hot, code 6 and 2 mVpp, ota_p averaged 0.791 V and ota_m 0.762 V over a whole 100 Hz period with no mismatch, so varactors A1 and A2 tracked about 15 mV apart and the even harmonics no longer cancelled. When settle falls, the OTA gates keep the charge that they hold at that instant, and the chopper-side Cin plates then hold the input of that instant. The stored charge acts as a fixed input to the OTA, so its outputs carry the input at release times the Cin/Cf gain as DC, which decays only through the pseudo-resistors (about 0.2 s at ff_hot, seconds at tt). A transmission gate in chopper_in now joins the two plates while settle is high, so the gates store the input common mode alone. In a copy of the core with ideal phases (ff_hot, code 6, 2 mVpp, settle released at 0.3 ms, run outside the sign-off, schematic) the differential DC over a 100 Hz period fell from 3.4 mV to 0.06 mV, and the channel bench reads 0.06 mV at ff_hot and the mid code (schematic). The first plate short was 1 um wide. At ss_cold its Ron of up to 250 kOhm stood against the 100 kOhm source resistors, through which the chopper still drives the plates during settle, so about half of the input stayed stored and the sign-off run read 18.3 mV at ss_cold (2.3 mV at tt, 0.18 mV at ff_hot, channel bench, extracted core). At 40 um it is about 6 kOhm, and a copy of the core with ideal phases at ss_cold (run outside the sign-off, schematic) moved the differential DC after release by 17 mV towards zero against the 1 um short.
 
 **OTA pMOS tail out of room at ss_cold.** The headroom bench read 41.1 mV at ss_cold and code 15, and 43.2 mV already at code 0, on the OTA's pMOS tail, whose Vsd is the Vsg of the pMOS bias diode less the Vsg of the input pair. Capping the top tap could not help. The pMOS bias units (diode, sourced outputs and the cmfb tail) now use L = 20 um instead of 15 um, which raises the diode's Vsg. The headroom bench then reads 58.7 mV at ss_cold, 67.1 mV at tt and 63.2 mV at ff_hot, and the loop, cmloop and sfin_bw benches stay met (91.5 degrees, 57.1 degrees and 20.6 kHz at ff_hot, schematic).
@@ -60,8 +62,12 @@ Each failure met while building the channel is kept here with its cause and its 
      - 5.96 dB (codes bench, schematic), 6.43 dB (demod bench, schematic)
    * - Replica moved to tap 1 at 20 nA, so that the lowest codes follow the threshold fully
      - no gain: code 0 stays at 0.234 V at ff_hot (ladder operating point, outside the sign-off), because a replica this deep in weak inversion falls less with temperature than the varactor's threshold
+   * - Span above the replica from a current that grows with temperature: four replica units against the replica set a Vgs difference on a res_xhigh_po resistor, and a pMOS mirror feeds that current into the top of a res_xhigh_po upper string, so the resistor corner cancels; code 0 unchanged
+     - 6.03 dB, met, with 6.55 dB at tt and 7.11 dB at ss_cold (codes bench, core, array and chopper extracted, CI run, with the top step of the next note); 6.73 dB at tt and 7.08 dB at ss_cold with a whole top step
 
-The next step is to widen the lower steps at tt towards the 0.6 dB limit and to raise code 0 at ss_cold, where the first step is already 0.95 dB. With the drawn core, the CI run reads 5.75 dB at ff_hot, 6.52 dB at tt and 7.05 dB at ss_cold (codes bench, extracted core), so the row stays open.
+With the drawn core alone, the CI run before the fourth attempt read 5.75 dB at ff_hot, 6.52 dB at tt and 7.05 dB at ss_cold (codes bench, extracted core). With the fourth attempt the range grows at ff_hot and shrinks at ss_cold, where it had most room. The span current adds about 80 nA to the ladder's 200 nA (ladder operating point with the phases held, outside the sign-off).
+
+**Top code fell at ff_hot with the wider span.** With the fourth attempt's ladder and a whole code step at the top, code 15 read 48.90 dB at ff_hot against 50.48 dB at code 14, a step of 1.57 dB against the 1 dB limit (codes bench, core, array and chopper extracted). The demod block bench with the same ladder and a chopped step of 25 mV a side, about the OTA's swing in the codes bench, showed no fall (10.75 dB at code 15 against 10.47 dB at code 14, demod bench, ff_hot, outside the sign-off), so the limit lies in the channel around the core and was not located. A deck of codes 14 and 15 alone at ff_hot (outside the sign-off) read code 15 at 48.24 dB with a whole top step, 50.04 dB with a half step, 50.35 dB with a quarter step and 50.38 dB with an eighth, against 50.39 dB to 50.41 dB at code 14. The top step is now a quarter of a code step. Code 15 then reads 50.46 dB at ff_hot against 50.48 dB at code 14, and 50.05 dB against 49.96 dB at tt (codes bench, CI run), so the range at ff_hot is set by code 14.
 
 1.3 Chopper and clock generator
 -------------------------------
@@ -92,6 +98,30 @@ The next step is to widen the lower steps at tt towards the 0.6 dB limit and to 
 
 **Kit cells left without supply.** Marked dont_touch before the floorplan, the kept cells were skipped by the power grid's global_connect (ODB-0383), and all 44 of their VPWR, VGND, VPB and VNB pins stayed open in the floorplan database, while detailed routing reported no violation. They are now marked once the power grid is built, and every supply pin of the final layout is connected. The flow then gives a worst setup slack of 18746.16 ns (slow corner, p4 output), a worst hold slack of 0.234 ns (fast corner, trim synchroniser's second stage) and no violation after detailed routing (flow bench, signoff sim at tt).
 
+**Input impedance fell with the clock scheme.** zin at tt read 77.0 MOhm at commit "Measure the phase gaps at reltol 1e-4, state the caps deck's lack of supply, list the offset samples lost to flop faults of the simulation" and 54.7 MOhm at commit "Drop unused names from the model code and name the final CI run" (zin bench, schematic, both run again in copies of those commits). Copies of the later commit with one change reverted at a time read as in the following table (zin bench, schematic, tt, runs outside the sign-off).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Copy of the later commit
+     - zin at tt
+   * - As committed
+     - 54.7 MOhm
+   * - Plate short removed
+     - 55.5 MOhm
+   * - pMOS bias units back at L = 15 um
+     - 54.7 MOhm
+   * - Clock generator's RTL of the earlier commit (delay line, phases on the rising edge)
+     - 67.0 MOhm
+   * - Default charge tolerance instead of chgtol 1e-16
+     - 54.5 MOhm
+   * - Largest step of 1 us instead of 5 us
+     - 54.3 MOhm
+
+The clock scheme accounts for 12.3 MOhm of the 22.3 MOhm fall and the plate short for 0.8 MOhm, while the bias change, the tolerance and the step account for none. The other 9 MOhm came with the other changes between the two commits, chiefly the resized varactors with their gate capacitors and the new ladder, which were not reverted one at a time. zin stays above its 30 MOhm limit at every corner.
+
+**Channel cost with the input network extracted.** With the core, the array and the chopper extracted and ten runs on the eight cores, the codes bench costs 53.2 s of CPU for each simulated ms at tt, 53.8 s at ss_cold and 45.5 s at ff_hot, and the rejection bench 53.2 s at tt (codes and rejection benches, runs outside the sign-off, CPU time sampled every 30 s). They were taken under another load than the 87.6 s at tt of the last sign-off run with the core alone extracted, so the two do not compare. The rejection bench adds three runs of 14.5 ms to CI.
+
 1.4 Measurement code
 --------------------
 
@@ -102,6 +132,8 @@ The next step is to widen the lower steps at tt towards the 0.6 dB limit and to 
 **zin runs past their limit.** The zin deck ran at reltol 1e-4 to keep the small 100 Hz current in the source resistors clear of the chopper's charge spikes. On a machine loaded with eight runs it needed more than 40 minutes of CPU for 13 ms and stopped at its 50 minute limit with no figure. It now runs at the default tolerance with a 70 minute limit, and gives 77.0 MOhm at tt, 72.1 MOhm at ss_cold and 101.2 MOhm at ff_hot (zin bench, schematic).
 
 **Tone started before settle falls.** A shortened tone run (200 Hz, 2 mVpp, code 8, outside the sign-off, schematic, tt) put a baseline of about -140 mV on the differential output, because the pseudo-resistors were released at 2.3 ms while the input sat at +0.3 mV. The AC-coupled OTA then swings about that level for seconds, so its outputs reach about 150 mV a side. THD read from 4 ms of that run is about -21 dB at tt, -20 dB at ss_cold (code 9) and -23 dB at ff_hot, and cannot be told apart from the OTA's swing about that baseline and from the short window, so it is not taken as a figure of the design. The trim bench's 100 Hz tones also start at 0 s and are released near the peak of the sine, so they carry a baseline near the full input amplitude, and their THD may include the same OTA swing. The chopper plates are now joined while settle is high (OTA group, note on the differential DC after settle), so the OTA gates store no sample of the input and this baseline is gone.
+
+**Rejection figures bounded by the fit.** The rejection bench read cmrr 72.3 dB at tt, 71.4 dB at ss_cold and 72.6 dB at ff_hot, and psrr 56.3 dB, 54.5 dB and 57.7 dB, against 80 dB and 63 dB (rejection bench, core, array and chopper extracted, runs outside the sign-off). Three copies of the bench at tt, run outside the sign-off, show that the cmrr figure is not yet the channel's. With no common-mode tone the output still carries 3.76 mV in the fitted 50 Hz term, against 3.02 mV with the tone. With no electrode imbalance the bench reads 70.6 dB with the input network extracted and 70.4 dB on the schematic, so neither the imbalance nor the drawn array's asymmetry sets it. The fit over 0.6 of a 50 Hz period, with an offset term, cannot tell a slow drift of the output and the other tones from the 50 Hz term. Adding a linear or quadratic drift term to the fit made the 50 Hz term larger, not smaller, on the same records. With no common-mode tone psrr reads 59.8 dB at tt, because the second harmonic of the 50 Hz common mode falls on the 100 Hz ripple. Both rows stay open. The next step is a pair of runs with the common mode and the ripple in opposite phases, whose difference keeps the odd-order response to both and cancels the drift and the even-order products, at twice the bench's cost.
 
 1.5 Demodulator core layout
 ---------------------------
@@ -133,3 +165,36 @@ The core is drawn by layout/demod_core.tcl and signed off by its own configurati
 
 **Model bench last in the sign-off queue.** The sign-off run starts benches in the order of their rows, so the model bench's three whole-channel transients started 33 to 39 minutes into the run and ended it. With one 100 Hz period read from 2.5 ms (12.5 ms of transient, about 20 minutes each) the whole CI run took 51 minutes 49 seconds (CI run of commit "Add the model records and the datasheet curves, and close the model items"), close to the 60 minutes allowed. The bench now fits the tone's offset, sine and cosine over 6 ms, 0.6 of a period, which reads within 0.004 dB of the whole-period DFT on that run's records at every corner, and its transient is 8.5 ms. The next CI run took 54 minutes 52 seconds (CI run of commit "Add the datasheet, give the figures of the CI run with the model, logic and flow, and close the datasheet item"), because its codes and trim benches ran 35 to 41 minutes against 28 to 33 on the same netlists, with 411 minutes of CPU in all against 364. The model bench still ends the run, so the margin to 60 minutes rests on the machine's speed.
 
+
+1.7 Input network layout
+------------------------
+
+The capacitor array (Cin, Cf and Cpf) and the input chopper are drawn by layout/cap_array.tcl and layout/chopper_in.tcl. Each is signed off by its own configuration (signoff/cap_array.toml and signoff/chopper_in.toml), with DRC, LVS, one row and two planted faults. The array covers 36976 um2 and the chopper 878.44 um2 (sign-off run of each configuration). The array's ratio stays near 40 dB after extraction because every Cin and Cf unit has the same neighbours. The side plates and wiring add about 6% to both Cin and Cf. The following table compares the figures at tt (array bench).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure at tt
+     - Schematic
+     - Extracted
+   * - Cin
+     - 10.609 pF
+     - 11.237 pF
+   * - Cf
+     - 106.09 fF
+     - 112.73 fF
+   * - Cpf
+     - 89.78 fF
+     - 94.24 fF
+   * - Chopper-side plate parasitic
+     - 0
+     - 225 fF
+   * - Cin/Cf
+     - 40.00 dB
+     - 39.972 dB
+
+The extracted ratio is 39.976 dB at ss_cold and 39.968 dB at ff_hot (array bench). The 225 fF on the chopper-side plates lies outside the ratio. It loads the input through the chopper, so it bears on zin and on the positive-feedback loop, which the channel runs take with the array extracted.
+
+**Chopper injection read at the default charge tolerance.** At chgtol 1e-14 the injection bench read 0.158 fC at tt and 0.387 fC at ff_hot on the extracted chopper, and the sign flipped at ff_hot (injection bench, run outside the sign-off). The charge to be measured is below the tolerance, so the step control does not follow it across a clock edge. At chgtol 1e-16, as in every run of the channel configuration, the same bench reads 0.010 fC at tt and 0.016 fC at ff_hot. The chopper's configuration now sets chgtol 1e-16, and its row's limit is 0.2 fC, more than ten times the figure. The sign-off run reads 0.0103 fC at tt, 0.0111 fC at ss_cold and 0.0157 fC at ff_hot (injection bench, extracted).
+
+**zin lower after this round.** The CI run with the array and chopper extracted reads zin at 39.1 MOhm at tt, 35.4 MOhm at ss_cold and 42.5 MOhm at ff_hot (zin bench), against 54.7 MOhm, 47.4 MOhm and 61.5 MOhm in the previous CI run with the core alone extracted, and the open-input loop gain fell from 0.81 to 0.74 (openinput bench, tt). The positive-feedback loop, which raises zin by about 1/(1 - loop gain), lost gain. Between the two runs the array and chopper were drawn and extracted (225 fF on the chopper-side plates that the schematic did not hold), the cmfb's sense was changed and the ladder was changed, and which of them took the loop gain was not isolated. zin keeps 5.4 MOhm of margin at ss_cold.

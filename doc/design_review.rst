@@ -163,3 +163,53 @@ The first cut was read netlist by netlist, with runs outside the sign-off on its
      - The hold cells were removed only after a copy without them ran clean over 10 mismatch samples of 2.5 ms at ss_cold and at ff_hot.
      - clockgen_phases bench at every corner, offset bench's 10 samples
      - Met: a copy without hold cells ran clean over 10 mismatch samples of 2.5 ms at ss_cold and 10 at ff_hot (clock generator alone, run outside the sign-off), and the netlist without them gives 31249 ns gaps and no fault at every corner (clockgen_phases bench, schematic).
+
+4 Findings on the drawn core and the new sections of the plan
+=============================================================
+
+With every row of the specification met except the trim range at ff_hot, the landed netlists, benches, records and design notes were read again, and the plan's sections on the span, the input network, the rejection and the servo mode were worked by hand calculation. The findings and what the covering runs show are given in the following table. The servo mode (R21 to R23) is not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 22 22 22
+
+   * - Id
+     - Failing case
+     - Fix
+     - Covered by
+     - Result now
+   * - R19
+     - The range is 5.74 dB at ff_hot against 6 dB (codes bench, extracted core), because the ladder spans 0.463 V at ss_cold and 0.417 V at ff_hot, while the boost curve is 1.13 times flatter at ff_hot at equal gain.
+     - The span above the threshold replica comes from a current set by the Vgs difference of two replicas on a resistor, which grows with temperature, and it flows in a resistor of the same kind, so the resistor corner cancels. Code 0 keeps its level at ff_hot.
+     - codes bench at every corner (trim_range, trim_step, code_fall), headroom bench with code 0 at ff_hot and 1.62 V, trim bench, model bench
+     - Met: the range is 6.55 dB at tt, 7.11 dB at ss_cold and 6.03 dB at ff_hot, with a largest step of 0.60 dB, 0.86 dB and 0.60 dB and code_fall within 0.002 dB (codes bench, core, array and chopper extracted, CI run). Headroom is 54.6 mV at its least, at ff_hot with code 0 (headroom bench), trimmed_gain 47.36 dB to 48.49 dB (trim bench) and model_agreement at most 0.19 dB (model bench). The top code at ff_hot met a limit in the channel that the block bench does not show, so the top step is a quarter of a code step (design notes).
+   * - R20
+     - At ss_cold, code 9 and 2 mVpp, the OTA output common mode carries 10.3 mV at 200 Hz, which the varactors' track level turns into H3 at -41 dB. The cmfb error pair in weak inversion sums the replica outputs through an exponential.
+     - The replica outputs are averaged on two matched MIM capacitors with a pseudo-resistive DC path, and both devices of the sensing half take the average.
+     - cmsense bench, trim bench (thd and the own row ota_cm_2f) at every corner, cmloop bench
+     - Met: THD at 2 mVpp is -75.8 dB at tt, -71.1 dB at ss_cold and -67.3 dB at ff_hot against the own row's -43 dB, and the OTA output common mode at 200 Hz is 0.027 mV, 0.0008 mV and 0.059 mV against 1 mV (trim bench, CI run). The cmsense bench moves the OTA output common mode by 0.025 mV at tt and 0.010 mV at ss_cold with 100 mV a side, against 62.5 mV and 62.7 mV with the first pair (schematic), and cmloop_pm is 64.6 degrees at tt, 73.8 degrees at ss_cold and 59.0 degrees at ff_hot (cmloop bench, CI run).
+   * - R21
+     - The servo's charge at each chopper edge arrives faster than Cin's, so sf_in cannot pull the varactor down within a track phase above about 20 mV of offset.
+     - A faster sf_in pull-down or a smaller jump (plan, section 8.4).
+     - channel run with the integrator preset
+     - Open: the servo mode is not built.
+   * - R22
+     - A switched-capacitor integrator on a 17 Hz clock aliases the signal band into tones of -43 dB to -52 dB.
+     - Sampling at the chopping rate with a capacitive charge divider, or a continuous-time integrator (plan, section 8.4).
+     - channel run with the servo on
+     - Open: the servo mode is not built.
+   * - R23
+     - Recovery after lead-on is slew-limited and takes 23 s to 45 s for 300 mV.
+     - A fast-settle state while the output is at its limit (plan, section 8.4).
+     - integrator block bench, model
+     - Open: the servo mode is not built.
+   * - R24
+     - Separate cmrr, psrr and servo runs would take CI to about 90 minutes.
+     - One rejection bench holds both tones in one transient, each fitted over 0.6 of a 50 Hz period. The channel's CPU for each simulated ms was measured with the input network extracted before the bench was added to CI.
+     - CI's time on a clean clone
+     - Met for CI's time: the CI run on a clean clone, with the array and chopper extracted and the rejection bench, took 58 minutes 18 seconds, within 75 minutes. The channel costs 53.2 s of CPU for each simulated ms at tt with the input network extracted (codes bench, ten runs on eight cores, outside the sign-off), so R17's 12 s stays open.
+   * - R25
+     - zin fell from 77.0 MOhm to 54.7 MOhm at tt with no located cause, and the crossings record predated the 62-cell clock generator.
+     - Each change was reverted in a copy, one at a time, and the crossings record was made again on the current netlists.
+     - zin bench at tt in each copy, crossings record
+     - Located in part: in copies of the later commit, the clock generator's earlier RTL gives 67.0 MOhm, the plate short removed 55.5 MOhm, and the bias change, the charge tolerance and the largest step none (zin bench, schematic, tt, runs outside the sign-off). The earlier commit itself gives 77.0 MOhm again. The last 9 MOhm came with the other changes between the two commits and was not isolated (design notes, input impedance fell with the clock scheme). The crossings record was made again on the current netlists, and every row that its benches feed is met there.

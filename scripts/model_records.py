@@ -97,7 +97,7 @@ def boost_db(part, level):
 def summary(parameters, codes, out):
     lines = ["# Model records", "",
              "Written by scripts/model_records.py (`make records`) from the model, with parameters from the model",
-             "bench's block runs at each corner (extracted demodulator core). These are model figures, not",
+             "bench's block runs at each corner (core, array and chopper extracted). These are model figures, not",
              "transistor figures. Every point that misses a limit of the specification is listed under Misses.", "",
              "| Corner | Code | Gain (dB) | Largest step (dB) | Range (dB) | THD at 2 mVpp (dB) | Flatness 0.5 to 150 Hz (dB) | Noise (uVrms) |",
              "|---|---|---|---|---|---|---|---|"]
@@ -125,8 +125,9 @@ def summary(parameters, codes, out):
             misses.append(f"{corner}: THD is at or above {THD_LIMIT_DB} dB from {min(loud) * 1e3:.2f} mVpp "
                           f"(the limit applies at 2 mVpp)")
     lines += ["", "## Misses", ""] + ([f"- {miss}" for miss in misses] or ["None."])
-    lines += ["", "The model's THD holds only the varactors' charge-curve distortion. The transistor THD of the",
-              "channel, from the trim bench, is far higher, so this record does not bound it."]
+    lines += ["", "The model's THD holds only the varactors' charge-curve distortion, with the track level held at",
+              "the code's level. It leaves out the OTA output common mode that reaches the track level, so it",
+              "is not an estimate of the channel's THD, which comes from the trim bench and make thd-curve."]
     (out / "record.md").write_text("\n".join(lines) + "\n")
 
 
