@@ -9,6 +9,9 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 # benches call python3 -m luzpar..., which must find numpy and scipy
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
+# a value single-quoted for the shell, so that a run name may hold any quote
+quote = '$(subst ','\'',$(1))'
+
 .PHONY: all channel test pytest signoff crossings records thd-curve plots clean
 
 all: clockgen layout
@@ -64,7 +67,7 @@ thd-curve: all $(PYTHON)
 # RUN_NAME says which run that was
 plots: $(PYTHON)
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements-plots.txt
-	$(PYTHON) scripts/plot_datasheet.py $(if $(SIGNOFF_RUN),--signoff $(SIGNOFF_RUN) --name "$(RUN_NAME)")
+	RUN_NAME=$(call quote,$(RUN_NAME)) $(PYTHON) scripts/plot_datasheet.py $(if $(SIGNOFF_RUN),--signoff $(SIGNOFF_RUN) --name "$$RUN_NAME")
 
 clean: clockgen-clean layout-clean logic-clean flow-clean
 	rm -rf build/signoff

@@ -135,6 +135,8 @@ The clock scheme accounts for 12.3 MOhm of the 22.3 MOhm fall and the plate shor
 
 **Rejection figures bounded by the fit.** The rejection bench read cmrr 72.3 dB at tt, 71.4 dB at ss_cold and 72.6 dB at ff_hot, and psrr 56.3 dB, 54.5 dB and 57.7 dB, against 80 dB and 63 dB (rejection bench, core, array and chopper extracted, runs outside the sign-off). Three copies of the bench at tt, run outside the sign-off, show that the cmrr figure is not yet the channel's. With no common-mode tone the output still carries 3.76 mV in the fitted 50 Hz term, against 3.02 mV with the tone. With no electrode imbalance the bench reads 70.6 dB with the input network extracted and 70.4 dB on the schematic, so neither the imbalance nor the drawn array's asymmetry sets it. The fit over 0.6 of a 50 Hz period, with an offset term, cannot tell a slow drift of the output and the other tones from the 50 Hz term. Adding a linear or quadratic drift term to the fit made the 50 Hz term larger, not smaller, on the same records. With no common-mode tone psrr reads 59.8 dB at tt, because the second harmonic of the 50 Hz common mode falls on the 100 Hz ripple. Both rows stay open. The next step is a pair of runs with the common mode and the ripple in opposite phases, whose difference keeps the odd-order response to both and cancels the drift and the even-order products, at twice the bench's cost.
 
+**Run name broke the plot target.** `make plots` passed RUN_NAME to the picture script inside double quotes, so a run name that quoted a commit title in double quotes split into several arguments and the script stopped (make plots, this release's CI run as SIGNOFF_RUN). The Makefile now hands the name to the shell single-quoted, with any single quote inside escaped, and the same target wrote the same pictures.
+
 1.5 Demodulator core layout
 ---------------------------
 
