@@ -12,7 +12,7 @@ export PATH := $(abspath $(VENV))/bin:$(PATH)
 # a value single-quoted for the shell, so that a run name may hold any quote
 quote = '$(subst ','\'',$(1))'
 
-.PHONY: all channel test pytest signoff crossings records thd-curve plots clean
+.PHONY: all channel test pytest signoff crossings records thd-curve openinput-mismatch cpu-parts cm-modulation plots clean
 
 all: clockgen layout
 
@@ -57,10 +57,24 @@ crossings: all $(PYTHON)
 records: all $(PYTHON)
 	python3 scripts/model_records.py
 
-# channel THD against amplitude at tt and the trimmed code of
-# luzpar/bench_amplitude.py, in records/, two runs at once
+# channel THD against amplitude at tt, each run trimmed by the production
+# procedure, in records/, two runs at once
 thd-curve: all $(PYTHON)
 	python3 scripts/thd_curve.py -j 2
+
+# open-input loop gain over 10 mismatch samples at tt, in records/
+openinput-mismatch: all $(PYTHON)
+	python3 scripts/openinput_mismatch.py -j 3
+
+# channel CPU time with one part made ideal in each copy, in records/
+cpu-parts: all $(PYTHON)
+	signoff sim signoff/luzpar.toml openinput --corner tt --out build/cpu_source
+	python3 scripts/cpu_parts.py build/cpu_source/spec/openinput/tt -j 3 --ms 4
+
+# sidebands of a 1 mVpp 100 Hz tone under 100 mVpp of 50 Hz common mode, at
+# tt and the rejection bench's code, in records/, two runs at once
+cm-modulation: all $(PYTHON)
+	python3 scripts/cm_modulation.py
 
 # datasheet curves from records/; SIGNOFF_RUN names a sign-off run folder
 # (build/signoff/luzpar) whose codes bench gives the transistor points, and

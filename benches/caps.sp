@@ -50,7 +50,7 @@ xcin      n_cin   0     caps_bank100
 xcin2     n_cin   0     caps_bank100
 xcf       n_cf    0     caps_unit
 xcf2      n_cf    0     caps_unit
-xcpf      n_cpf   0     sky130_fd_pr__cap_mim_m3_1 w=6.55 l=6.55
+xcpf      n_cpf   0     sky130_fd_pr__cap_mim_m3_1 w=6.55 l=7.4
 
 .control
 ac lin 1 100 100

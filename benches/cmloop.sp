@@ -47,16 +47,42 @@ iic     0        vcmfb_c dc 0 ac 0
 xvarp   0 sf_p 0 0 sky130_fd_pr__nfet_01v8 w=300 l=5 as=87 ad=87 ps=600.58 pd=600.58
 xvarm   0 sf_m 0 0 sky130_fd_pr__nfet_01v8 w=300 l=5 as=87 ad=87 ps=600.58 pd=600.58
 
+* Newton alone found no operating point at ss_cold and fell back to a
+* short transient that leaves int near 0 V. The nodeset starts int inside
+* its span, and the check after op fails any point off it.
+.nodeset v(xcmfb.int)=0.45
+
 .control
-save v(vcmfb) v(vcmfb_c) vic#branch v(sf_p) v(sf_m) v(o_p) v(o_m)
+save v(vcmfb) v(vcmfb_c) vic#branch v(sf_p) v(sf_m) v(o_p) v(o_m) v(xcmfb.avg) v(xcmfb.int)
 op
 let sf_in_cm_err_mv = 1e3*((v(sf_p)+v(sf_m))/2 - 0.6)
 print sf_in_cm_err_mv
+
+* slow path operating point
+* When Newton fails, ngspice reports a short transient as the operating
+* point, with int still near 0 V. The replica average must sit on vcm and
+* int inside its span, or the run fails.
+let rep_err_mv = 1e3 * (v(xcmfb.avg) - 0.6)
+let int_v = v(xcmfb.int)
+print rep_err_mv int_v
+if abs(rep_err_mv) > 20 or int_v < 0.15 or int_v > 0.8
+  echo "ERROR: cmloop operating point off the slow path's span"
+  quit 1
+end
 
 * voltage injection
 ac dec 20 10 1g
 let vx1 = v(vcmfb_c)
 let vy1 = v(vcmfb)
+
+* cmfb transfer from the output common mode to vcmfb. The fast path alone
+* is flat from a few kHz to about 100 kHz, so the slow path crosses it where
+* the phase first rises through -45 degrees.
+let cmfb_gain = v(vcmfb_c) / ((v(o_p) + v(o_m)) / 2)
+let cmfb_phase = 180 * ph(cmfb_gain) / pi
+meas ac slow_cross when cmfb_phase=-45 rise=1
+let slow_cross_khz = slow_cross / 1e3
+print slow_cross_khz
 
 * current injection
 alter vic acmag=0

@@ -85,8 +85,8 @@ xcfnp   gn_p o_m cms_unit
 xcfpp   gp_p o_m cms_unit
 xcfnm   gn_m o_p cms_unit
 xcfpm   gp_m o_p cms_unit
-xcpfp   cp o_p sky130_fd_pr__cap_mim_m3_1 w=6.55 l=6.55
-xcpfm   cm o_m sky130_fd_pr__cap_mim_m3_1 w=6.55 l=6.55
+xcpfp   cp o_p sky130_fd_pr__cap_mim_m3_1 w=6.55 l=7.4
+xcpfm   cm o_m sky130_fd_pr__cap_mim_m3_1 w=6.55 l=7.4
 
 cwop    o_p      0      20f
 cwom    o_m      0      20f

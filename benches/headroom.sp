@@ -38,6 +38,12 @@ xcore in_p in_m out_p out_m ch1 ch1_b ch2 ch2_b p2 p2_b p4 p4_b settle settle_b
 cload_p    out_p     0      2p
 cload_m    out_m     0      2p
 
+* With the slow cmfb path in place Newton can fail to find an operating
+* point, and ngspice then falls back to a short transient that leaves int
+* near 0 V. The nodeset starts int inside its span, and a check after each
+* op fails any point off it.
+.nodeset v(xcore.xcmfb.int)=0.45
+
 .control
 
 * ----------------------------------------------------------------------------
@@ -61,6 +67,11 @@ set lvt  = ( xota.xmcn_p xota.xmcn_m )
 set nmos = ( $nmos xcmfb.xmfp xcmfb.xmfm xcmfb.xmsp0 xcmfb.xmsm0 xcmfb.xmnd0 xcmfb.xmnm0 xcmfb.xmfix )
 set pmos = ( $pmos xcmfb.xmet xcmfb.xmtd xcmfb.xmti )
 set plvt = ( xcmfb.xmep xcmfb.xmem xcmfb.xmrp xcmfb.xmrm )
+
+* cmfb slow path
+set nmos = ( $nmos xcmfb.xmld xcmfb.xmlo xcmfb.xmss0 )
+set pmos = ( $pmos xcmfb.xmst9 )
+set plvt = ( $plvt xcmfb.xmsa xcmfb.xmsr )
 
 * bias diodes and mirrors
 set nmos = ( $nmos xbias.xmd xbias.xmdn0 xbias.xmsp0 xbias.xmsc0 )
@@ -100,10 +111,12 @@ end
 
 set codes  = ( 0 8 15 0 )
 set labels = ( code0 code8 code15 code0_1v62 )
+set tags   = ( c0 c8 c15 c0_1v62 )
 set lowest = 1e6
 foreach pass 1 2 3 4
   set trim = $codes[$pass]
   set label = $labels[$pass]
+  set tag = $tags[$pass]
   alterparam code = $trim
   if $pass = 4
     alterparam vdd = 1.62
@@ -124,10 +137,21 @@ foreach pass 1 2 3 4
 
   let vcm_level = v(xcore.vcm)
   let ota_level = (v(xcore.ota_p) + v(xcore.ota_m)) / 2
+  let replica_error = 1e3 * (v(xcore.xcmfb.avg) - v(xcore.vcm))
   echo "headroom_mv_$label = $&worst"
   echo "vcm_v_$label = $&vcm_level"
   echo "ota_cm_v_$label = $&ota_level"
+  echo "rep_err_mv_$tag = $&replica_error"
   echo "weakest device at $label: $weakest"
+
+  * When Newton fails, ngspice reports a short transient as the operating
+  * point, with the slow cmfb path's node int still near 0 V. Such a point
+  * fails the run.
+  let int_level = v(xcore.xcmfb.int)
+  if abs(replica_error) > 20 or int_level < 0.15 or int_level > 0.8
+    echo "ERROR: headroom operating point at $label off the slow path's span"
+    quit 1
+  end
 
   if worst < $lowest
     set lowest = $&worst

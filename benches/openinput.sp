@@ -40,7 +40,7 @@ ckick_m   kick_m     xdut.xcore.cm  1f
 
 * Cpf of the kit's model, read from a copy with its plates shorted, because an
 * extracted cap_array holds no instance by that name
-xcpf_ref  0          0        sky130_fd_pr__cap_mim_m3_1 w=6.55 l=6.55
+xcpf_ref  0          0        sky130_fd_pr__cap_mim_m3_1 w=6.55 l=7.4
 
 .control
 save v(vdd) v(xdut.settle) v(out_p) v(out_m) v(xdut.xcore.ota_p) v(xdut.xcore.ota_m) v(xdut.xcore.cp) v(xdut.xcore.cm)

@@ -64,29 +64,29 @@ The specification's rows of the whole channel are given in the following table. 
 ===================================== ================ ======== ======== ======== =========== ==============
 Parameter                             Limit            tt       ss_cold  ff_hot   Bench       Status
 ===================================== ================ ======== ======== ======== =========== ==============
-Gain at the mid code (dB)             46 to 50 at tt,  47.95    47.36    48.49    channel     met
+Gain at the mid code (dB)             46 to 50 at tt,  47.87    47.53    48.20    channel     met
                                       44 to 52
-Trimmed gain, 100 Hz, 1 mVpp (dB)     47 to 49         47.95    47.36    48.49    trim        met
-Trimmed code                                           8        8        8        trim
-Demodulator gain above Cin/Cf (dB)    at least 6       7.95     7.36     8.49     channel     met
-Demodulator gain, stretch (dB)        at least 8       7.95     7.36     8.49     channel     missed at tt
+Trimmed gain, 100 Hz, 1 mVpp (dB)     47 to 49         47.87    47.89    48.57    trim        met
+Trimmed code                                           8        9        9        trim
+Demodulator gain above Cin/Cf (dB)    at least 6       7.87     7.53     8.20     channel     met
+Demodulator gain, stretch (dB)        at least 8       7.87     7.53     8.20     channel     missed at tt
                                                                                               and ss_cold
-Largest trim step (dB)                at most 1        0.60     0.86     0.60     codes       met
-Trim range (dB)                       at least 6       6.55     7.11     6.03     codes       met
-THD, 100 Hz, 2 mVpp (dB)              below -40        -75.8    -71.1    -67.3    trim        met
-Input noise, 0.5 Hz to 150 Hz (uVrms) at most 5        2.12     2.08     2.24     noise       met
-Input noise, stretch (uVrms)          at most 3        2.12     2.08     2.24     noise       met
-Input impedance, 100 Hz (MOhm)        at least 30      39.1     35.4     42.5     zin         met
+Largest trim step (dB)                at most 1        0.59     0.79     0.62     codes       met
+Trim range (dB)                       at least 6       6.81     6.65     6.69     codes       met
+THD, 100 Hz, 2 mVpp (dB)              below -40        -78.8    -65.1    -69.5    trim        met
+Input noise, 0.5 Hz to 150 Hz (uVrms) at most 5        2.13     n/m      2.25     noise       pending at ss_cold
+Input noise, stretch (uVrms)          at most 3        2.13     n/m      2.25     noise       pending at ss_cold
+Input impedance, 100 Hz (MOhm)        at least 30      61.3     56.3     65.1     zin         met
 Supply current (uA)                   at most 5        3.52                       channel     met
-Phase margin, differential loop (deg) at least 60      93.9     94.8     93.5     loop        met
-Phase margin, common-mode loop (deg)  at least 45      64.6     73.8     59.0     cmloop      met
+Phase margin, differential loop (deg) at least 60      90.7     90.6     90.6     loop        met
+Phase margin, common-mode loop (deg)  at least 45      62.9     67.5     59.4     cmloop      met
 Settling after power-up (ms)          at most 10       0        0        0        startup     met
-Model against transistors (dB)        at most 0.5      0.06     0.19     0.11     model       met
+Model against transistors (dB)        at most 0.5      0.05     n/m      0.07     model       pending at ss_cold
 ===================================== ================ ======== ======== ======== =========== ==============
 
-The model row compares the trimmed gain of the model and of the transistors at the model's own code. The input-referred offset, untrimmed, lies between -17.6 uV and +6.0 uV over the 10 fixed-seed mismatch samples at tt (offset bench, limit +-100 uV). The noise is an estimate, because ngspice has no periodic noise analysis. The noise bench runs .noise with the chopper and switches held in one phase, and the project's folding model chops, folds (Eq. 9 of the reference, Section III-B) and integrates it. The source resistors are noiseless in that run, and their own noise over the band is 0.70 uVrms at tt.
+The model row compares the trimmed gain of the model and of the transistors at the model's own code. The input-referred offset, untrimmed, lies between -8.1 uV and +7.9 uV over the 10 fixed-seed mismatch samples at tt (offset bench, limit +-100 uV). The noise is an estimate, because ngspice has no periodic noise analysis. The noise bench runs .noise with the chopper and switches held in one phase, and the project's folding model chops, folds (Eq. 9 of the reference, Section III-B) and integrates it. The source resistors are noiseless in that run, and their own noise over the band is 0.70 uVrms at tt.
 
-The trim range at ff_hot has 0.03 dB of margin. It was met by the fourth attempt (design notes, trim range short at ff_hot), a span above the threshold replica that grows with temperature.
+The trim range is at least 6.65 dB with whole steps and a res_high_po ladder (design notes, trim range with whole steps and one resistor type). Noise and the model's agreement were not measured at ss_cold in that run (n/m), because their decks found no operating point with the cmfb's slow path, and both stand in the pending list.
 
 3.3 Clock generator
 -------------------
@@ -114,23 +114,27 @@ Parameter                              Limit          tt       ss_cold  ff_hot  
 Cin/Cf (dB)                            39.99 to 40.01 40.00    40.00    40.00    caps             schematic
 Cin/Cf of the drawn array (dB)         39.9 to 40.1   39.972   39.976   39.968   array            extracted
 Chopper injection (fC)                 at most 0.2    0.0103   0.0111   0.0157   injection        extracted
-Core gain (dB)                         at least 6     8.29     8.10     8.57     core             extracted
-sf_in bandwidth, mid code (kHz)        16 to 28       20.68    21.24    19.11    sfin_bw          extracted
-Demodulator block THD, 45 mV (dB)      below -40      -52.4    -51.7    -53.2    demod            extracted
+Core gain (dB)                         at least 6     8.10     7.81     8.41     core             extracted
+sf_in bandwidth, mid code (kHz)        16 to 28       21.02    21.68    19.36    sfin_bw          extracted
+Demodulator block THD, 45 mV (dB)      below -40      -52.3    -51.6    -52.1    demod            extracted
 Chopper on-resistance (kOhm)           at most 20     1.28     12.16    0.44     chopper          schematic
 Smallest phase gap (ns)                at least 5     31249    31249    31249    clockgen_phases  schematic
-Code 0 after a fall from code 15 (dB)  at most 0.2    0.001    0.001    0.002    codes            extracted
-Saturation margin (mV)                 at least 50    67.1     58.9     54.6     headroom         extracted
-OTA differential DC (mV)               at most 5      0.05     0.42     0.004    channel          extracted
-Trim reading against 100 Hz gain (dB)  at most 0.1    0.012                      trim             extracted
-Open-input loop gain                   at most 0.9    0.74                       openinput        extracted
-OTA output common mode at 200 Hz (mV)  at most 1      0.027    0.0008   0.059    trim             extracted
-THD margin, 2 mVpp (dB)                at most -43    -75.8    -71.1    -67.3    trim             extracted
-Common-mode rejection (dB)             at least 80    72.3     71.4     72.6     rejection        extracted
-Supply rejection (dB)                  at least 63    56.3     54.5     57.9     rejection        extracted
+Code 0 after a fall from code 15 (dB)  at most 0.2    0.0003   0.001    0.0008   codes            extracted
+Saturation margin (mV)                 at least 50    55.1     54.6     50.6     headroom         extracted
+OTA differential DC (mV)               at most 5      0.05     0.41     0.004    channel          extracted
+Trim reading against 100 Hz gain (dB)  at most 0.1    0.013                      trim             extracted
+Open-input loop gain                   at most 0.9    0.842    0.846    0.834    openinput        extracted
+OTA output common mode at 200 Hz (mV)  at most 1      0.027    0.0005   0.059    trim             extracted
+THD margin, 2 mVpp (dB)                at most -43    -78.8    -65.1    -69.5    trim             extracted
+Common-mode rejection (dB)             at least 80    97.2     97.0     97.5     rejection        extracted
+Supply rejection (dB)                  at least 63    105.4    105.0    105.7    rejection        extracted
+Fit window shift, rejection (dB)       at most 1      0.04     0.02     0.03     rejection        extracted
+OTA output CM, 50 Hz, 100 mVpp (mV)    at most 0.8    0.32     0.37     0.39     rejection        extracted
+Trim range margin (dB)                 at least 6.3   6.81     6.65     6.69     codes            extracted
+Input impedance margin (MOhm)          at least 45    61.3     56.3     65.1     zin              extracted
 ====================================== ============== ======== ======== ======== ================ =========
 
-The two rejection rows are open and stand in the pending list. The common-mode figure is bounded by its measurement: with no common-mode tone the same bench still reads 3.76 mV in the fitted 50 Hz term at tt, against 3.02 mV with the tone (design notes, rejection figures bounded by the fit). The saturation margin includes code 0 at 1.62 V.
+The rejection figures come from a common-mode pair and a ripple pair, each inverted in its second run, with no differential signal, and the gain from a separate DC step run at the same code. The saturation margin includes code 0 at 1.62 V.
 
 3.5 Model
 ---------
@@ -205,7 +209,7 @@ The input chopper is drawn by ``layout/chopper_in.tcl``, with its outputs facing
 7 Typical characteristics
 =========================
 
-The curves are made by ``make records`` and ``make plots`` from the model. The model's parameters come from block runs at each corner with the core, array and chopper extracted. The points on the gain curve are the transistor readings of the codes bench (extracted), taken from the sign-off run named in records/codes_signoff.csv.
+The curves are made by ``make records`` and ``make plots`` from the model. The model's parameters come from block runs at each corner with the core, array and chopper extracted. The points on the gain curve are the transistor readings of the codes bench (extracted), taken from the sign-off run named in records/codes_signoff.csv. The records, the curves and the transistor THD curve were made on the netlists before the cmfb's slow path, the res_high_po ladder and the hvt switches of the core, and were not made again for this release.
 
 Gain against trim code, with the trimmed band of 47 dB to 49 dB shaded:
 
@@ -226,3 +230,14 @@ Input-referred noise density (estimate):
 Gain against frequency at the trimmed code:
 
 .. image:: gain_frequency.png
+
+Gain modulation by the input common mode is given by the sidebands of a 1 mVpp differential tone at 100 Hz under 100 mVpp of 50 Hz common mode through the electrode imbalance (``make cm-modulation``, outside CI, tt, code 8, core, array and chopper extracted, from records/cm_modulation.csv). The tone is inverted in the second run of a pair, which keeps the tone and its products with the common mode and cancels the common mode's own path. The following table gives the sidebands against the tone, from the run named in the record.
+
+============== ======================
+Sideband (Hz)  Against the tone (dB)
+============== ======================
+50             -40.7
+150            -40.3
+============== ======================
+
+That record was made on the netlist of this release, with the cmfb's slow path. On the netlist before the slow path the same target read -54.5 dB and -57.0 dB, so the sidebands rose by about 14 dB while the OTA output common mode at 50 Hz fell from about 10 mV to 0.39 mV (rejection bench). The cause was not located.

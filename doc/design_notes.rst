@@ -28,6 +28,96 @@ Each failure met while building the channel is kept here with its cause and its 
 
 **OTA pMOS tail out of room at ss_cold.** The headroom bench read 41.1 mV at ss_cold and code 15, and 43.2 mV already at code 0, on the OTA's pMOS tail, whose Vsd is the Vsg of the pMOS bias diode less the Vsg of the input pair. Capping the top tap could not help. The pMOS bias units (diode, sourced outputs and the cmfb tail) now use L = 20 um instead of 15 um, which raises the diode's Vsg. The headroom bench then reads 58.7 mV at ss_cold, 67.1 mV at tt and 63.2 mV at ff_hot, and the loop, cmloop and sfin_bw benches stay met (91.5 degrees, 57.1 degrees and 20.6 kHz at ff_hot, schematic).
 
+**Input common mode on the track level.** With 100 mVpp at 50 Hz on both inputs, Cin passed 47.3 mV of amplitude to the OTA gates, and the cmfb's flat loop gain (about 0.086 from the replicas to vcmfb) left 9.5 mV on the OTA output common mode at tt. sf_in carried it to the varactors' track level, where the boost gain's slope modulated the gain at the mains frequency (design review R30). The same flat gain left the replica average 41 mV apart between code 0 and code 15 at ff_hot, because the nMOS tail's Vds follows the code (design review R33). The cmfb now has a slow path beside the fast pair: a 5 nA pfet_01v8_lvt pair on the same avg and vcm, with half of each side dumped to vss, a mirror load and a 45 um by 45 um MIM capacitor on its output int, which drives four nMOS sink units at vcmfb. The fixed sink is 0.9 of the 100 nA unit, so the slow sink carries about 13 nA to 21 nA. The cmreject bench (held phases, AC from the input common mode, code 8, schematic) reads the following OTA output common mode for 100 mVpp, and the crossings and margins come from the cmloop bench (schematic).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - 50 Hz (mV)
+     - 60 Hz (mV)
+     - Slow path crossing (kHz)
+     - cmloop_pm (deg)
+   * - tt
+     - 0.282
+     - 0.327
+     - 2.28
+     - 62.4
+   * - ss_cold
+     - 0.386
+     - 0.451
+     - 3.20
+     - 67.1
+   * - ff_hot
+     - 0.366
+     - 0.421
+     - 1.69
+     - 58.9
+
+The crossing rises from ff_hot to ss_cold because the sink's gm follows its current, which the corner sets (12.7 nA at ff_hot and 21.3 nA at ss_cold in the operating point of the cmloop deck, run outside the sign-off). The capacitor is sized for 0.5 mV at 60 Hz at ff_hot with some margin, so ss_cold crosses above 2.4 kHz.
+
+The first load and sink were w = 1 um units. Copies of the cmreject deck at code 0 then read 0.945 mV at 50 Hz at ff_hot, and a 36 um by 36 um capacitor still read 0.83 mV (schematic, runs outside the sign-off), so the integrator's DC gain set the figure there and not its crossing. At code 0 the pair's output device runs at a low Vsd, and its output conductance of 1.29 nS against 27 nS of gm left the integrator about 26 dB. The load and sink units are now w = 4 um, which puts int about 70 mV lower. The same copies then read the following at the end codes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Code 0, 50 Hz (mV)
+     - Code 0, 60 Hz (mV)
+     - Code 15, 50 Hz (mV)
+     - Code 15, 60 Hz (mV)
+   * - tt
+     - 0.398
+     - 0.456
+     - 0.243
+     - 0.283
+   * - ss_cold
+     - 0.455
+     - 0.528
+     - 0.357
+     - 0.417
+   * - ff_hot
+     - 0.753
+     - 0.844
+     - 0.298
+     - 0.343
+
+The replica average less vcm is now about -1 mV at every code, and the headroom bench reads the following (schematic).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Code 0 (mV)
+     - Code 8 (mV)
+     - Code 15 (mV)
+     - Code 0 at 1.62 V (mV)
+     - Headroom (mV)
+   * - tt
+     - -0.94
+     - -0.99
+     - -1.05
+     - -1.20
+     - 55.2
+   * - ss_cold
+     - -1.20
+     - -1.19
+     - -1.21
+     - -1.20
+     - 53.1
+   * - ff_hot
+     - -0.65
+     - -0.83
+     - -0.95
+     - -1.83
+     - 50.7
+
+The output common mode then sits on vcm at every code, about 30 mV higher at ss_cold code 15 than with the fast path alone, where the OTA's pMOS cascode then kept 41.3 mV (headroom deck with the former cascode line, run outside the sign-off). The pMOS cascode line's upper device is now L = 17 um instead of 20 um, which moves about 10 mV from the pMOS input to the cascode. The smallest margin is now the pMOS input at ff_hot and code 15. Every code moves against the ladder's fit by up to the former replica error. The channel bench reads 48.06 dB and 3.53 uA of supply current at tt (schematic), against 3.52 uA before.
+
+**Common mode held off its level during settle.** The first slow path joined int to its diode while settle was high, so that the sink sat at its nominal 10 nA. The fast path alone then held the OTA output common mode 20 mV below its final level at tt and 42 mV below at ss_cold (operating point of the cmreject deck with settle high, run outside the sign-off). The start-up bench takes its reference from the operating point in reset, where settle is high, and after a code change the common mode would have moved again once settle fell. int is now left free during settle, and the slow path's time constant of about 0.1 ms fits inside the settle phase. The start-up bench reads 0 ms at tt and ff_hot (schematic), and 0 ms at ss_cold with the w = 1 um load units. In a copy of the start-up deck with the supply up, the code stepped from 8 to 15 inside the settle phase after reset and from 15 to 0 at 3 ms (tt, schematic, run outside the sign-off), the replica average is back within 1 mV of its final level 0.25 ms after each change, and the OTA output common mode is within 0.05 mV of its final level 0.75 ms after the change, when the codes bench starts its steps.
+
+**No operating point with the slow path.** At ss_cold Newton found no operating point in the cmloop deck, and gmin and source stepping failed. ngspice then fell back to a short transient, which left int near 0 V, vcm at 85 mV and the bias collapsed, and reported it as the operating point. A first slow path with a 2.5 nA tail of twenty bias units in series failed in the same way in the headroom deck at ss_cold and code 15, with and without a nodeset, so the tail is ten units at 5 nA and each side of the pair dumps half its current. The cmloop, cmreject and headroom decks now start int at 0.45 V with a nodeset, which only guides Newton, and after every operating point they fail the run unless the replica average is within 20 mV of vcm and int lies between 0.15 V and 0.8 V.
+
 1.2 Demodulator path
 --------------------
 
@@ -67,7 +157,31 @@ Each failure met while building the channel is kept here with its cause and its 
 
 With the drawn core alone, the CI run before the fourth attempt read 5.75 dB at ff_hot, 6.52 dB at tt and 7.05 dB at ss_cold (codes bench, extracted core). With the fourth attempt the range grows at ff_hot and shrinks at ss_cold, where it had most room. The span current adds about 80 nA to the ladder's 200 nA (ladder operating point with the phases held, outside the sign-off).
 
-**Top code fell at ff_hot with the wider span.** With the fourth attempt's ladder and a whole code step at the top, code 15 read 48.90 dB at ff_hot against 50.48 dB at code 14, a step of 1.57 dB against the 1 dB limit (codes bench, core, array and chopper extracted). The demod block bench with the same ladder and a chopped step of 25 mV a side, about the OTA's swing in the codes bench, showed no fall (10.75 dB at code 15 against 10.47 dB at code 14, demod bench, ff_hot, outside the sign-off), so the limit lies in the channel around the core and was not located. A deck of codes 14 and 15 alone at ff_hot (outside the sign-off) read code 15 at 48.24 dB with a whole top step, 50.04 dB with a half step, 50.35 dB with a quarter step and 50.38 dB with an eighth, against 50.39 dB to 50.41 dB at code 14. The top step is now a quarter of a code step. Code 15 then reads 50.46 dB at ff_hot against 50.48 dB at code 14, and 50.05 dB against 49.96 dB at tt (codes bench, CI run), so the range at ff_hot is set by code 14.
+**Trim range with whole steps and one resistor type.** The fifth ladder builds every resistor of the block in res_high_po (design review R26). Each segment of the span resistor and the upper string keeps its resistance at tt and 27 C, which makes it about 7.4 times longer (11.7 mm of 0.35 um poly in the upper string and 4.0 mm in the span resistor and its copy), so the ratios that cancel the resistor corner and temperature coefficient hold. The top step is a whole code step again, the core's pMOS switches are hvt (next note), and the ladder is fitted on the cmfb with its slow path, which holds the output common mode on vcm at every code and so moved every code (design review R33). The project's row trim_range_margin asks for 6.3 dB at every corner (design review R27). The attempts at it are listed in the following table (codes and headroom benches, core, array and chopper extracted, signoff sim runs outside CI).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - Range at ss_cold
+     - Range at ff_hot
+     - Headroom
+   * - Every resistor res_high_po with the fitted lengths, whole top step, hvt switches, cmfb slow path
+     - 6.73 dB, with code 15 at 48.64 dB against 49.43 dB at code 14
+     - 6.74 dB
+     - 26.1 mV at ss_cold and code 15 (pMOS cascode), missed
+   * - Upper string at 0.92 of the fitted lengths
+     - 6.65 dB
+     - 6.70 dB
+     - 54.6 mV at ss_cold, 55.1 mV at tt and 50.6 mV at ff_hot, met
+
+With the slow path the output common mode sits on vcm, 1.30 V at ss_cold and code 15 with the fitted lengths, and the OTA's pMOS cascode keeps only 26.1 mV there against 253 mV at code 8, so code 15 fell 0.79 dB below code 14. The upper string is now 0.92 of its fitted lengths, which lowers code 15 to 0.746 V at ss_cold, 0.738 V at tt and 0.735 V at ff_hot. The slow path also lowered code 0 at ff_hot to 43.94 dB from 44.45 dB, so the range there no longer rests on the top code. With the second row code 15 reads 50.64 dB against 50.35 dB at code 14 at ff_hot and 49.35 dB against 49.36 dB at ss_cold, and the largest step is 0.62 dB at ff_hot and 0.79 dB at ss_cold (code 0 to code 1). The range at tt, trimmed_gain, thd and model_agreement were not run on this ladder. At ff_hot the headroom is 50.6 mV at code 15 and 50.7 mV at code 0 with 1.62 V, both on the OTA's pMOS input pair, so neither end of the span has room left there.
+
+**Top code fell at ff_hot with the wider span.** With the fourth attempt's ladder and a whole code step at the top, code 15 read 48.90 dB at ff_hot against 50.48 dB at code 14, a step of 1.57 dB against the 1 dB limit (codes bench, core, array and chopper extracted). The demod block bench with the same ladder and a chopped step of 25 mV a side, about the OTA's swing in the codes bench, showed no fall (10.75 dB at code 15 against 10.47 dB at code 14, demod bench, ff_hot, outside the sign-off), and the top step was cut to a quarter of a code step until the cause was found. That ladder read code 15 at 50.46 dB against 50.48 dB at code 14 at ff_hot (codes bench, CI run).
+
+The fall was located in copies of the codes deck at ff_hot that hold code 14 and then code 15, with the OTA outputs, the sf_in outputs, the cmfb replicas, the floating gates, the hold nodes and the switch currents saved (core, array and chopper extracted, fourth ladder, runs outside the sign-off). They read 50.48 dB and 48.90 dB with a whole top step and 50.48 dB and 50.46 dB with the quarter step, as the codes bench did. The path ahead of the core is not the limit, because the OTA outputs, the sf_in outputs and the replicas carry the same chopped swing at both codes (98.9 mV, 97.2 mV to 97.6 mV and 98.1 mV peak to peak, differential). The limit is the off pMOS half of the core's track and read switches, whose gate sits at vdd. At code 15 the boosted gate reaches 1.968 V, 12 mV below vdd. The track pMOS of that gate then leaks 450 pA to 730 pA to the sf_in output against 5 pA at code 14, and the gate falls by 25 mV during its read phase. Once the read ends, the read pMOS of the idle varactor leaks up to 0.9 nA from the hold node, which is still near 1.95 V, and the hold node falls by a further 40 mV before the other varactor is read. At code 14 the boosted gate and the hold node stay at 1.775 V. The differential step at the hold nodes fell from 343 mV at the start of a read to 227 mV before the next one, 265 mV on average against 331 mV at code 14, and the output ripple within a chopping period rose from 24 mV to 84 mV. The codes bench averages the output over whole chopping periods, so it counts the droop between reads in full, while the demod block bench reads the hold nodes at the end of each read phase. Why that bench showed no fall at all was not isolated. This is the leak of the earlier note on the boosted gate clamped near 2 V, met again at ff_hot, where the pMOS threshold is lowest and the gate capacitor no longer keeps the top code's boosted level well below vdd.
+
+Every pMOS of the track and read switches is now pfet_01v8_hvt, in the schematic and the layout. With them the same copy reads 50.50 dB at code 14 and 50.74 dB at code 15 with a whole top step, with the output ripple at code 15 at 23 mV. A top step of one and a half code steps fell again, to 50.25 dB against 50.53 dB at code 14 (same copy, res_high_po ladder of the fifth attempt), with the boosted gate at 2.10 V. At ff_hot the top of the window is therefore where the boosted gate reaches about vdd.
 
 1.3 Chopper and clock generator
 -------------------------------
@@ -120,7 +234,36 @@ With the drawn core alone, the CI run before the fourth attempt read 5.75 dB at 
 
 The clock scheme accounts for 12.3 MOhm of the 22.3 MOhm fall and the plate short for 0.8 MOhm, while the bias change, the tolerance and the step account for none. The other 9 MOhm came with the other changes between the two commits, chiefly the resized varactors with their gate capacitors and the new ladder, which were not reverted one at a time. zin stays above its 30 MOhm limit at every corner.
 
-**Channel cost with the input network extracted.** With the core, the array and the chopper extracted and ten runs on the eight cores, the codes bench costs 53.2 s of CPU for each simulated ms at tt, 53.8 s at ss_cold and 45.5 s at ff_hot, and the rejection bench 53.2 s at tt (codes and rejection benches, runs outside the sign-off, CPU time sampled every 30 s). They were taken under another load than the 87.6 s at tt of the last sign-off run with the core alone extracted, so the two do not compare. The rejection bench adds three runs of 14.5 ms to CI.
+**Channel cost with the input network extracted.** With the core, the array and the chopper extracted and ten runs on the eight cores, the codes bench costs 53.2 s of CPU for each simulated ms at tt, 53.8 s at ss_cold and 45.5 s at ff_hot, and the rejection bench 53.2 s at tt (codes and rejection benches, runs outside the sign-off, CPU time sampled every 30 s). They were taken under another load than the 87.6 s at tt of the last sign-off run with the core alone extracted, so the two do not compare. The rejection bench adds three runs of 14.5 ms to CI, and five runs (two of 14.5 ms and two of 12.5 ms) since its pair was split (psrr moved with the window).
+
+**Channel cost part by part.** Copies of the channel transient were timed with one part made ideal in each, three at a time on the eight cores (`make cpu-parts`, 4 ms of the openinput deck at tt with 100 kOhm sources, 2 mVpp at 100 Hz and code 8, outside the sign-off). The ideal clock is a set of sources that replay the phases recorded in the base copy, and the ideal ladder holds vcm and the replica tap at their levels in the base copy. The following table gives ngspice's transient time of each copy.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Copy
+     - CPU per simulated ms (s)
+     - Against the base copy
+   * - Base (drawn cells extracted, clockgen as kit cells, chgtol 1e-16)
+     - 76.2
+     - 1.00
+   * - chgtol 1e-14
+     - 33.4
+     - 0.44
+   * - Drawn cells as schematics
+     - 70.6
+     - 0.93
+   * - Ladder ideal
+     - 52.6
+     - 0.69
+   * - Clock ideal
+     - 11.5
+     - 0.15
+   * - Clock ideal, chgtol 1e-14
+     - 13.6
+     - 0.18
+
+The clock generator's kit cells take about 85% of the channel's CPU time, and chgtol 1e-16 is needed only for them. The extracted cells cost 7%. The ladder costs 31% on its own. Its ideal copy removes the replicas and the resistors together, so their shares were not separated. The plan keeps the clock generator as kit cells in every bench and chgtol 1e-16 in every run that holds them (architecture, section 6), so those two costs stay. The ladder's cost is the one that the product could give up. With every resistor res_high_po (demodulator path, trim range with whole steps and one resistor type), the same copy took 261.7 s for 4 ms against 331.5 s for the base copy run beside it, 21% less (two copies at once, outside the sign-off). The rejection bench's ripple pair and the openinput runs at ss_cold and ff_hot are paid from that cut.
 
 1.4 Measurement code
 --------------------
@@ -135,7 +278,173 @@ The clock scheme accounts for 12.3 MOhm of the 22.3 MOhm fall and the plate shor
 
 **Rejection figures bounded by the fit.** The rejection bench read cmrr 72.3 dB at tt, 71.4 dB at ss_cold and 72.6 dB at ff_hot, and psrr 56.3 dB, 54.5 dB and 57.7 dB, against 80 dB and 63 dB (rejection bench, core, array and chopper extracted, runs outside the sign-off). Three copies of the bench at tt, run outside the sign-off, show that the cmrr figure is not yet the channel's. With no common-mode tone the output still carries 3.76 mV in the fitted 50 Hz term, against 3.02 mV with the tone. With no electrode imbalance the bench reads 70.6 dB with the input network extracted and 70.4 dB on the schematic, so neither the imbalance nor the drawn array's asymmetry sets it. The fit over 0.6 of a 50 Hz period, with an offset term, cannot tell a slow drift of the output and the other tones from the 50 Hz term. Adding a linear or quadratic drift term to the fit made the 50 Hz term larger, not smaller, on the same records. With no common-mode tone psrr reads 59.8 dB at tt, because the second harmonic of the 50 Hz common mode falls on the 100 Hz ripple. Both rows stay open. The next step is a pair of runs with the common mode and the ripple in opposite phases, whose difference keeps the odd-order response to both and cancels the drift and the even-order products, at twice the bench's cost.
 
+**Rejection pair read the imbalance network's settling.** The first inverted pair, with the common mode started at 127 degrees so that the imbalance network's steady-state voltage crossed zero at 0 s, read cmrr 86.7 dB and psrr 77.4 dB at tt, and 89.6 dB and 83.7 dB with the window from 4.5 ms, a shift of 6.2 dB (rejection bench, tt, core, array and chopper extracted, run outside the sign-off). While settle is high the OTA gates are held, so the inputs draw several times the common-mode current that they draw after release, and the half difference of the pair put -4.3 uV on the 51 kOhm || 47 nF network at the release (2.07 ms), against a steady-state amplitude of 0.7 uV. That voltage decays with the network's own 2.4 ms and reached the output as a differential transient of about 1 mV, which the fit over 0.6 of a 50 Hz period took partly into both tones. On the same records a fit with that exponential added read 97.1 dB and 109.4 dB. The bench now shorts the network with an ideal switch until 2.2 ms, after settle has fallen, and starts the common mode at 87.4 degrees, where the network's steady-state voltage crosses zero at 2.2 ms. The network's voltage then starts at zero and follows a sine of 0.7 uV. The pairs of design review R29 read within 1 dB of the first pair, so they are likely to hold the same transient. The figures of the bench as it now stands are given in the following table (rejection bench, core, array and chopper extracted, runs outside the sign-off).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Gain of the step run, code 8 (dB)
+     - 47.94
+     - 47.35
+     - 48.49
+   * - cmrr, window from 2.5 ms (dB)
+     - 96.80
+     - 96.21
+     - 97.25
+   * - cmrr, window from 4.5 ms (dB)
+     - 96.72
+     - 96.02
+     - 97.05
+   * - psrr, window from 2.5 ms (dB)
+     - 104.92
+     - 103.44
+     - 105.42
+   * - psrr, window from 4.5 ms (dB)
+     - 104.13
+     - 101.89
+     - 103.23
+   * - OTA output common mode at 50 Hz (mV)
+     - 11.66
+     - 18.19
+     - 9.81
+
+The step run's gain agrees with the codes bench's code 8 to within 0.002 dB at every corner (codes bench of the CI run named in the datasheet). cmrr is met by at least 16 dB and psrr by at least 38 dB at every corner, in either window.
+
+**OTA output common mode follows the input common mode.** The rejection pair reads 11.66 mV at tt, 18.19 mV at ss_cold and 9.81 mV at ff_hot at 50 Hz on the mean of the OTA outputs, against the project's 0.8 mV (same runs). The cmfb's loop gain is low by design, so the OTA outputs follow the input common mode that Cin passes to the gates (design review R30). The figure moves by up to 14% when the window starts at 4.5 ms (15.60 mV at ss_cold), probably because the gates keep the common mode of the instant of release and the output common mode drifts after it. It read 10.34 mV at tt with the first pair's phase. The fix is the cmfb's slow path of high DC gain (architecture, section 8.3, and OTA group, input common mode on the track level), and the common-mode pair of the split bench reads it below the row at every corner run (psrr moved with the window, below). The gain ripple that it causes was read from a pair of runs in which a 1 mVpp tone at 100 Hz is inverted and 100 mVpp of 50 Hz common mode is kept, so that the half difference holds the tone and its products with the common mode but not the common mode's own path to the output. The sidebands at 50 Hz and 150 Hz are -54.5 dB and -57.0 dB of the tone at tt (cm_modulation bench of make cm-modulation, code 8, core, array and chopper extracted, in records/cm_modulation.csv). The -34 dB of design review R30 was taken at ff_hot and 60 Hz, which no run here repeats. Note that in a single run the lower sideband falls on the frequency of the common mode's own path to the output.
+
+The three runs of the single-pair bench were started together. The bench took 13 min 11 s at tt, 15 min 48 s at ss_cold and 10 min 59 s at ff_hot, while other work shared the eight cores, and its runs' transients took the CPU times given in the following table (rusage in each run's log).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Pair A, 14.5 ms (s)
+     - 776
+     - 935
+     - 633
+   * - Pair B, 14.5 ms (s)
+     - 760
+     - 926
+     - 650
+   * - Gain step, 3.75 ms (s)
+     - 277
+     - 292
+     - 188
+
+**psrr moved with the window.** The window-shift row was missed at ss_cold (1.55 dB) and ff_hot (2.19 dB) by the single pair, and every move was psrr's, while cmrr moved by 0.19 dB at most (same runs). With the cmfb's slow path in the netlist the single pair still moved by 1.22 dB at ss_cold (rejection bench with the single pair, run outside the sign-off). That pair carried the common mode and the ripple together, so the 6 uV to 8 uV that the channel passes to the output at 100 Hz stood beside about 180 uV of common-mode response at 50 Hz in the same half difference. Over 0.6 of a 50 Hz period the two tones are not orthogonal, and any departure of the 50 Hz response from a steady sine, such as the common mode's start after settle falls, leaks into the 100 Hz term. A refit of the ss_cold records with a drift polynomial of degree 1 to 3 made both terms much worse, and added terms at 150 Hz, 250 Hz, 500 Hz or 1 kHz did not settle the 100 Hz term. The fit's residual of about 4.5 uV rms lies mainly near 4 kHz and does not move it.
+
+The bench now reads each stimulus from a pair of its own, with no other signal in either run. It starts five ngspice processes together, as listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Stimulus
+     - Length (ms)
+     - Figures
+   * - common_a, common_b
+     - 100 mVpp at 50 Hz on both inputs through the electrode imbalance, inverted in common_b
+     - 14.5
+     - cmrr_db and ota_cm_50hz_mv, fitted at 50 Hz alone
+   * - ripple_a, ripple_b
+     - 10 mVpp at 100 Hz on the supply, inverted in ripple_b, inputs at vdd/2 through 100 kOhm each
+     - 12.5
+     - psrr_db, fitted at 100 Hz alone
+   * - gain
+     - Differential DC steps of +-0.5 mV at code 8
+     - 3.75
+     - rejection_gain_db
+
+The ripple pair's window from 2.5 ms holds exactly one 100 Hz period. Both pairs are fitted again from 4.5 ms, and rejection_window_shift_db is the larger move of cmrr or psrr. The split bench reads the figures in the following table (rejection bench, code 8, core, array and chopper extracted, cmfb with its slow path, runs outside the sign-off in build/rej2_tt, build/rej2_ss and build/rej2_ff).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Gain of the step run (dB)
+     - 48.05
+     - 47.77
+     - 48.36
+   * - cmrr, window from 2.5 ms (dB)
+     - 97.28
+     - 96.97
+     - 97.54
+   * - cmrr, window from 4.5 ms (dB)
+     - 97.22
+     - 96.87
+     - 97.56
+   * - psrr, window from 2.5 ms (dB)
+     - 105.61
+     - 105.11
+     - 105.97
+   * - psrr, window from 4.5 ms (dB)
+     - 105.61
+     - 105.09
+     - 105.98
+   * - Window shift (dB)
+     - 0.055
+     - 0.095
+     - 0.021
+   * - Ripple at the output, 100 Hz (uV)
+     - 6.61
+     - 6.78
+     - 6.57
+   * - OTA output common mode at 50 Hz (mV)
+     - 0.319
+     - 0.363
+     - 0.380
+
+psrr now moves by 0.03 dB at most, and the window shift is cmrr's. The OTA output common mode reads 0.323 mV at tt, 0.374 mV at ss_cold and 0.380 mV at ff_hot from 4.5 ms (same records), within 3% of the window from 2.5 ms, against 14% before. The five runs were started together on the eight cores, which other runs shared. The bench took 12 min 59 s at tt, 18 min 1 s at ss_cold and 13 min 45 s at ff_hot, and its runs' transients took the CPU times in the following table (rusage in each run's log).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - tt
+     - ss_cold
+     - ff_hot
+   * - common_a, 14.5 ms (s)
+     - 763
+     - 1061
+     - 792
+   * - common_b, 14.5 ms (s)
+     - 758
+     - 1058
+     - 811
+   * - ripple_a, 12.5 ms (s)
+     - 618
+     - 918
+     - 733
+   * - ripple_b, 12.5 ms (s)
+     - 652
+     - 945
+     - 700
+   * - gain, 3.75 ms (s)
+     - 229
+     - 335
+     - 186
+
+The ripple pair adds about 1,860 s of CPU at ss_cold to each sign-off run of the bench, and the bench's wall time stays that of its longest run as long as five cores are free. The bench keeps its 55 minute limit inside the signoff command's 60 minutes, twice the 21 minutes that a 14.5 ms run takes at the 87.6 s of CPU for each ms of the busiest sign-off run so far.
+
 **Run name broke the plot target.** `make plots` passed RUN_NAME to the picture script inside double quotes, so a run name that quoted a commit title in double quotes split into several arguments and the script stopped (make plots, this release's CI run as SIGNOFF_RUN). The Makefile now hands the name to the shell single-quoted, with any single quote inside escaped, and the same target wrote the same pictures.
+
+**Trim command took bad readings.** Fed files as a tester would type them (`python3 -m luzpar.trim FILE --target 48`), the trim command refused a header line code,gain_db with the message "expected 'code,gain_db', got 'code,gain_db'", dropped readings at codes -1 and 16 and still chose a code, let a second reading of code 8 replace the first, and took a gain typed as 479 for 47.9 dB, which ended with "no usable gain reading at code 14". The reader now accepts a header line and refuses a code outside 0 to 15, a code read twice and a gain outside 30 dB to 60 dB, each with the file's line number (tests of the trim command, one input file each in tests/cases).
+
+**Amplitude bench at a fixed code.** The THD-against-amplitude bench ran at code 8 as a constant, while the datasheet gives the curve at the trimmed code. It now takes its code from the trim procedure's choice on the same part, and the curve script refuses runs that disagree on the code.
+
+**Slow path crossing read at 24 MHz.** The cmloop deck read the slow path's crossing where the cmfb's phase last rose through -45 degrees, which fell at 24 MHz above the fast path's own poles, and it printed the figure after a second AC run had made a new plot, so the vector was lost and the row was not measured (cmloop bench, tt). The deck now takes the first rise through -45 degrees and prints the figure in the plot that made it.
+
+**Noise and model decks without an operating point at ss_cold.** In the CI run of commit "Merge branch 'rejection'" the noise deck (held phases, code 8) and the model's block_loop deck found no operating point at ss_cold, where gmin and source stepping failed, so noise and model_agreement were not measured there. Both decks hold the cmfb with its slow path, and neither started int inside its span, as the cmloop, cmreject and headroom decks do. With int started at 0.45 V the noise deck then passed code 8 and failed at code 15, and the block_loop deck still failed (noise and model benches, ss_cold, runs outside the sign-off). The loop deck, which had met its row on ngspice's transient fallback, gives 90.64 degrees with the nodeset. Both rows stand in the pending list until the two decks are given an operating point that starts the slow path on its level.
 
 1.5 Demodulator core layout
 ---------------------------
@@ -171,7 +480,7 @@ The core is drawn by layout/demod_core.tcl and signed off by its own configurati
 1.7 Input network layout
 ------------------------
 
-The capacitor array (Cin, Cf and Cpf) and the input chopper are drawn by layout/cap_array.tcl and layout/chopper_in.tcl. Each is signed off by its own configuration (signoff/cap_array.toml and signoff/chopper_in.toml), with DRC, LVS, one row and two planted faults. The array covers 36976 um2 and the chopper 878.44 um2 (sign-off run of each configuration). The array's ratio stays near 40 dB after extraction because every Cin and Cf unit has the same neighbours. The side plates and wiring add about 6% to both Cin and Cf. The following table compares the figures at tt (array bench).
+The capacitor array (Cin, Cf and Cpf) and the input chopper are drawn by layout/cap_array.tcl and layout/chopper_in.tcl. Each is signed off by its own configuration (signoff/cap_array.toml and signoff/chopper_in.toml), with DRC, LVS, one row and two planted faults. The array covers 36976 um2 and the chopper 878.44 um2 (sign-off run of each configuration). The array's ratio stays near 40 dB after extraction because every Cin and Cf unit has the same neighbours. The side plates and wiring add about 6% to both Cin and Cf. The following table compares the figures at tt, with Cpf at its present 6.55 um by 7.4 um (caps bench for the schematic, array bench for the extracted array).
 
 .. list-table::
    :header-rows: 1
@@ -186,8 +495,8 @@ The capacitor array (Cin, Cf and Cpf) and the input chopper are drawn by layout/
      - 106.09 fF
      - 112.73 fF
    * - Cpf
-     - 89.78 fF
-     - 94.24 fF
+     - 101.17 fF
+     - 106.18 fF
    * - Chopper-side plate parasitic
      - 0
      - 225 fF
@@ -200,3 +509,5 @@ The extracted ratio is 39.976 dB at ss_cold and 39.968 dB at ff_hot (array bench
 **Chopper injection read at the default charge tolerance.** At chgtol 1e-14 the injection bench read 0.158 fC at tt and 0.387 fC at ff_hot on the extracted chopper, and the sign flipped at ff_hot (injection bench, run outside the sign-off). The charge to be measured is below the tolerance, so the step control does not follow it across a clock edge. At chgtol 1e-16, as in every run of the channel configuration, the same bench reads 0.010 fC at tt and 0.016 fC at ff_hot. The chopper's configuration now sets chgtol 1e-16, and its row's limit is 0.2 fC, more than ten times the figure. The sign-off run reads 0.0103 fC at tt, 0.0111 fC at ss_cold and 0.0157 fC at ff_hot (injection bench, extracted).
 
 **zin lower after this round.** The CI run with the array and chopper extracted reads zin at 39.1 MOhm at tt, 35.4 MOhm at ss_cold and 42.5 MOhm at ff_hot (zin bench), against 54.7 MOhm, 47.4 MOhm and 61.5 MOhm in the previous CI run with the core alone extracted, and the open-input loop gain fell from 0.81 to 0.74 (openinput bench, tt). The positive-feedback loop, which raises zin by about 1/(1 - loop gain), lost gain. Between the two runs the array and chopper were drawn and extracted (225 fF on the chopper-side plates that the schematic did not hold), the cmfb's sense was changed and the ladder was changed, and which of them took the loop gain was not isolated. zin keeps 5.4 MOhm of margin at ss_cold.
+
+**Cpf sized on the extracted array.** Cpf was drawn at 6.55 um square, sized on the schematic, where the chopper-side plates carried no parasitic. The 225 fF that the extracted array puts on each of them (array bench) shares the charge that Cpf returns, so the loop gain fell to 0.74. Cpf is now 6.55 um by 7.4 um, 101.17 fF on the schematic and 106.18 fF extracted (caps and array benches, tt), about 0.95 Cf. Its lower edge keeps 1.725 um from the link's via stack (capm.11), and the array keeps its outline. The open-input loop gain is 0.842 at tt, 0.846 at ss_cold and 0.834 at ff_hot, and zin is 61.7 MOhm, 56.3 MOhm and 65.3 MOhm (openinput and zin benches, core, array and chopper extracted, runs outside the sign-off on commit "Size Cpf on the extracted array for an open-input loop gain near 0.85, run the openinput row at every corner, and add the zin margin row"). Both stay within their rows at every corner, the loop gain below 0.9 and zin above 45 MOhm.

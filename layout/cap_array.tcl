@@ -12,7 +12,8 @@
 # past the capacitor on the right.
 
 set unit_size  5
-set cpf_size   6.55
+set cpf_width  6.55
+set cpf_length 7.40
 set pitch_x    8.2
 set pitch_y    6.6
 set rows       25
@@ -93,7 +94,7 @@ proc place {name cell x y} {
 load cap_array_devices
 box 0 0 0 0
 magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 gen_unit w $unit_size l $unit_size
-magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 gen_cpf  w $cpf_size  l $cpf_size
+magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 gen_cpf  w $cpf_width l $cpf_length
 foreach key {unit cpf} {
     set cell($key) [instance list celldef gen_$key]
     set bbox [cellname property $cell($key) FIXED_BBOX]
@@ -236,14 +237,15 @@ proc side {prefix y0} {
     rect metal3 [expr {$bus_plate - 0.4}] [expr {$y0 + 2 * $pitch_y - 0.4}] [expr {$bus_plate + 0.4}] [expr {$y0 + ($rows - 3) * $pitch_y + 0.4}]
 
     # Cpf beside the ring, top plate from the last column on metal2
-    global cell offset cpf_size cpf_${prefix} bus_cpf_${prefix}
-    set half [expr {$cpf_size / 2.0}]
+    global cell offset cpf_width cpf_length cpf_${prefix} bus_cpf_${prefix}
+    set half [expr {$cpf_width / 2.0}]
     set row [expr {$cf_row_p + 1}]
     set y_link [expr {$y0 + $row * $pitch_y}]
     set x_ring [expr {($last_column + 1) * $pitch_x}]
     set x_pad  [expr {$x_ring + 4.9}]
     set x_cpf  [expr {$x_ring + 9.0}]
-    set y_cpf  [expr {$y_link + 5.0}]
+    # lower edge 1.725 um above the link's via stack (capm.11)
+    set y_cpf  [expr {$y_link + 1.725 + $cpf_length / 2.0}]
     place ${prefix}_cpf $cell(cpf) [expr {$x_cpf + $offset(cpf)}] $y_cpf
     via2 [expr {$last_column * $pitch_x + $via_x}] $y_link
     wire2 [expr {$last_column * $pitch_x + $via_x}] $y_link $x_pad $y_link

@@ -74,7 +74,7 @@ box 0 0 0 0
 set finger_width [expr {double($unit_width) / $unit_fingers}]
 magic::gencell sky130::sky130_fd_pr__nfet_01v8 gen_varactor w $finger_width l $varactor_length nf $unit_fingers guard 1 topc 1 botc 0
 magic::gencell sky130::sky130_fd_pr__nfet_01v8 gen_switch_n w $switch_width l $switch_length guard 1 topc 0 botc 1
-magic::gencell sky130::sky130_fd_pr__pfet_01v8 gen_switch_p w $switch_width l $switch_length guard 1 topc 1 botc 0
+magic::gencell sky130::sky130_fd_pr__pfet_01v8_hvt gen_switch_p w $switch_width l $switch_length guard 1 topc 1 botc 0
 magic::gencell sky130::sky130_fd_pr__nfet_01v8 gen_pull_down w $pull_down_width l $switch_length guard 1 topc 0 botc 1
 magic::gencell sky130::sky130_fd_pr__pfet_01v8 gen_pull_up w $pull_up_width l $switch_length guard 1 topc 1 botc 0
 

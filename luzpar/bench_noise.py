@@ -49,6 +49,10 @@ ein_m    src_m cm    drive 0 -0.5
 rsrc_p   src_p in_p  {SOURCE_RESISTANCE:g} noisy=0
 rsrc_m   src_m in_m  {SOURCE_RESISTANCE:g} noisy=0
 xcore in_p in_m out_p out_m ch1 ch1_b ch2 ch2_b p2 p2_b p4 p4_b settle settle_b trim0 trim1 trim2 trim3 ibias vdd 0 luzpar_core
+* The cmfb's slow path leaves a node of very high DC gain, where Newton
+* failed at ss_cold and ngspice fell back to a transient, so int starts
+* inside its span.
+.nodeset v(xcore.xcmfb.int)=0.45
 cload_p  out_p 0     2p
 cload_m  out_m 0     2p
 .control

@@ -157,8 +157,10 @@ def fitted_tones(time, value, frequencies, start, stop, ripple_period=None, poin
         keep = grid <= grid[-1] - ripple_period
         sampled = (np.interp(grid[keep] + ripple_period, grid, running) - running[keep]) / ripple_period
         grid = grid[keep]
-    if (grid[-1] - grid[0]) * min(frequencies) < 0.5 - 1e-9:
-        raise MeasureError(f"a window of {grid[-1] - grid[0]:g} s is under half a period of {min(frequencies):g} Hz")
+    # the window's length, not its last sample's time, since the grid stops one step short of stop
+    span = stop - start - (ripple_period or 0)
+    if span * min(frequencies) < 0.5 - 1e-9:
+        raise MeasureError(f"a window of {span:g} s is under half a period of {min(frequencies):g} Hz")
     columns = [np.ones_like(grid)]
     for frequency in frequencies:
         phase = 2 * math.pi * frequency * grid

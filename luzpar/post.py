@@ -27,9 +27,6 @@ HOLD = 0.5e-3              # each input step
 SIGNAL = 100.0
 CIN_OVER_CF_DB = 40.0      # Cin and Cf are 100 and 1 identical MIM units
 SETTLE_LOW = 0.3           # settle counts as released below this level (V)
-COMMON_TONE = 50.0         # rejection bench: common mode on both inputs
-SUPPLY_TONE = 100.0        # rejection bench: ripple on vdd
-TEST_TONE = 250.0          # rejection bench: differential gain reference
 
 
 # ----------------------------------------------------------------------------
@@ -163,35 +160,6 @@ def zin(folder, start=2.5e-3, source_resistance=100e3):
     return {"zin_mohm": abs(pins / flowing) / 1e6}
 
 
-def rejection(folder, start=2.5e-3, stop=14.5e-3):
-    """Common-mode and supply rejection, each against the differential gain of the same run.
-
-    Every record is averaged over whole chopping periods, then the output is
-    fitted at the common-mode, supply and test tone frequencies at once, over
-    a window shorter than the common-mode tone's period.
-    """
-    names = ["v(cm)", "v(supply)", "v(src_p)", "v(src_m)", "v(out_p)", "v(out_m)", "v(xdut.settle)"]
-    record = measure.read_record(folder / "rejection.dat", names)
-    time = record["time"]
-    released(record, start, stop)
-
-    def fit(value, tones):
-        return measure.fitted_tones(time, value, tones, start, stop, ripple_period=CHOP_PERIOD)
-
-    common = fit(record["v(cm)"], [COMMON_TONE])[0]
-    ripple = fit(record["v(supply)"], [SUPPLY_TONE])[0]
-    test = fit(differential(record, "v(src_p)", "v(src_m)"), [TEST_TONE])[0]
-    out_common, out_ripple, out_test = fit(differential(record, "v(out_p)", "v(out_m)"), [COMMON_TONE, SUPPLY_TONE, TEST_TONE])
-    gain = measure.gain_db(out_test, test)
-    return {
-        "rejection_gain_db": gain,
-        "cmrr_db": gain - measure.gain_db(out_common, common),
-        "psrr_db": gain - measure.gain_db(out_ripple, ripple),
-        "common_out_uv": out_common * 1e6,
-        "supply_out_uv": out_ripple * 1e6,
-    }
-
-
 def startup(folder, tolerance=5e-3):
     """Time after rst_n rises until every watched node stays within tolerance of its operating point.
 
@@ -229,7 +197,7 @@ def startup(folder, tolerance=5e-3):
     return {"settle_ms": (last_bad - release) * 1e3}
 
 
-BENCHES = {"channel": channel, "codes": codes, "offset": offset, "zin": zin, "startup": startup, "rejection": rejection}
+BENCHES = {"channel": channel, "codes": codes, "offset": offset, "zin": zin, "startup": startup}
 
 
 # ----------------------------------------------------------------------------

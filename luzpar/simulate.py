@@ -8,12 +8,14 @@ import os
 import pathlib
 import re
 import subprocess
+import time
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 # Dynamic gmin stepping may fail before source stepping converges, so only
 # its final outcome counts
 FAILURE = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|no such vector|"
                      r"unable to open|could not find|singular matrix|source stepping failed|no convergence", re.I | re.M)
+SIMULATOR = ["ngspice", "-b"]
 
 
 class SimulationError(RuntimeError):
@@ -64,18 +66,74 @@ wrdata {record} {save}
 .endc"""
 
 
-def run(corner, name, body, minutes=30):
-    """Write name.sp in the run folder, run ngspice on it there, and return the log."""
+def write_deck(corner, name, body):
     deck = corner.folder / f"{name}.sp"
     deck.write_text(f"* {name} at {corner.name}\n{body}\n.end\n")
+    return deck
+
+
+def check_log(corner, name, returncode, log):
+    """Keep name.log in the run folder and fail on a non-zero exit or any failure line."""
+    (corner.folder / f"{name}.log").write_text(log)
+    if returncode != 0 or FAILURE.search(log):
+        found = [line.strip() for line in log.splitlines() if FAILURE.search(line)][:3]
+        raise SimulationError(f"{name}: ngspice failed (exit {returncode}): {'; '.join(found) or 'no message'}")
+    return log
+
+
+def run(corner, name, body, minutes=30):
+    """Write name.sp in the run folder, run ngspice on it there, and return the log."""
+    deck = write_deck(corner, name, body)
     try:
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=corner.folder, capture_output=True, text=True, timeout=minutes * 60)
+        done = subprocess.run([*SIMULATOR, deck.name], cwd=corner.folder, capture_output=True, text=True, timeout=minutes * 60)
     except subprocess.TimeoutExpired:
         raise SimulationError(f"{name}: ngspice ran past {minutes} minutes") from None
-    log = done.stdout + done.stderr
-    (corner.folder / f"{name}.log").write_text(log)
-    failures = FAILURE.findall(log)
-    if done.returncode != 0 or failures:
-        found = [line.strip() for line in log.splitlines() if FAILURE.search(line)][:3]
-        raise SimulationError(f"{name}: ngspice failed (exit {done.returncode}): {'; '.join(found) or 'no message'}")
-    return log
+    return check_log(corner, name, done.returncode, done.stdout + done.stderr)
+
+
+def run_together(corner, decks, minutes=30):
+    """Run several decks as separate ngspice processes at once and wait for all of them.
+
+    decks maps each run's name to its deck body. Every run writes its own
+    deck, log and record in the run folder. Returns the logs by name, and
+    fails if any run fails, after every process has ended.
+    """
+    if len(set(decks)) != len(decks) or not decks:
+        raise SimulationError("runs started together need distinct names")
+    started = {}
+    try:
+        for name, body in decks.items():
+            deck = write_deck(corner, name, body)
+            output = open(corner.folder / f"{name}.out", "w+")
+            process = subprocess.Popen([*SIMULATOR, deck.name], cwd=corner.folder, stdout=output,
+                                       stderr=subprocess.STDOUT, text=True)
+            started[name] = (process, output)
+        deadline = time.monotonic() + minutes * 60
+        for name, (process, _) in started.items():
+            try:
+                process.wait(timeout=max(deadline - time.monotonic(), 1))
+            except subprocess.TimeoutExpired:
+                pass
+    finally:
+        # a run past the time limit, or left by an error above, is ended here
+        for process, _ in started.values():
+            if process.poll() is None:
+                process.kill()
+                process.wait()
+
+    failures, logs = [], {}
+    for name, (process, output) in started.items():
+        output.seek(0)
+        log = output.read()
+        output.close()
+        (corner.folder / f"{name}.out").unlink()
+        try:
+            if process.returncode < 0:
+                (corner.folder / f"{name}.log").write_text(log)
+                raise SimulationError(f"{name}: ngspice ended by signal {-process.returncode} (time limit {minutes} minutes)")
+            logs[name] = check_log(corner, name, process.returncode, log)
+        except SimulationError as error:
+            failures.append(str(error))
+    if failures:
+        raise SimulationError("; ".join(failures))
+    return logs

@@ -14,7 +14,9 @@ From the command line it picks a code from readings already taken:
 
     python -m luzpar.trim readings.csv [--target 48]
 
-where each line of readings.csv is "code,gain_db".
+where each line of readings.csv is "code,gain_db", after an optional header
+line of those two words. A code outside 0 to 15, a code read twice or a gain
+outside 30 dB to 60 dB is refused with its line number.
 """
 
 import argparse
@@ -25,6 +27,9 @@ import sys
 CODES = range(16)
 FIRST_READS = (15, 8, 0)
 TARGET_DB = 48.0
+HEADER = ("code", "gain_db")
+# a reading outside this is a typing or tester fault, never a channel gain
+PLAUSIBLE_DB = (30.0, 60.0)
 
 
 class TrimError(RuntimeError):
@@ -119,8 +124,9 @@ def _direction(readings, target_db, code):
 # ----------------------------------------------------------------------------
 
 def read_file(path):
-    """{code: gain_db} from a file of "code,gain_db" lines."""
+    """{code: gain_db} from a file of "code,gain_db" lines, with an optional header line."""
     readings = {}
+    first_lines = {}
     try:
         lines = open(path).read().splitlines()
     except OSError as error:
@@ -128,11 +134,29 @@ def read_file(path):
     for number, line in enumerate(lines, 1):
         if not line.strip() or line.lstrip().startswith("#"):
             continue
+        words = [word.strip() for word in line.split(",")]
+        if not readings and not first_lines and [word.lower() for word in words] == list(HEADER):
+            continue
+        where = f"{path} line {number}"
+        if len(words) != 2:
+            raise TrimError(f"{where}: expected a code and a gain in dB separated by a comma, got {line!r}")
         try:
-            code, gain = (word.strip() for word in line.split(","))
-            readings[int(code)] = float(gain)
+            code = int(words[0])
         except ValueError:
-            raise TrimError(f"{path}:{number}: expected 'code,gain_db', got {line!r}") from None
+            raise TrimError(f"{where}: the code {words[0]!r} is not a whole number") from None
+        try:
+            gain = float(words[1])
+        except ValueError:
+            raise TrimError(f"{where}: the gain {words[1]!r} is not a number") from None
+        if code not in CODES:
+            raise TrimError(f"{where}: code {code} is outside 0 to 15")
+        if code in first_lines:
+            raise TrimError(f"{where}: code {code} was already read on line {first_lines[code]}")
+        if not PLAUSIBLE_DB[0] <= gain <= PLAUSIBLE_DB[1]:
+            raise TrimError(f"{where}: a gain of {words[1]} dB at code {code} is outside the plausible "
+                            f"{PLAUSIBLE_DB[0]:g} dB to {PLAUSIBLE_DB[1]:g} dB")
+        readings[code] = gain
+        first_lines[code] = number
     return readings
 
 

@@ -2,7 +2,7 @@
 # ----------------------------------------------------------------------------
 # thd_curve.py   Transistor THD against input amplitude
 # ----------------------------------------------------------------------------
-"""Run the whole channel at tt and the trimmed code at each amplitude, and record the THD.
+"""Run the whole channel at tt at each amplitude, trimmed in each run, and record the THD.
 
     python3 scripts/thd_curve.py [-j CORES]
 
@@ -21,13 +21,11 @@ import sys
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from luzpar.bench_amplitude import CODE  # noqa: E402
-
 CONFIG = "scripts/thd_curve.toml"
 AMPLITUDES = ["0.5", "1", "2", "3", "4"]
 OUT = "build/thd_curve"
 RECORD = ROOT / "records" / "thd_amplitude_transistors.csv"
-FIGURES = ["amplitude_gain_db", "amplitude_thd_db", "amplitude_ota_cm_2f_mv"]
+FIGURES = ["amplitude_code", "amplitude_gain_db", "amplitude_thd_db", "amplitude_ota_cm_2f_mv"]
 
 
 def figures(log):
@@ -63,13 +61,18 @@ def main():
         folder = ROOT / OUT / "spec" / "thd_curve" / f"tt_amplitude_{float(amplitude)}"
         rows.append([float(amplitude)] + figures(folder / "command.log"))
 
+    # each run trims its own part, and the curve is one part at one code
+    codes = sorted({int(row[1]) for row in rows})
+    if len(codes) != 1:
+        raise SystemExit(f"thd_curve: the trim chose codes {codes} in the runs of one part")
+
     with RECORD.open("w", newline="") as handle:
         writer = csv.writer(handle)
         writer.writerow([f"# thd_amplitude_transistors.csv, written by scripts/thd_curve.py from a thd_curve run "
-                         f"(whole channel, tt, code {CODE}, core, array and chopper extracted) of commit {commit()}"])
+                         f"(whole channel, tt, trimmed code {codes[0]}, core, array and chopper extracted) of commit {commit()}"])
         writer.writerow(["amplitude_mvpp", "gain_db", "thd_db", "ota_cm_2f_mv"])
         for row in rows:
-            writer.writerow([f"{row[0]:.2f}", f"{row[1]:.4f}", f"{row[2]:.3f}", f"{row[3]:.4f}"])
+            writer.writerow([f"{row[0]:.2f}", f"{row[2]:.4f}", f"{row[3]:.3f}", f"{row[4]:.4f}"])
     print(f"thd_curve: record in {RECORD.relative_to(ROOT)}")
     return 0
 

@@ -30,10 +30,12 @@ xmbp    vbp    vbp    vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=20 as=0.12 ad
 * pMOS cascode line
 * ---------------------------------------------------------------------------
 
-* two L=20 devices in series act as one L=40 diode, about 0.28 V above
-* the input Vsg, for 0.13 V on the tail and on the input
+* Two devices in series act as one L=37 diode, about 0.27 V above the
+* input Vsg, for 0.13 V on the tail and on the input. L=40 left the OTA's
+* pMOS cascode 41 mV at ss_cold and code 15 once the cmfb's slow path put
+* the output common mode on vcm, so the input gives up about 10 mV to it.
 xmbc0   nbc    vbc    vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=20 as=0.12 ad=0.12 ps=1.42 pd=1.42
-xmbc1   vbc    vbc    nbc    vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=20 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xmbc1   vbc    vbc    nbc    vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=17 as=0.12 ad=0.12 ps=1.42 pd=1.42
 
 * ---------------------------------------------------------------------------
 * nMOS tail line

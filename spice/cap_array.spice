@@ -60,8 +60,10 @@ xcf_pp   gp_p ota_m cap_unit
 xcf_nm   gn_m ota_p cap_unit
 xcf_pm   gp_m ota_p cap_unit
 
-* Cpf, 0.85 Cf a side, to the opposite chopper-side plate
-xcpf_p   cp ota_p sky130_fd_pr__cap_mim_m3_1 w=6.55 l=6.55
-xcpf_m   cm ota_m sky130_fd_pr__cap_mim_m3_1 w=6.55 l=6.55
+* Cpf, about 0.95 Cf a side, to the opposite chopper-side plate. Sized on the
+* extracted array, whose 225 fF on each chopper-side plate lowers the
+* open-input loop gain, for a loop gain near 0.85 at tt (design review R28)
+xcpf_p   cp ota_p sky130_fd_pr__cap_mim_m3_1 w=6.55 l=7.4
+xcpf_m   cm ota_m sky130_fd_pr__cap_mim_m3_1 w=6.55 l=7.4
 
 .ends cap_array

@@ -75,13 +75,65 @@ xmnm1   vcmfb  nrep   vss    vss    sky130_fd_pr__nfet_01v8     w=1 l=4 as=0.29 
 * Tail replica
 * ---------------------------------------------------------------------------
 
-* A fixed 100 nA sink carries most of the replica current, so the pair
-* moves the OTA tail by 20 % at most and the loop gain stays low.
-xmfix   vcmfb  vbn    vss    vss    sky130_fd_pr__nfet_01v8     w=4 l=4 as=1.16 ad=1.16 ps=8.58  pd=8.58
+* A fixed sink carries most of the replica current, so the pair moves the
+* OTA tail by 20 % at most and the fast loop gain stays low. It is 0.9 of
+* the 100 nA unit, so that the slow sink below never has to go negative.
+xmfix   vcmfb  vbn    vss    vss    sky130_fd_pr__nfet_01v8     w=3.6 l=4 as=1.04 ad=1.04 ps=7.78 pd=7.78
 
 * The replica runs at the OTA tail Vsd because the device below it copies
 * the pMOS input density and gate, so the 1:16 mirror holds at short L.
 xmtd    tsrc   vcmfb  vdd    vdd    sky130_fd_pr__pfet_01v8     w=7  l=0.5 as=2.03 ad=2.03 ps=14.58 pd=14.58
 xmti    vcmfb  vbp    tsrc   vdd    sky130_fd_pr__pfet_01v8     w=10 l=2   as=2.9  ad=2.9  ps=20.58 pd=20.58
+
+* ---------------------------------------------------------------------------
+* Slow path
+* ---------------------------------------------------------------------------
+
+* An integrator beside the fast pair raises the loop gain below a few kHz,
+* so the input common mode that Cin passes to the OTA gates stays off the
+* track level. It senses the same avg and vcm, and its output int sets a
+* small extra sink at vcmfb.
+
+* 5 nA tail, ten bias units in series
+xmst0   sts1   vbp    vdd    vdd    sky130_fd_pr__pfet_01v8     w=0.42 l=20 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xmst1   sts2   vbp    sts1   vdd    sky130_fd_pr__pfet_01v8     w=0.42 l=20 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xmst2   sts3   vbp    sts2   vdd    sky130_fd_pr__pfet_01v8     w=0.42 l=20 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xmst3   sts4   vbp    sts3   vdd    sky130_fd_pr__pfet_01v8     w=0.42 l=20 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xmst4   sts5   vbp    sts4   vdd    sky130_fd_pr__pfet_01v8     w=0.42 l=20 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xmst5   sts6   vbp    sts5   vdd    sky130_fd_pr__pfet_01v8     w=0.42 l=20 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xmst6   sts7   vbp    sts6   vdd    sky130_fd_pr__pfet_01v8     w=0.42 l=20 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xmst7   sts8   vbp    sts7   vdd    sky130_fd_pr__pfet_01v8     w=0.42 l=20 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xmst8   sts9   vbp    sts8   vdd    sky130_fd_pr__pfet_01v8     w=0.42 l=20 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xmst9   ssrc   vbp    sts9   vdd    sky130_fd_pr__pfet_01v8     w=0.42 l=20 as=0.12 ad=0.12 ps=1.42 pd=1.42
+
+* Same device as the fast pair. Each side is split in two and one half
+* is dumped to vss, which halves the gm into int and keeps the integrating
+* capacitor near 4 pF. A 2.5 nA tail of twenty units in series did the
+* same, but ngspice then found no operating point at ss_cold and code 15.
+xmsa    int    avg    ssrc   vdd    sky130_fd_pr__pfet_01v8_lvt w=2 l=1 as=0.58 ad=0.58 ps=4.58  pd=4.58
+xmsad   vss    avg    ssrc   vdd    sky130_fd_pr__pfet_01v8_lvt w=2 l=1 as=0.58 ad=0.58 ps=4.58  pd=4.58
+xmsr    sdio   vcm    ssrc   vdd    sky130_fd_pr__pfet_01v8_lvt w=2 l=1 as=0.58 ad=0.58 ps=4.58  pd=4.58
+xmsrd   vss    vcm    ssrc   vdd    sky130_fd_pr__pfet_01v8_lvt w=2 l=1 as=0.58 ad=0.58 ps=4.58  pd=4.58
+
+* Mirror load, four times as wide as the fast fold's units, so int sits
+* about 50 mV lower. At code 0 the pair's output device then keeps enough
+* Vsd for its output resistance, which sets the integrator's DC gain.
+xmld    sdio   sdio   vss    vss    sky130_fd_pr__nfet_01v8     w=4 l=4 as=1.16 ad=1.16 ps=8.58  pd=8.58
+xmlo    int    sdio   vss    vss    sky130_fd_pr__nfet_01v8     w=4 l=4 as=1.16 ad=1.16 ps=8.58  pd=8.58
+
+* About 4.1 pF, for a crossing with the fast path near 1.7 kHz at ff_hot,
+* where the sink below runs at its lowest current. The sink current, and
+* with it the crossing, rises towards ss_cold. Bottom plate on vss.
+xcint   int    vss    sky130_fd_pr__cap_mim_m3_1 w=45 l=45
+
+* Four load units. The sink must span the 10 nA taken from the fixed sink
+* plus the corner and code spread of the replica current, about 13 nA to
+* 21 nA at vcm = 0.6 V, which puts int 30 mV to 60 mV above the diode. int
+* is left free during settle, because a clamp there holds the common mode
+* 20 mV to 40 mV off its final level for the whole settle phase.
+xmss0   vcmfb  int    vss    vss    sky130_fd_pr__nfet_01v8     w=4 l=4 as=1.16 ad=1.16 ps=8.58  pd=8.58
+xmss1   vcmfb  int    vss    vss    sky130_fd_pr__nfet_01v8     w=4 l=4 as=1.16 ad=1.16 ps=8.58  pd=8.58
+xmss2   vcmfb  int    vss    vss    sky130_fd_pr__nfet_01v8     w=4 l=4 as=1.16 ad=1.16 ps=8.58  pd=8.58
+xmss3   vcmfb  int    vss    vss    sky130_fd_pr__nfet_01v8     w=4 l=4 as=1.16 ad=1.16 ps=8.58  pd=8.58
 
 .ends cmfb

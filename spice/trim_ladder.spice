@@ -20,24 +20,25 @@ xdm     tap3    tap3    vss  vss sky130_fd_pr__nfet_01v8 w=116 l=5 as=33.64 ad=3
 * ----------------------------------------------------------------------------
 * xm2 is four replica units whose Vgs sits below the replica's by
 * n kT/q ln(4 Irep/Ispan), which xr1 turns into a span current that grows
-* with temperature. The upper string and xr1 are the same res_xhigh_po, so
-* each tap sits a resistor ratio times that Vgs difference above tap3 and the
-* resistor corner cancels to first order. xm2b is a copy of xm2 that sinks
-* the span current back out of tap3, so the replica keeps its own current.
+* with temperature. The upper string and xr1 are res_high_po like the rest of
+* the ladder, so each tap sits a resistor ratio times that Vgs difference
+* above tap3 and the resistor corner and temperature coefficient cancel.
+* xm2b is a copy of xm2 that sinks the span current back out of tap3, so the
+* replica keeps its own current.
 
 xm2_0   pd      tap3    r1      vss sky130_fd_pr__nfet_01v8 w=116 l=5 as=33.64 ad=33.64 ps=232.6 pd=232.6
 xm2_1   pd      tap3    r1      vss sky130_fd_pr__nfet_01v8 w=116 l=5 as=33.64 ad=33.64 ps=232.6 pd=232.6
 xm2_2   pd      tap3    r1      vss sky130_fd_pr__nfet_01v8 w=116 l=5 as=33.64 ad=33.64 ps=232.6 pd=232.6
 xm2_3   pd      tap3    r1      vss sky130_fd_pr__nfet_01v8 w=116 l=5 as=33.64 ad=33.64 ps=232.6 pd=232.6
-xr1_0  r1      r1_1    vss sky130_fd_pr__res_xhigh_po w=0.35 l=136.50
-xr1_1  r1_1    vss     vss sky130_fd_pr__res_xhigh_po w=0.35 l=136.50
+xr1_0  r1      r1_1    vss sky130_fd_pr__res_high_po w=0.35 l=1009.20
+xr1_1  r1_1    vss     vss sky130_fd_pr__res_high_po w=0.35 l=1009.20
 
 xm2b_0  tap3    tap3    r1b     vss sky130_fd_pr__nfet_01v8 w=116 l=5 as=33.64 ad=33.64 ps=232.6 pd=232.6
 xm2b_1  tap3    tap3    r1b     vss sky130_fd_pr__nfet_01v8 w=116 l=5 as=33.64 ad=33.64 ps=232.6 pd=232.6
 xm2b_2  tap3    tap3    r1b     vss sky130_fd_pr__nfet_01v8 w=116 l=5 as=33.64 ad=33.64 ps=232.6 pd=232.6
 xm2b_3  tap3    tap3    r1b     vss sky130_fd_pr__nfet_01v8 w=116 l=5 as=33.64 ad=33.64 ps=232.6 pd=232.6
-xr1b_0  r1b     r1b_1   vss sky130_fd_pr__res_xhigh_po w=0.35 l=136.50
-xr1b_1  r1b_1   vss     vss sky130_fd_pr__res_xhigh_po w=0.35 l=136.50
+xr1b_0  r1b     r1b_1   vss sky130_fd_pr__res_high_po w=0.35 l=1009.20
+xr1b_1  r1b_1   vss     vss sky130_fd_pr__res_high_po w=0.35 l=1009.20
 
 * mirror into the top of the upper string
 xpd     pd      pd      vdd  vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 as=0.12 ad=0.12 ps=1.42 pd=1.42
@@ -76,27 +77,25 @@ xrl3   low1_1 tap2   vss sky130_fd_pr__res_high_po w=0.35 l=86.13
 xrl4   tap2   low2_1 vss sky130_fd_pr__res_high_po w=0.35 l=85.48
 xrl5   low2_1 tap3   vss sky130_fd_pr__res_high_po w=0.35 l=85.48
 
-* upper taps, span current. The step from tap 14 to the top is a quarter of
-* a code step: with a whole step, code 15 read 1.57 dB below code 14 at
-* ff_hot in the channel (codes bench), a fall that the demod block bench
-* does not show, while a quarter step leaves it within 0.06 dB of code 14
-* (codes 14 and 15 alone at ff_hot, a run outside the sign-off)
-xru0   tap3    tap4    vss sky130_fd_pr__res_xhigh_po w=0.35 l=119.68
-xru1   tap4    tap5    vss sky130_fd_pr__res_xhigh_po w=0.35 l=126.91
-xru2   tap5    tap6    vss sky130_fd_pr__res_xhigh_po w=0.35 l=128.76
-xru3   tap6    tap7    vss sky130_fd_pr__res_xhigh_po w=0.35 l=136.29
-xru4   tap7    up7_1   vss sky130_fd_pr__res_xhigh_po w=0.35 l=74.76
-xru5   up7_1   tap8    vss sky130_fd_pr__res_xhigh_po w=0.35 l=74.76
-xru6   tap8    tap9    vss sky130_fd_pr__res_xhigh_po w=0.35 l=108.00
-xru7   tap9    tap10   vss sky130_fd_pr__res_xhigh_po w=0.35 l=115.61
-xru8   tap10   tap11   vss sky130_fd_pr__res_xhigh_po w=0.35 l=129.14
-xru9   tap11   tap12   vss sky130_fd_pr__res_xhigh_po w=0.35 l=143.57
-xru10  tap12   up12_1  vss sky130_fd_pr__res_xhigh_po w=0.35 l=80.38
-xru11  up12_1  tap13   vss sky130_fd_pr__res_xhigh_po w=0.35 l=80.38
-xru12  tap13   up13_1  vss sky130_fd_pr__res_xhigh_po w=0.35 l=95.11
-xru13  up13_1  tap14   vss sky130_fd_pr__res_xhigh_po w=0.35 l=95.11
-xru14  tap14   up14_1  vss sky130_fd_pr__res_xhigh_po w=0.35 l=25.82
-xru15  up14_1  top     vss sky130_fd_pr__res_xhigh_po w=0.35 l=25.82
+* upper taps, span current. The string is 0.92 of the fitted lengths, so
+* that code 15 leaves the OTA's pMOS cascode in saturation at ss_cold once
+* cmfb holds the output common mode on vcm.
+xru0   tap3    tap4    vss sky130_fd_pr__res_high_po w=0.35 l=813.92
+xru1   tap4    tap5    vss sky130_fd_pr__res_high_po w=0.35 l=863.16
+xru2   tap5    tap6    vss sky130_fd_pr__res_high_po w=0.35 l=875.76
+xru3   tap6    tap7    vss sky130_fd_pr__res_high_po w=0.35 l=927.04
+xru4   tap7    up7_1   vss sky130_fd_pr__res_high_po w=0.35 l=508.02
+xru5   up7_1   tap8    vss sky130_fd_pr__res_high_po w=0.35 l=508.02
+xru6   tap8    tap9    vss sky130_fd_pr__res_high_po w=0.35 l=734.39
+xru7   tap9    tap10   vss sky130_fd_pr__res_high_po w=0.35 l=786.21
+xru8   tap10   tap11   vss sky130_fd_pr__res_high_po w=0.35 l=878.35
+xru9   tap11   tap12   vss sky130_fd_pr__res_high_po w=0.35 l=976.62
+xru10  tap12   up12_1  vss sky130_fd_pr__res_high_po w=0.35 l=546.30
+xru11  up12_1  tap13   vss sky130_fd_pr__res_high_po w=0.35 l=546.30
+xru12  tap13   up13_1  vss sky130_fd_pr__res_high_po w=0.35 l=646.60
+xru13  up13_1  tap14   vss sky130_fd_pr__res_high_po w=0.35 l=646.60
+xru14  tap14   up14_1  vss sky130_fd_pr__res_high_po w=0.35 l=702.25
+xru15  up14_1  top     vss sky130_fd_pr__res_high_po w=0.35 l=702.25
 
 * ----------------------------------------------------------------------------
 * Code inverters

@@ -196,55 +196,6 @@ def test_zin_of_a_known_load(tmp_path):
 
 
 # ----------------------------------------------------------------------------
-# Rejection
-# ----------------------------------------------------------------------------
-
-def rejection_record(folder, gain, common_out, supply_out, release=2.1e-3):
-    time = np.arange(0, 14.6e-3, STEP)
-    common = 0.05 * np.sin(2 * np.pi * 50 * time)
-    ripple = 5e-3 * np.sin(2 * np.pi * 100 * time)
-    test = 0.5e-3 * np.sin(2 * np.pi * 250 * time)
-    out = (gain * test + common_out * np.sin(2 * np.pi * 50 * time + 0.4)
-           + supply_out * np.sin(2 * np.pi * 100 * time - 0.9) + 2e-3 * np.sign(np.sin(2 * np.pi * 4000 * time)))
-    write(folder / "rejection.dat", {
-        "time": time, "v(cm)": 0.9 + common, "v(supply)": 1.8 + ripple,
-        "v(src_p)": 0.9 + common + test / 2, "v(src_m)": 0.9 + common - test / 2,
-        "v(out_p)": 0.8 + out / 2, "v(out_m)": 0.8 - out / 2, "v(xdut.settle)": settle(time, release)})
-
-
-def test_rejection_of_known_tones(tmp_path):
-    # gain 251 (48 dB); 50 mV common mode gives 1.26 mV, 5 mV ripple 1 mV
-    rejection_record(tmp_path, 251.0, 1.26e-3, 1e-3)
-    figures = post.rejection(tmp_path)
-    assert figures["rejection_gain_db"] == pytest.approx(48.0, abs=0.01)
-    assert figures["cmrr_db"] == pytest.approx(48.0 - 20 * math.log10(1.26e-3 / 0.05), abs=0.1)
-    assert figures["psrr_db"] == pytest.approx(48.0 - 20 * math.log10(1e-3 / 5e-3), abs=0.1)
-
-
-def test_rejection_figures_follow_their_own_tone(tmp_path):
-    rejection_record(tmp_path, 251.0, 0.1e-3, 2e-3)
-    low_common = post.rejection(tmp_path)
-    rejection_record(tmp_path, 251.0, 2e-3, 0.1e-3)
-    low_supply = post.rejection(tmp_path)
-    assert low_common["cmrr_db"] - low_supply["cmrr_db"] == pytest.approx(26.02, abs=0.1)
-    assert low_supply["psrr_db"] - low_common["psrr_db"] == pytest.approx(26.02, abs=0.1)
-
-
-def test_rejection_fails_while_settle_is_high(tmp_path):
-    rejection_record(tmp_path, 251.0, 1e-3, 1e-3, release=3e-3)
-    with pytest.raises(MeasureError, match="settle is high"):
-        post.rejection(tmp_path)
-
-
-def test_rejection_without_supply_record_fails(tmp_path):
-    rejection_record(tmp_path, 251.0, 1e-3, 1e-3)
-    lines = (tmp_path / "rejection.dat").read_text().splitlines()
-    (tmp_path / "rejection.dat").write_text("\n".join(" ".join(line.split()[:2] + line.split()[3:]) for line in lines) + "\n")
-    with pytest.raises(MeasureError, match="v\\(supply\\)"):
-        post.rejection(tmp_path)
-
-
-# ----------------------------------------------------------------------------
 # Start-up
 # ----------------------------------------------------------------------------
 

@@ -87,8 +87,33 @@ def test_command_line_missing_reading_fails(capsys):
 
 def test_command_line_garbled_file_fails(capsys):
     assert trim.main([str(CASES / "readings_garbled.csv")]) == 1
-    assert "readings_garbled.csv:2" in capsys.readouterr().err
+    assert "readings_garbled.csv line 2" in capsys.readouterr().err
 
 
 def test_command_line_absent_file_fails(capsys):
     assert trim.main([str(CASES / "absent.csv")]) == 1
+
+
+def test_command_line_accepts_a_header_line(capsys):
+    assert trim.main([str(CASES / "readings_header.csv")]) == 0
+    assert "code = 7" in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("case, line, words", [
+    ("readings_code_high.csv", 4, "code 16 is outside 0 to 15"),
+    ("readings_code_negative.csv", 2, "code -1 is outside 0 to 15"),
+    ("readings_code_repeated.csv", 5, "code 8 was already read on line 2"),
+    ("readings_gain_typed.csv", 5, "479 dB at code 14 is outside the plausible 30 dB to 60 dB"),
+])
+def test_command_line_refuses_a_bad_reading_by_its_line(capsys, case, line, words):
+    assert trim.main([str(CASES / case)]) == 1
+    error = capsys.readouterr().err
+    assert f"{case} line {line}:" in error
+    assert words in error
+
+
+def test_header_only_on_the_first_line(tmp_path, capsys):
+    readings = tmp_path / "late_header.csv"
+    readings.write_text("15,51.9\ncode,gain_db\n8,48.3\n0,44.1\n")
+    assert trim.main([str(readings)]) == 1
+    assert "late_header.csv line 2" in capsys.readouterr().err

@@ -1,0 +1,69 @@
+#!/usr/bin/env python3
+# ----------------------------------------------------------------------------
+# cm_modulation.py   Tone sidebands from the input common mode
+# ----------------------------------------------------------------------------
+"""Run the cm_modulation bench at tt and record the sidebands of its tone.
+
+    python3 scripts/cm_modulation.py
+
+writes records/cm_modulation.csv. The exit code is signoff's, and no record
+is written unless the bench gave every figure.
+"""
+
+import csv
+import pathlib
+import re
+import subprocess
+import sys
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from luzpar import rejection  # noqa: E402
+from luzpar.bench_modulation import CODE  # noqa: E402
+
+CONFIG = "scripts/cm_modulation.toml"
+OUT = "build/cm_modulation"
+RECORD = ROOT / "records" / "cm_modulation.csv"
+FIGURES = ["modulation_common_mvpp", "modulation_tone_out_mv", "modulation_sideband_lower_db", "modulation_sideband_upper_db"]
+
+
+def figures(log):
+    values = dict(re.findall(r"^(\w+) = (\S+)$", log.read_text(), re.M)) if log.is_file() else {}
+    missing = [name for name in FIGURES if name not in values]
+    if missing:
+        raise SystemExit(f"cm_modulation: {log} lacks {', '.join(missing)}")
+    return [float(values[name]) for name in FIGURES]
+
+
+def commit():
+    done = subprocess.run(["git", "log", "-1", "--format=%h %s"], cwd=ROOT, capture_output=True, text=True)
+    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT, capture_output=True, text=True)
+    return done.stdout.strip() + (" with local changes" if dirty.stdout.strip() else "")
+
+
+def main():
+    command = ["signoff", "sim", CONFIG, "cm_modulation", "--corner", "tt", "--out", OUT]
+    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    print(result.stdout.rstrip())
+    if result.returncode != 0:
+        print(result.stderr.rstrip(), file=sys.stderr)
+        return result.returncode
+
+    common, tone, lower, upper = figures(ROOT / OUT / "spec" / "cm_modulation" / "tt" / "command.log")
+    test, cm = rejection.TEST_TONE, rejection.COMMON_TONE
+    with RECORD.open("w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow([f"# cm_modulation.csv, written by scripts/cm_modulation.py from a cm_modulation run "
+                         f"(whole channel, tt, code {CODE}, core, array and chopper extracted, 1 mVpp at {test:g} Hz "
+                         f"differential, {common:.1f} mVpp at {cm:g} Hz common mode through the electrode imbalance) "
+                         f"of commit {commit()}"])
+        writer.writerow(["frequency_hz", "relative_to_tone_db", "tone_out_mv"])
+        writer.writerow([f"{test - cm:g}", f"{lower:.2f}", f"{tone:.4f}"])
+        writer.writerow([f"{test + cm:g}", f"{upper:.2f}", f"{tone:.4f}"])
+    print(f"cm_modulation: record in {RECORD.relative_to(ROOT)}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -18,61 +18,63 @@ The datasheet is [doc/datasheet.rst](doc/datasheet.rst). It gives the pins, the 
 
 ## Results
 
-The table gives every row of the locked specification and the project's own rows at each corner that the row names. Every figure comes from one CI run (`.ci/run`, which runs `signoff run` on each configuration) on a clean clone of commit "List the rejection rows as pending with their measurement bound, close the trim range, and record the crossings on the current netlists", with the demodulator core, the capacitor array and the input chopper extracted from their layouts (capacitance only), every other analog block as its schematic and the clock generator as kit cells. It took 58 minutes 18 seconds on the eight cores. It ended with SIGNOFF PASS for the core, the array and the chopper, and SIGNOFF OPEN for the channel, whose only failing items are the project's own rows cmrr and psrr, listed in `signoff/pending` with their reasons. Every row of the specification is met.
+The table gives every row of the locked specification and the project's own rows at each corner that the row names. Every figure comes from one CI run (`.ci/run`, which runs `signoff run` on each configuration) on a clean clone of commit "Merge branch 'rejection'", with the demodulator core, the capacitor array and the input chopper extracted from their layouts (capacitance only), every other analog block as its schematic and the clock generator as kit cells. It took 69 minutes 39 seconds on the eight cores. It ended with SIGNOFF PASS for the core, the array and the chopper, and SIGNOFF FAIL for the channel: the noise and model benches found no operating point at ss_cold, so noise and model_agreement were not measured there, while every row that was measured was met. The cmfb's slow path leaves a node of very high DC gain that those two decks did not start inside its span. The commit after that run gives the node a starting level in both decks and in the loop deck, which did not mend them, and the two rows stand in `signoff/pending` with their figures. CI was not run again on it.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench | Status |
 |---|---|---|---|---|---|---|
-| function_tt | 46 to 50 dB | 47.95 | | | channel | met |
-| function | 44 to 52 dB | 47.95 | 47.36 | 48.49 | channel | met |
-| trimmed_gain | 47 to 49 dB | 47.95 | 47.36 | 48.49 | trim (code 8 at every corner) | met |
-| demod_gain | at least 6 dB | 7.95 | 7.36 | 8.49 | channel | met |
-| demod_gain_stretch | at least 8 dB | 7.95 | 7.36 | 8.49 | channel | stretch, met at ff_hot only |
-| trim_step | at most 1 dB | 0.60 | 0.86 | 0.60 | codes | met |
-| trim_range | at least 6 dB | 6.55 | 7.11 | 6.03 | codes | met |
-| thd | below -40 dB | -75.8 | -71.1 | -67.3 | trim | met |
-| noise (estimate) | at most 5 uVrms | 2.12 | 2.08 | 2.24 | noise (.noise with the extracted cells, and folding) | met |
-| noise_stretch (estimate) | at most 3 uVrms | 2.12 | 2.08 | 2.24 | noise | stretch, met |
-| offset | within +-100 uV | -17.6 to +6.0 (10 of 10 samples) | | | offset | met |
-| zin | at least 30 MOhm | 39.1 | 35.4 | 42.5 | zin | met |
+| function_tt | 46 to 50 dB | 47.87 | | | channel | met |
+| function | 44 to 52 dB | 47.87 | 47.53 | 48.20 | channel | met |
+| trimmed_gain | 47 to 49 dB | 47.87 | 47.89 | 48.57 | trim (code 8 at tt, 9 at ss_cold and ff_hot) | met |
+| demod_gain | at least 6 dB | 7.87 | 7.53 | 8.20 | channel | met |
+| demod_gain_stretch | at least 8 dB | 7.87 | 7.53 | 8.20 | channel | stretch, met at ff_hot only |
+| trim_step | at most 1 dB | 0.59 | 0.79 | 0.62 | codes | met |
+| trim_range | at least 6 dB | 6.81 | 6.65 | 6.69 | codes | met |
+| thd | below -40 dB | -78.8 | -65.1 | -69.5 | trim | met |
+| noise (estimate) | at most 5 uVrms | 2.13 | not measured | 2.25 | noise | not measured at ss_cold in CI, see below |
+| noise_stretch (estimate) | at most 3 uVrms | 2.13 | not measured | 2.25 | noise | stretch, as above |
+| offset | within +-100 uV | -8.1 to +7.9 (10 of 10 samples) | | | offset | met |
+| zin | at least 30 MOhm | 61.3 | 56.3 | 65.1 | zin | met |
 | supply_current | at most 5 uA | 3.52 | | | channel | met |
-| loop_pm | at least 60 deg | 93.9 | 94.8 | 93.5 | loop | met |
-| cmloop_pm | at least 45 deg | 64.6 | 73.8 | 59.0 | cmloop | met |
+| loop_pm | at least 60 deg | 90.7 | 90.6 | 90.6 | loop | met |
+| cmloop_pm | at least 45 deg | 62.9 | 67.5 | 59.4 | cmloop | met |
 | startup | at most 10 ms | 0 | 0 | 0 | startup | met |
-| model_agreement | at most 0.5 dB | 0.06 | 0.19 | 0.11 | model | met |
+| model_agreement | at most 0.5 dB | 0.05 | not measured | 0.07 | model | not measured at ss_cold in CI, see below |
 | logic_bench | 0 | 0 | | | logic | met |
 | logic_reset | 0 | 0 | | | logic | met |
 | setup_slack | at least 0 ns | 18746.21 | | | flow (slow and fast Liberty) | met |
 | hold_slack | at least 0 ns | 0.235 | | | flow (slow and fast Liberty) | met |
 | route_violations | 0 | 0 | | | flow | met |
 | cin_over_cf (own) | 39.99 to 40.01 dB | 40.00 | 40.00 | 40.00 | caps | met |
-| sfin_bandwidth (own) | 16 to 28 kHz | 20.68 | 21.24 | 19.11 | sfin_bw | met |
-| demod_thd (own) | below -40 dB | -52.4 | -51.7 | -53.2 | demod | met |
+| sfin_bandwidth (own) | 16 to 28 kHz | 21.02 | 21.68 | 19.36 | sfin_bw | met |
+| demod_thd (own) | below -40 dB | -52.3 | -51.6 | -52.1 | demod | met |
 | chopper_ron (own) | at most 20 kOhm | 1.28 | 12.16 | 0.44 | chopper | met |
 | nonoverlap (own) | at least 5 ns | 31249 | 31249 | 31249 | clockgen_phases | met |
-| code_fall (own) | at most 0.2 dB | 0.001 | 0.001 | 0.002 | codes | met |
-| headroom (own) | at least 50 mV | 67.1 | 58.9 | 54.6 | headroom (codes 0, 8, 15, and code 0 at 1.62 V) | met |
-| ota_dc (own) | at most 5 mV | 0.05 | 0.42 | 0.004 | channel | met |
-| trim_reading_gap (own) | at most 0.1 dB | 0.012 | | | trim | met (tt only) |
-| open_input_loop_gain (own) | at most 0.9 | 0.74 | | | openinput | met (tt only) |
-| ota_cm_2f (own) | at most 1 mV | 0.027 | 0.0008 | 0.059 | trim | met |
-| thd_margin (own) | at most -43 dB | -75.8 | -71.1 | -67.3 | trim | met |
-| cmrr (own) | at least 80 dB | 72.3 | 71.4 | 72.6 | rejection | pending |
-| psrr (own) | at least 63 dB | 56.3 | 54.5 | 57.9 | rejection | pending |
+| trim_range_margin (own) | at least 6.3 dB | 6.81 | 6.65 | 6.69 | codes | met |
+| code_fall (own) | at most 0.2 dB | 0.0003 | 0.001 | 0.0008 | codes | met |
+| headroom (own) | at least 50 mV | 55.1 | 54.6 | 50.6 | headroom (codes 0, 8, 15, and code 0 at 1.62 V) | met |
+| open_input_loop_gain (own) | at most 0.9 | 0.842 | 0.846 | 0.834 | openinput | met |
+| zin_margin (own) | at least 45 MOhm | 61.3 | 56.3 | 65.1 | zin | met |
+| trim_reading_gap (own) | at most 0.1 dB | 0.013 | | | trim | met (tt only) |
+| ota_dc (own) | at most 5 mV | 0.05 | 0.41 | 0.004 | channel | met |
+| cmrr (own) | at least 80 dB | 97.2 | 97.0 | 97.5 | rejection | met |
+| psrr (own) | at least 63 dB | 105.4 | 105.0 | 105.7 | rejection | met |
+| rejection_window_shift (own) | at most 1 dB | 0.04 | 0.02 | 0.03 | rejection | met |
+| ota_cm_50hz (own) | at most 0.8 mV | 0.32 | 0.37 | 0.39 | rejection | met |
+| ota_cm_2f (own) | at most 1 mV | 0.027 | 0.0005 | 0.059 | trim | met |
+| thd_margin (own) | at most -43 dB | -78.8 | -65.1 | -69.5 | trim | met |
 | array_ratio (cap_array) | 39.9 to 40.1 dB | 39.972 | 39.976 | 39.968 | array | met |
 | chopper_injection (chopper_in) | at most 0.2 fC | 0.0103 | 0.0111 | 0.0157 | injection | met |
-| core_gain (demod_core) | at least 6 dB | 8.29 | 8.10 | 8.57 | core | met |
+| core_gain (demod_core) | at least 6 dB | 8.10 | 7.81 | 8.41 | core | met |
 
-The trim procedure chose code 8 at every corner, at 27 C and 1.8 V on the corner's process, and the part then kept that code at the corner's own temperature and supply. At tt its reading (DC steps) and the 100 Hz gain at 1 mVpp differ by 0.012 dB. The model chose its own code from its own readings at each corner's temperature and supply, and the model bench measured the transistors at that code. Every one of the 10 fixed-seed offset samples gave a figure at chgtol 1e-16.
+On the commit after the CI run, single-bench runs at ss_cold (`signoff sim`, outside the sign-off) gave loop_pm 90.64 degrees with int started inside its span, while the noise deck still failed at code 15 and the model's block_loop deck found no operating point.
 
-The planted faults were caught in that run: the read switch on the wrong hold node (LVS) and the exchanged track phases (core_gain) in the core's configuration, the two faults of the array and the two of the chopper in theirs (see Input network layout), and a varactor unit dropped from A1 (demod_thd) and ch1 open during reset (logic_bench) in the channel's.
+The trim procedure chose code 8 at tt and code 9 at ss_cold and ff_hot, at 27 C and 1.8 V on the corner's process, and the part then kept that code at the corner's own temperature and supply. At tt its reading (DC steps) and the 100 Hz gain at 1 mVpp differ by 0.013 dB. The planted faults were caught in that run: the read switch on the wrong hold node (LVS) and the exchanged track phases (core_gain) in the core's configuration, the two faults of the array and the two of the chopper in theirs, and a varactor unit dropped from A1 (demod_thd) and ch1 open during reset (logic_bench) in the channel's.
 
-The trim range is met at every corner with the ladder of the fourth attempt (design notes, trim range short at ff_hot), whose span above the threshold replica grows with temperature. At ff_hot it has 0.03 dB of margin, and the top code there sits within 0.02 dB of code 14. THD at 2 mVpp fell from about -41 dB to between -67 dB and -76 dB when the common-mode sense of cmfb was made linear (design notes, common-mode sense squared the signal). zin fell to 39.1 MOhm at tt, from 54.7 MOhm in the previous CI run, and the open-input loop gain fell from 0.81 to 0.74, so the positive-feedback loop lost gain; the array and chopper extraction, the cmfb's new sense and the new ladder all came in between, and which of them took it was not isolated (design notes, zin lower after this round). zin is still above its 30 MOhm limit. The rejection rows are short of their limits, and their reasons are in `signoff/pending` and the design notes (rejection figures bounded by the fit).
+The common-mode path has a slow integrator beside the cmfb's fast pair (design notes, input common mode on the track level), which holds the OTA output common mode within 0.39 mV for 100 mVpp of 50 Hz on both inputs, against 9.5 mV before. The rejection bench starts five runs together: a common-mode pair and a ripple pair, each inverted in its second run and with no differential signal, and a short gain run from a differential DC step. Every rejection figure moves by at most 0.04 dB when the fit window starts 2 ms later. The trim ladder is res_high_po throughout with a whole top step, and the core's track and read pMOS switches are hvt, because a standard pMOS leaked from a boosted gate near vdd and cost 1.57 dB at the top code at ff_hot (design notes, top code fell at ff_hot). Cpf was sized on the extracted array, and zin is at least 56.3 MOhm. A run of the openinput bench over 10 fixed-seed mismatch samples at tt (`make openinput-mismatch`, outside CI) gives loop gains from 0.8416 to 0.8436.
 
 The noise figure is an estimate: ngspice has no periodic noise analysis, so the bench runs .noise on the channel core (core, array and chopper extracted, the other blocks as schematics) with the chopper and switches held in one phase, and the project's folding model moves, folds and integrates it (noise bench). The source resistors are noiseless in that run, and their own noise over the band is 0.70 uVrms at tt (noise bench).
 
-Every block bench was also run at the crossings of the specification's ranges (ss at 0 C with 1.98 V, ff at 70 C with 1.62 V, ss with low resistors and capacitors, ff with high ones) by `make crossings`, which writes `crossings/record.md`. On the netlists of this release every row fed by those benches was met there, the smallest margins being 54.6 mV of headroom and 63.5 degrees of common-mode phase margin at ff with 1.62 V.
-
-The whole channel's THD against amplitude at tt and code 8 is made by `make thd-curve` outside CI (core, array and chopper extracted): -66.3 dB at 0.5 mVpp, -71.7 dB at 1 mVpp, -76.2 dB at 2 mVpp, -63.9 dB at 3 mVpp and -60.1 dB at 4 mVpp, with the OTA output common mode at 200 Hz between 0.029 mV and 0.042 mV.
+The crossings record (`make crossings`) and the transistor THD curve (`make thd-curve`) were made on the netlists before the cmfb's slow path, the res_high_po ladder and the hvt switches, and were not made again for this release.
 
 ### Simulation cost
 
@@ -93,7 +95,7 @@ The channel's transient CPU time is given in the following table, for the channe
 | Core, array and chopper extracted | ff_hot | 45.5 | 10 runs | codes bench alone, outside the sign-off |
 | Core, array and chopper extracted | tt | 53.2 | 10 runs | rejection bench alone, outside the sign-off |
 
-The figures move with the load on the machine by up to half, so only rows taken side by side compare. KLU cut the channel's time by a quarter with the gain unchanged to 0.001 dB. A 5 us largest step cut a further 10% (gain within 0.001 dB, side by side with 1 us). The clock generator's own bench costs 62 s to 74 s for each ms, so it is still most of the channel's cost, and the channel stays about seven times over the plan. The CI run named under Results, with the input network extracted and the rejection bench added, took 58 minutes 18 seconds on eight cores, within the 75 minutes allowed, while the channel's CPU budget of 12 s for each ms remains open.
+The figures move with the load on the machine by up to half, so only rows taken side by side compare. KLU cut the channel's time by a quarter with the gain unchanged to 0.001 dB. A 5 us largest step cut a further 10% (gain within 0.001 dB, side by side with 1 us). The clock generator's own bench costs 62 s to 74 s for each ms, so it is still most of the channel's cost, and the channel stays about seven times over the plan. Copies of the channel with one part made ideal in each (`make cpu-parts`, 4 ms at tt, three at once, outside the sign-off) took 76.2 s for each ms as drawn, 11.5 s with the clock generator replaced by sources of its recorded phases, 52.6 s with the ladder held at its levels and 70.6 s with the drawn cells as schematics (design notes, channel cost part by part). The clock generator must stay as kit cells in every bench, so the cut taken is the ladder's res_high_po resistors, 21% against the res_xhigh_po ladder side by side. The CI run named under Results, with the rejection bench's five runs per corner and the openinput bench at every corner, took 69 minutes 39 seconds on eight cores, within the 75 minutes allowed, while the channel's CPU budget of 12 s for each ms remains open.
 
 ## Demodulator core layout
 
@@ -161,6 +163,9 @@ CI runs `.ci/run`, which calls `make test` in a fresh clone. The following targe
 | `make crossings` | Block testbenches at the crossings of the specified ranges, written to `crossings/record.md` |
 | `make records` | Model records at each corner (gain against code, THD against amplitude, gain against frequency, noise density), written to `records/` with a summary of every miss |
 | `make thd-curve` | Whole-channel THD at tt and the trimmed code from 0.5 mVpp to 4 mVpp, written to `records/thd_amplitude_transistors.csv` |
+| `make openinput-mismatch` | Open-input loop gain over 10 fixed-seed mismatch samples at tt, written to `records/openinput_mismatch.csv` |
+| `make cpu-parts` | Channel transient CPU time at tt with one part made ideal in each copy, written to `records/cpu_parts.csv` |
+| `make cm-modulation` | Sidebands of a 1 mVpp 100 Hz tone under 100 mVpp of 50 Hz common mode at tt and code 8, written to `records/cm_modulation.csv` |
 | `make plots` | Datasheet curves in `doc/` from `records/`, with `SIGNOFF_RUN` and `RUN_NAME` naming a sign-off run for the transistor points |
 
 ## Layout of the repository
