@@ -444,7 +444,7 @@ The ripple pair adds about 1,860 s of CPU at ss_cold to each sign-off run of the
 
 **Slow path crossing read at 24 MHz.** The cmloop deck read the slow path's crossing where the cmfb's phase last rose through -45 degrees, which fell at 24 MHz above the fast path's own poles, and it printed the figure after a second AC run had made a new plot, so the vector was lost and the row was not measured (cmloop bench, tt). The deck now takes the first rise through -45 degrees and prints the figure in the plot that made it.
 
-**Noise and model decks without an operating point at ss_cold.** In the CI run of commit "Merge branch 'rejection'" the noise deck (held phases, code 8) and the model's block_loop deck found no operating point at ss_cold, where gmin and source stepping failed, so noise and model_agreement were not measured there. Both decks hold the cmfb with its slow path, and neither started int inside its span, as the cmloop, cmreject and headroom decks do. With int started at 0.45 V the noise deck then passed code 8 and failed at code 15, and the block_loop deck still failed (noise and model benches, ss_cold, runs outside the sign-off). The loop deck, which had met its row on ngspice's transient fallback, gives 90.64 degrees with the nodeset. Both rows stand in the pending list until the two decks are given an operating point that starts the slow path on its level.
+**Noise and model decks without an operating point at ss_cold.** In the CI run of the first cut of this release (its commit did not land) the noise deck (held phases, code 8) and the model's block_loop deck found no operating point at ss_cold, where gmin and source stepping failed, so noise and model_agreement were not measured there. Both decks hold the cmfb with its slow path, and neither started int inside its span, as the cmloop, cmreject and headroom decks do. With int started at 0.45 V the noise deck then passed code 8 and failed at code 15, and the block_loop deck still failed (noise and model benches, ss_cold, runs outside the sign-off). The loop deck, which had met its row on ngspice's transient fallback, gives 90.64 degrees with the nodeset. Both rows stand in the pending list until the two decks are given an operating point that starts the slow path on its level. Nodesetting int alone cannot do it, because Newton from ngspice's default start still has to find every other node of the loop, and the held-phase decks never pass through the state from which the channel itself starts. The noise bench and the model's loop deck now first run the same circuit for 2 ms with settle high for the first 200 us and the phases held, as the channel starts after reset, and their .op, .ac and .noise start from the node levels at the end of that run (luzpar/simulate.py, settled_nodesets). int is then within 1 uV of its level, and Newton converges from there without gmin or source stepping. The model's ladder and track levels at each code are read at the end of such a run, with no operating point sought with settle low. Noise is then 2.08 uVrms at ss_cold (code 0, 1.84 at code 8, 1.57 at code 15) and 2.13 uVrms at tt, as before, and the model bench's agreement is 0.034 dB at ss_cold (noise and model benches, runs outside the sign-off).
 
 1.5 Demodulator core layout
 ---------------------------

@@ -4,9 +4,11 @@
 """Noise estimate: .noise on the schematic in one phase, folded by the model.
 
 The channel core runs with the chopper in ch1, varactors A1 and B1 tracking
-(p2 high) and settle low, phases held by DC sources. .ac gives the bandwidth
-at the varactor input and .noise the input-referred density at sf_in's
-outputs, with noiseless source resistors. luzpar.fold then chops, folds and
+(p2 high) and settle low, phases held by DC sources. Its operating point
+starts from the levels at the end of a held-phase run that begins in
+settle, as the channel does. .ac gives the bandwidth at the varactor input
+and .noise the input-referred density at sf_in's outputs, with noiseless
+source resistors. luzpar.fold then chops, folds and
 adds the read kT/C, at codes 0, 8 and 15, and the worst is the figure. This
 is an estimate, since ngspice has no periodic noise analysis.
 """
@@ -30,18 +32,16 @@ HOLD_CAPACITANCE = 0.1e-12
 # read kT/C is referred by Cin/Cf alone, which leaves out the varactor gain and overstates it
 READ_GAIN = 100.0
 
-PHASES = {"ch1": 1, "ch1_b": 0, "ch2": 0, "ch2_b": 1, "p2": 1, "p2_b": 0, "p4": 0, "p4_b": 1, "settle": 0, "settle_b": 1}
 
-
-def deck(corner, code):
-    held = "\n".join(f"vphase_{name} {name} 0 {{vdd*{level}}}" for name, level in PHASES.items())
+def circuit(corner, code, settling=False):
+    """The channel core at the code with its phases held, without a control block."""
     return f"""{simulate.preamble(corner)}
 .include "{simulate.ROOT / 'benches' / 'trim_code.spice'}"
 .options sparse
 .param code = {code}
 vdd      vdd   0     {{vdd}}
 iibias   vdd   ibias 100n
-{held}
+{simulate.held_phases(settling)}
 vin      drive 0     dc 0 ac 1
 ecm      cm    0     vdd 0 0.5
 ein_p    src_p cm    drive 0 0.5
@@ -49,12 +49,15 @@ ein_m    src_m cm    drive 0 -0.5
 rsrc_p   src_p in_p  {SOURCE_RESISTANCE:g} noisy=0
 rsrc_m   src_m in_m  {SOURCE_RESISTANCE:g} noisy=0
 xcore in_p in_m out_p out_m ch1 ch1_b ch2 ch2_b p2 p2_b p4 p4_b settle settle_b trim0 trim1 trim2 trim3 ibias vdd 0 luzpar_core
-* The cmfb's slow path leaves a node of very high DC gain, where Newton
-* failed at ss_cold and ngspice fell back to a transient, so int starts
-* inside its span.
-.nodeset v(xcore.xcmfb.int)=0.45
 cload_p  out_p 0     2p
-cload_m  out_m 0     2p
+cload_m  out_m 0     2p"""
+
+
+def deck(corner, code, name):
+    """.ac and .noise of the held circuit, from the levels that a settling run of it (name) ends at."""
+    nodesets = simulate.settled_nodesets(corner, name, circuit(corner, code, settling=True))
+    return f"""{circuit(corner, code)}
+{nodesets}
 .control
 ac dec 20 1 1meg
 let gain = abs(v(xcore.sf_p) - v(xcore.sf_m))
@@ -87,7 +90,7 @@ def main():
         corner = simulate.corner_from_environment()
         results = {}
         for code in CODES:
-            simulate.run(corner, f"noise_code{code}", deck(corner, code))
+            simulate.run(corner, f"noise_code{code}", deck(corner, code, f"noise_settle_code{code}"))
             gain = measure.read_record(corner.folder / "gain.dat", ["gain"])
             density = measure.read_record(corner.folder / "density.dat", ["inoise_spectrum"])
             edge = bandwidth(gain)

@@ -177,16 +177,13 @@ print cin cf {names}
 .endc"""
 
 
-def loop_deck(corner):
-    """Channel core in the p2 phase with held phases: ladder levels, then loop and follower AC at code 8."""
-    held = {"ch1": 1, "ch1_b": 0, "ch2": 0, "ch2_b": 1, "p2": 1, "p2_b": 0, "p4": 0, "p4_b": 1, "settle": 0, "settle_b": 1}
-    phases = "\n".join(f"vphase_{name} {name} 0 {{vdd*{level}}}" for name, level in held.items())
-    count = len(CODES)
+def loop_circuit(corner, code, settling=False):
+    """Channel core at the code with its phases held (p2 tracking), without a control block."""
     return f"""{simulate.preamble(corner)}
 .include "{simulate.ROOT / 'benches' / 'trim_code.spice'}"
-.param code = 8
+.param code = {code}
 {BIAS}
-{phases}
+{simulate.held_phases(settling)}
 vin      drive 0     dc 0 ac 1
 ecm      cm    0     vdd 0 0.5
 ein_p    src_p cm    drive 0 0.5
@@ -194,26 +191,41 @@ ein_m    src_m cm    drive 0 -0.5
 rsrc_p   src_p in_p  100k
 rsrc_m   src_m in_m  100k
 xcore in_p in_m out_p out_m ch1 ch1_b ch2 ch2_b p2 p2_b p4 p4_b settle settle_b trim0 trim1 trim2 trim3 ibias vdd 0 luzpar_core
-* The cmfb's slow path leaves a node of very high DC gain, where Newton
-* failed at ss_cold and ngspice fell back to a transient, so int starts
-* inside its span.
-.nodeset v(xcore.xcmfb.int)=0.45
 cload_p  out_p 0     2p
-cload_m  out_m 0     2p
+cload_m  out_m 0     2p"""
+
+
+def levels_deck(corner):
+    """Ladder output and track level at every code, at the end of a held-phase run that starts in settle.
+
+    The run at each code starts as the channel does, so no operating point
+    is sought with settle low, where the cmfb's slow path leaves a node of
+    very high DC gain.
+    """
+    return f"""{loop_circuit(corner, 0, settling=True)}
 .control
 let index = 0
-while index < {count}
+while index < {len(CODES)}
   alterparam code = $&index
   reset
-  op
-  let level = v(xcore.vcm)
-  let track = (v(xcore.sf_p) + v(xcore.sf_m)) / 2
+  tran 1u {simulate.SETTLED:g} {simulate.SETTLED - 10e-6:g} 10u
+  let last = length(time) - 1
+  let level = v(xcore.vcm)[last]
+  let track = (v(xcore.sf_p)[last] + v(xcore.sf_m)[last]) / 2
   echo "vcm_code$&index = $&level"
   echo "track_code$&index = $&track"
+  destroy all
   let index = index + 1
 end
-alterparam code = 8
-reset
+.endc"""
+
+
+def loop_deck(corner):
+    """Loop and follower AC at code 8, from the levels at the end of a settling run."""
+    nodesets = simulate.settled_nodesets(corner, "block_loop_settle", loop_circuit(corner, 8, settling=True))
+    return f"""{loop_circuit(corner, 8)}
+{nodesets}
+.control
 ac dec 20 10 1meg
 let out = v(xcore.ota_p) - v(xcore.ota_m)
 let gate = (v(xcore.gn_p) - v(xcore.gn_m) + v(xcore.gp_p) - v(xcore.gp_m)) / 2
@@ -375,9 +387,10 @@ def run(corner):
         record = measure.read_record(corner.folder / f"charge_{phase}.dat", ["back", "i(vin_p)", "i(vin_m)"] + gates)
         charge.update(charge_curves(record, pair, gate_parasitic))
 
-    log = simulate.run(corner, "block_loop", loop_deck(corner))
+    log = simulate.run(corner, "block_levels", levels_deck(corner))
     vcm = [printed(log, f"vcm_code{code}") for code in CODES]
     track_level = [printed(log, f"track_code{code}") for code in CODES]
+    simulate.run(corner, "block_loop", loop_deck(corner))
     loop = measure.read_record(corner.folder / "loop.dat", ["ota", "sfin"])
     frequency = loop["frequency"]
     sfin_gain = float(np.interp(CHOP_FREQUENCY, frequency, loop["sfin"]))
@@ -390,7 +403,7 @@ def run(corner):
     hold = printed(log, "cin_sfout") + wiring_on(lines, "out_p")
 
     # one-phase .noise at the mid code, as the noise bench makes it
-    simulate.run(corner, "block_noise", bench_noise.deck(corner, 8))
+    simulate.run(corner, "block_noise", bench_noise.deck(corner, 8, "block_noise_settle"))
     density = measure.read_record(corner.folder / "density.dat", ["inoise_spectrum"])
 
     return Parameters(

@@ -17,6 +17,15 @@ FAILURE = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too 
                      r"unable to open|could not find|singular matrix|source stepping failed|no convergence", re.I | re.M)
 SIMULATOR = ["ngspice", "-b"]
 
+# Phases of the channel core held by DC sources: chopper in ch1, varactors A1
+# and B1 tracking (p2 high), settle low
+HELD_PHASES = {"ch1": 1, "ch1_b": 0, "ch2": 0, "ch2_b": 1, "p2": 1, "p2_b": 0, "p4": 0, "p4_b": 1, "settle": 0, "settle_b": 1}
+# A held-phase run that starts as the channel does: settle high for
+# SETTLE_END, then the phases above until SETTLED, by when the cmfb's slow
+# path has reached its level (within 1 uV at ss_cold and code 15)
+SETTLE_END = 200e-6
+SETTLED = 2e-3
+
 
 class SimulationError(RuntimeError):
     """An ngspice run that failed or left no usable record."""
@@ -52,6 +61,66 @@ def preamble(corner, temp=None, vdd=None):
         lines.append(f".param vdd={vdd:g}")
     lines += [f'.include "{corner.netlist}"', f'.include "{ROOT / "spice" / "luzpar.spice"}"']
     return "\n".join(lines) + "\n"
+
+
+def held_phases(settling=False):
+    """Sources that hold each phase at its level; with settling, settle starts high and falls at SETTLE_END."""
+    lines = []
+    for name, level in HELD_PHASES.items():
+        if settling and name in ("settle", "settle_b"):
+            start, end = ("{vdd}", "0") if name == "settle" else ("0", "{vdd}")
+            lines.append(f"vphase_{name} {name} 0 pwl(0 {start} {SETTLE_END:g} {start} {SETTLE_END + 1e-6:g} {end})")
+        else:
+            lines.append(f"vphase_{name} {name} 0 {{vdd*{level}}}")
+    return "\n".join(lines)
+
+
+def last_levels(path):
+    """Node voltages at the last point of an ascii ngspice raw file, by node name."""
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise SimulationError(f"{path}: no such raw file")
+    text = path.read_text()
+    head, found, values = text.partition("\nValues:\n")
+    match = re.search(r"^No\. Variables:\s*(\d+)\s*$", head, re.M)
+    if not found or not match or "\nVariables:\n" not in head:
+        raise SimulationError(f"{path}: not an ascii raw file")
+    count = int(match.group(1))
+    variables = [line.split() for line in head.partition("\nVariables:\n")[2].splitlines() if line.strip()]
+    if len(variables) != count or any(len(words) < 3 for words in variables):
+        raise SimulationError(f"{path}: {len(variables)} variables listed against {count} declared")
+    words = values.split()
+    if not words or len(words) % (count + 1):
+        raise SimulationError(f"{path}: values do not fill whole points of {count} variables")
+    try:
+        last = [float(word) for word in words[-count:]]
+    except ValueError as error:
+        raise SimulationError(f"{path}: unreadable number ({error})") from None
+    return {name: value for (_, name, kind, *_), value in zip(variables, last) if kind == "voltage" and "#" not in name}
+
+
+def settled_nodesets(corner, name, circuit):
+    """.nodeset lines from a held-phase transient of circuit that starts in settle.
+
+    circuit is a deck without a control block, whose settle sources come from
+    held_phases(settling=True). The channel reaches its operating point
+    through the settle phase, and the cmfb's slow path then leaves a node of
+    very high DC gain, where Newton from the default start fails at ss_cold.
+    The levels at the end of the run are the start that an .op, .ac or
+    .noise of the same circuit with its phases held then takes, and that op
+    must still converge by itself.
+    """
+    raw = f"{name}.raw"
+    run(corner, name, f"""{circuit}
+.control
+tran 1u {SETTLED:g} {SETTLED - 10e-6:g} 10u
+set filetype=ascii
+write {raw}
+.endc""")
+    levels = last_levels(corner.folder / raw)
+    if not levels:
+        raise SimulationError(f"{name}: no node voltage in {raw}")
+    return "\n".join(f".nodeset {node}={value:.9g}" for node, value in levels.items())
 
 
 def channel_transient(stop, record, save):

@@ -1,0 +1,30 @@
+# ----------------------------------------------------------------------------
+# test_simulate.py   Tests of the run helpers that need no simulator
+# ----------------------------------------------------------------------------
+import pathlib
+
+import pytest
+
+from luzpar import simulate
+
+CASES = pathlib.Path(__file__).parent / "cases"
+
+
+def test_last_levels_keeps_node_voltages_of_the_last_point():
+    levels = simulate.last_levels(CASES / "settled_ok.raw")
+    assert levels == {"v(vdd)": 1.8, "v(xcore.xcmfb.int)": 0.4361}
+
+
+@pytest.mark.parametrize("name", ["settled_no_values.raw", "settled_short.raw", "absent.raw"])
+def test_last_levels_refuses_a_raw_file_without_whole_points(name):
+    with pytest.raises(simulate.SimulationError):
+        simulate.last_levels(CASES / name)
+
+
+def test_held_phases_start_in_settle_only_when_settling():
+    held = simulate.held_phases()
+    settling = simulate.held_phases(settling=True)
+    assert "vphase_settle settle 0 {vdd*0}" in held
+    assert "vphase_settle settle 0 pwl(0 {vdd} 0.0002 {vdd} 0.000201 0)" in settling
+    assert "vphase_settle_b settle_b 0 pwl(0 0 0.0002 0 0.000201 {vdd})" in settling
+    assert "vphase_p2 p2 0 {vdd*1}" in settling
