@@ -6,9 +6,9 @@ transistor figures. Every point that misses a limit of the specification is list
 
 | Corner | Code | Gain (dB) | Largest step (dB) | Range (dB) | THD at 2 mVpp (dB) | Flatness 0.5 to 150 Hz (dB) | Noise (uVrms) |
 |---|---|---|---|---|---|---|---|
-| tt | 8 | 47.88 | 0.60 | 6.53 | -69.6 | 0.007 | 1.89 |
-| ss_cold | 10 | 47.88 | 0.74 | 7.23 | -65.5 | 0.006 | 1.86 |
-| ff_hot | 7 | 47.82 | 0.60 | 6.12 | -74.2 | 0.007 | 1.97 |
+| tt | 9 | 48.18 | 0.59 | 6.80 | -68.8 | 0.007 | 1.90 |
+| ss_cold | 9 | 47.85 | 0.67 | 6.93 | -73.0 | 0.006 | 1.86 |
+| ff_hot | 8 | 48.13 | 0.62 | 6.65 | -72.8 | 0.007 | 1.98 |
 
 ## Misses
 
