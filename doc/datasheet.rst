@@ -231,13 +231,13 @@ Gain against frequency at the trimmed code:
 
 .. image:: gain_frequency.png
 
-Gain modulation by the input common mode is given by the sidebands of a 1 mVpp differential tone at 100 Hz under 100 mVpp of 50 Hz common mode through the electrode imbalance (``make cm-modulation``, outside CI, tt, code 8, core, array and chopper extracted, from records/cm_modulation.csv). The tone is inverted in the second run of a pair, which keeps the tone and its products with the common mode and cancels the common mode's own path. The following table gives the sidebands against the tone, from the run named in the record.
+Gain modulation by the input common mode is given by the sidebands of a 1 mVpp differential tone at 100 Hz under 100 mVpp of 50 Hz common mode through the electrode imbalance (``make cm-modulation``, outside CI, tt, code 8, core, array and chopper extracted, from records/cm_modulation.csv, run on commit 93be14c with local changes to the design notes only). The tone is inverted in the second run of a pair, which keeps the tone and its products with the common mode and cancels the common mode's own path. The OTA's gates keep the common mode of the instant when settle falls, and the pseudo-resistors take them back to the bias over seconds, so the figure depends on that instant. One pair is released with the common mode at its mean, the state once the pseudo-resistors have settled, and one at its peak, the worst case for up to seconds after a reset or a code change.
 
-============== ======================
-Sideband (Hz)  Against the tone (dB)
-============== ======================
-50             -40.7
-150            -40.3
-============== ======================
+============== =============================== ===============================
+Sideband (Hz)  Released at the mean (dB)       Released at the peak (dB)
+============== =============================== ===============================
+50             -49.1                           -37.8
+150            -49.5                           -38.0
+============== =============================== ===============================
 
-That record was made on the netlist of this release, with the cmfb's slow path. On the netlist before the slow path the same target read -54.5 dB and -57.0 dB, so the sidebands rose by about 14 dB while the OTA output common mode at 50 Hz fell from about 10 mV to 0.39 mV (rejection bench). The cause was not located.
+The OTA's gain bends with its gates' common mode about the level that the release set, and the slow path, which holds the track level within 0.4 mV, removed a track-level term of opposite sign that had cancelled most of it (design notes, gain modulation rose with the slow path).

@@ -114,6 +114,12 @@ The replica average less vcm is now about -1 mV at every code, and the headroom 
 
 The output common mode then sits on vcm at every code, about 30 mV higher at ss_cold code 15 than with the fast path alone, where the OTA's pMOS cascode then kept 41.3 mV (headroom deck with the former cascode line, run outside the sign-off). The pMOS cascode line's upper device is now L = 17 um instead of 20 um, which moves about 10 mV from the pMOS input to the cascode. The smallest margin is now the pMOS input at ff_hot and code 15. Every code moves against the ladder's fit by up to the former replica error. The channel bench reads 48.06 dB and 3.53 uA of supply current at tt (schematic), against 3.52 uA before.
 
+**Gain modulation rose with the slow path.** With the slow path the sidebands of a 1 mVpp 100 Hz tone under 100 mVpp of 50 Hz common mode read -40.7 dB and -40.3 dB of the tone at tt and code 8, against -54.5 dB and -57.0 dB on the netlist before it (cm_modulation bench, core, array and chopper extracted, runs outside the sign-off). A copy of the same pair with the slow sink's gate held at its operating level read -54.0 dB and -52.5 dB, so the slow path alone made the difference. Inner nodes saved in both pairs show that the tone at the OTA outputs, demodulated by the chopping square wave, carries +2.0% of amplitude modulation for +50 mV of common mode in both, while the output carries +1.9% with the slow path and +0.4% without it. The OTA's own gain therefore moves with the common mode, and the track level, which moved 9.1 mV at 50 Hz without the slow path and 0.38 mV with it, took about -1.7% off that through the boost gain's slope. The slow path removed a term that had cancelled most of the OTA's.
+
+The OTA's term depends on the common mode at the instant settle falls. The gates keep that level, and the pseudo-resistors take it back to the bias only over seconds, so during a 22 ms run the gates swing about a level that the release set. The modulation bench had released settle with the common mode 41 mV above its mean. Front-end copies with ideal clocks (chopper, array, OTA and cmfb, tt, code 8, outside the sign-off) read -4.0% for a release 41 mV below the mean, -0.25% for one 8 mV above and +1.95% for one 41 mV above, so the OTA's gain is curved against the gates' common mode about the release level. That fits a gate common mode that moves one input pair's source by up to 47 mV against the 55 mV of headroom at tt, but which device bends the gain was not isolated. The electrode imbalance and the demodulator's switching made no difference in those copies. The modulation bench now runs two pairs, one released at the common mode's mean and one at its peak, and reads -49.1 dB and -49.5 dB for the release at the mean and -37.8 dB and -38.0 dB at the peak (make cm-modulation on commit 93be14c, whose only local change was to these notes, tt, code 8, core, array and chopper extracted, records/cm_modulation.csv). The first is the figure once the pseudo-resistors have settled. The second holds for up to seconds after a reset or code change at the worst instant of the mains. More room on the OTA's input pairs would cut both, and it shares the supply with the cascodes (next note).
+
+**pMOS input out of room at ff and 1.62 V.** The crossings record reads 48.4 mV of headroom at ff_hot_1v62 and code 15 on the OTA's pMOS input pair (50.7 mV at code 0 and 49.9 mV at code 8), against the project's 50 mV row, and 50.3 mV at ff_hot_rc_high and code 15 (make crossings, schematic, on this release's netlist). The record before the slow path read 54.6 mV to 57.2 mV at ff_hot_1v62. The input's Vsd is about the Vsg of the cascode line's diode less that of the pMOS gate line's diode, so it falls at ff and hot, while the cascode's margin falls at ss_cold and the high codes, where the output common mode now sits on vcm (54.6 mV at ss_cold and code 15). The shortened cascode diode above gave the cascode those 10 mV at ss_cold and took them from the input at ff, and a fixed offset between the two diodes cannot give both 55 mV. The sign-off corners keep the row (50.6 mV at ff_hot in the last CI run), and the crossing stays short. The fix is a cascode line whose drop tracks the input's Vdsat, such as a diode stack with a replica of the input device, and it is not built.
+
 **Common mode held off its level during settle.** The first slow path joined int to its diode while settle was high, so that the sink sat at its nominal 10 nA. The fast path alone then held the OTA output common mode 20 mV below its final level at tt and 42 mV below at ss_cold (operating point of the cmreject deck with settle high, run outside the sign-off). The start-up bench takes its reference from the operating point in reset, where settle is high, and after a code change the common mode would have moved again once settle fell. int is now left free during settle, and the slow path's time constant of about 0.1 ms fits inside the settle phase. The start-up bench reads 0 ms at tt and ff_hot (schematic), and 0 ms at ss_cold with the w = 1 um load units. In a copy of the start-up deck with the supply up, the code stepped from 8 to 15 inside the settle phase after reset and from 15 to 0 at 3 ms (tt, schematic, run outside the sign-off), the replica average is back within 1 mV of its final level 0.25 ms after each change, and the OTA output common mode is within 0.05 mV of its final level 0.75 ms after the change, when the codes bench starts its steps.
 
 **No operating point with the slow path.** At ss_cold Newton found no operating point in the cmloop deck, and gmin and source stepping failed. ngspice then fell back to a short transient, which left int near 0 V, vcm at 85 mV and the bias collapsed, and reported it as the operating point. A first slow path with a 2.5 nA tail of twenty bias units in series failed in the same way in the headroom deck at ss_cold and code 15, with and without a nodeset, so the tail is ten units at 5 nA and each side of the pair dumps half its current. The cmloop, cmreject and headroom decks now start int at 0.45 V with a nodeset, which only guides Newton, and after every operating point they fail the run unless the replica average is within 20 mV of vcm and int lies between 0.15 V and 0.8 V.

@@ -252,7 +252,7 @@ With every row of the specification met and the input network drawn, the cmfb, t
      - The input common mode moves the varactors' track level (9.5 mV on the OTA outputs for 100 mVpp at tt).
      - A slow cmfb path of high DC gain beside the fast one, and a row on the OTA output common mode at 50 Hz.
      - rejection bench (ota_cm_50hz), cmreject and cmloop benches, `make cm-modulation`
-     - Met: the OTA output common mode at 50 Hz is 0.32, 0.37 and 0.39 mV for 100 mVpp on both inputs (rejection bench, (CI run of commit "Merge branch 'rejection'")). The sideband record of `make cm-modulation` was made on the netlist before the slow path and was not made again.
+     - Met: the OTA output common mode at 50 Hz is 0.32, 0.37 and 0.39 mV for 100 mVpp on both inputs (rejection bench, (CI run of commit "Merge branch 'rejection'")). The sidebands of a 1 mVpp tone read -49.1 dB of the tone with settle released at the common mode's mean and -37.8 dB at its peak (`make cm-modulation`, tt, code 8), worse than the -54.5 dB before the slow path, because the slow path removed a track-level term that cancelled most of the OTA's own gain modulation (R36).
    * - R31
      - The added loop gain must be sized at ff_hot and 60 Hz.
      - The slow path is sized for 0.5 mV at 60 Hz at ff_hot and code 8, crossing the fast path between 1.7 kHz and 3.2 kHz.
@@ -278,3 +278,13 @@ With every row of the specification met and the input network drawn, the cmfb, t
      - A preset for the offset that reaches the chopper (plan, section 8.4).
      - the servo's channel runs
      - Open: the servo mode is not built.
+   * - R36
+     - The sidebands of a tone under 100 mVpp of 50 Hz common mode rose from -54.5 dB to -40.7 dB with the slow path, with no cause known.
+     - Located, not mended: the OTA's gain bends with its gates' common mode about the level held when settle fell, by +2.0% for +50 mV with a release 41 mV above the mean, with or without the slow path, and the track level's term of opposite sign (-1.7%) went with the slow path. The bench now releases one pair at the common mode's mean and one at its peak. More room on the OTA's input pairs would cut the term.
+     - `make cm-modulation` (two releases), front-end copies with ideal clocks at three release levels (design notes)
+     - Open: -49.1 dB released at the mean and -37.8 dB at the peak at tt and code 8 (`make cm-modulation`, records/cm_modulation.csv). No row of the specification or of the project bounds it.
+   * - R37
+     - The cascode line was shortened for the pMOS cascode at ss_cold and code 15, which takes room from the pMOS input at ff.
+     - Not mended: a cascode line whose drop tracks the input's Vdsat, not built.
+     - headroom bench at every corner, `make crossings`
+     - Open at a crossing: 48.4 mV at ff_hot_1v62 and code 15 on the pMOS input, against the project's 50 mV (crossings record, schematic); the sign-off corners meet the row.
