@@ -1,4 +1,9 @@
 * loop.sp   OTA differential loop gain in its capacitor network
+*
+* Run by luzpar/bench_loop.py, which first runs this circuit with settle
+* high for its first 200 us and gives the op below the node levels at the
+* end of that run, since the cmfb's slow path leaves a node of very high DC
+* gain where Newton from the default start fails at ss_cold.
 
 * ---------------------------------------------------------------------------
 * Supplies and bias
@@ -17,9 +22,6 @@ xbias   ibias ib_sfin ib_sfout ib_lad vbn vbp vbc vdd 0 bias
 xota    gn_p gp_p gn_m gp_m oa_p oa_m vcmfb settle settle_b vbn vbp vbc vdd_ota 0 ota
 xcmfb   o_p o_m vcm vcmfb settle settle_b vbn vbp vdd 0 cmfb
 
-* int of the cmfb's slow path starts inside its span, because the first
-* operating point otherwise came from ngspice's transient fallback
-.nodeset v(xcmfb.int)=0.45
 xsfin   o_p o_m sf_p sf_m ib_sfin vdd 0 sf_in
 
 * ---------------------------------------------------------------------------

@@ -452,6 +452,8 @@ The ripple pair adds about 1,860 s of CPU at ss_cold to each sign-off run of the
 
 **Noise and model decks without an operating point at ss_cold.** In the CI run of the first cut of this release (its commit did not land) the noise deck (held phases, code 8) and the model's block_loop deck found no operating point at ss_cold, where gmin and source stepping failed, so noise and model_agreement were not measured there. Both decks hold the cmfb with its slow path, and neither started int inside its span, as the cmloop, cmreject and headroom decks do. With int started at 0.45 V the noise deck then passed code 8 and failed at code 15, and the block_loop deck still failed (noise and model benches, ss_cold, runs outside the sign-off). The loop deck, which had met its row on ngspice's transient fallback, gives 90.64 degrees with the nodeset. Both rows stand in the pending list until the two decks are given an operating point that starts the slow path on its level. Nodesetting int alone cannot do it, because Newton from ngspice's default start still has to find every other node of the loop, and the held-phase decks never pass through the state from which the channel itself starts. The noise bench and the model's loop deck now first run the same circuit for 2 ms with settle high for the first 200 us and the phases held, as the channel starts after reset, and their .op, .ac and .noise start from the node levels at the end of that run (luzpar/simulate.py, settled_nodesets). int is then within 1 uV of its level, and Newton converges from there without gmin or source stepping. The model's ladder and track levels at each code are read at the end of such a run, with no operating point sought with settle low. Noise is then 2.08 uVrms at ss_cold (code 0, 1.84 at code 8, 1.57 at code 15) and 2.13 uVrms at tt, as before, and the model bench's agreement is 0.034 dB at ss_cold (noise and model benches, runs outside the sign-off).
 
+**Loop deck on ngspice's fallback at ss_cold.** The CI run of commit "Record the gain modulation at both releases, and note its cause and the pMOS input's room at ff and 1.62 V" met loop_pm at ss_cold with 90.65 degrees, but the loop deck's op had come from ngspice's transient fallback, which left the OTA at 23.5 uA with its outputs at 0.34 V, so that figure described no real operating point (signoff noted the fallback). int started at 0.45 V had been enough in a single run before, not in that one. The loop bench is now a command, luzpar/bench_loop.py, which runs benches/loop.sp as written from the node levels at the end of a run of its circuit that starts in settle, as the noise and model decks do, and fails on any fallback. It reads 90.67 degrees at tt, 90.90 degrees at ss_cold with the OTA at 1.96 uA and its outputs at 1.124 V, and 90.57 degrees at ff_hot (loop bench, chopper and array extracted, runs outside the sign-off).
+
 1.5 Demodulator core layout
 ---------------------------
 
@@ -516,4 +518,4 @@ The extracted ratio is 39.976 dB at ss_cold and 39.968 dB at ff_hot (array bench
 
 **zin lower after this round.** The CI run with the array and chopper extracted reads zin at 39.1 MOhm at tt, 35.4 MOhm at ss_cold and 42.5 MOhm at ff_hot (zin bench), against 54.7 MOhm, 47.4 MOhm and 61.5 MOhm in the previous CI run with the core alone extracted, and the open-input loop gain fell from 0.81 to 0.74 (openinput bench, tt). The positive-feedback loop, which raises zin by about 1/(1 - loop gain), lost gain. Between the two runs the array and chopper were drawn and extracted (225 fF on the chopper-side plates that the schematic did not hold), the cmfb's sense was changed and the ladder was changed, and which of them took the loop gain was not isolated. zin keeps 5.4 MOhm of margin at ss_cold.
 
-**Cpf sized on the extracted array.** Cpf was drawn at 6.55 um square, sized on the schematic, where the chopper-side plates carried no parasitic. The 225 fF that the extracted array puts on each of them (array bench) shares the charge that Cpf returns, so the loop gain fell to 0.74. Cpf is now 6.55 um by 7.4 um, 101.17 fF on the schematic and 106.18 fF extracted (caps and array benches, tt), about 0.95 Cf. Its lower edge keeps 1.725 um from the link's via stack (capm.11), and the array keeps its outline. The open-input loop gain is 0.842 at tt, 0.846 at ss_cold and 0.834 at ff_hot, and zin is 61.7 MOhm, 56.3 MOhm and 65.3 MOhm (openinput and zin benches, core, array and chopper extracted, runs outside the sign-off on commit "Size Cpf on the extracted array for an open-input loop gain near 0.85, run the openinput row at every corner, and add the zin margin row"). Both stay within their rows at every corner, the loop gain below 0.9 and zin above 45 MOhm.
+**Cpf sized on the extracted array.** Cpf was drawn at 6.55 um square, sized on the schematic, where the chopper-side plates carried no parasitic. The 225 fF that the extracted array puts on each of them (array bench) shares the charge that Cpf returns, so the loop gain fell to 0.74. Cpf is now 6.55 um by 7.4 um, 101.17 fF on the schematic and 106.18 fF extracted (caps and array benches, tt), about 0.95 Cf. Its lower edge keeps 1.725 um from the link's via stack (capm.11), and the array keeps its outline. The open-input loop gain is 0.842 at tt, 0.846 at ss_cold and 0.834 at ff_hot, and zin is 61.7 MOhm, 56.3 MOhm and 65.3 MOhm (openinput and zin benches, core, array and chopper extracted, runs outside the sign-off on an earlier commit of this release that the history does not keep). Both stay within their rows at every corner, the loop gain below 0.9 and zin above 45 MOhm.

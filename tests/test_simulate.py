@@ -28,3 +28,21 @@ def test_held_phases_start_in_settle_only_when_settling():
     assert "vphase_settle settle 0 pwl(0 {vdd} 0.0002 {vdd} 0.000201 0)" in settling
     assert "vphase_settle_b settle_b 0 pwl(0 0 0.0002 0 0.000201 {vdd})" in settling
     assert "vphase_p2 p2 0 {vdd*1}" in settling
+
+
+def test_loop_deck_starts_in_settle_and_keeps_its_control_block():
+    from luzpar import bench_loop
+
+    circuit, control = bench_loop.split(bench_loop.DECK.read_text())
+    assert control.startswith(".control\n") and control.endswith(".endc")
+    assert ".nodeset" not in circuit
+    started = bench_loop.settling(circuit)
+    assert "vset settle 0 pwl(0 {vdd} 0.0002 {vdd} 0.000201 0)" in started
+    assert "vsetb settle_b 0 pwl(0 0 0.0002 0 0.000201 {vdd})" in started
+
+
+def test_loop_deck_without_its_settle_source_is_refused():
+    from luzpar import bench_loop
+
+    with pytest.raises(simulate.SimulationError):
+        bench_loop.settling("vdd vdd 0 {vdd}\nvsetb settle_b 0 {vdd}")

@@ -74,7 +74,9 @@ The common-mode path has a slow integrator beside the cmfb's fast pair (design n
 
 The noise figure is an estimate: ngspice has no periodic noise analysis, so the bench runs .noise on the channel core (core, array and chopper extracted, the other blocks as schematics) with the chopper and switches held in one phase, and the project's folding model moves, folds and integrates it (noise bench). The source resistors are noiseless in that run, and their own noise over the band is 0.70 uVrms at tt (noise bench).
 
-The crossings record (`make crossings`) and the transistor THD curve (`make thd-curve`) were made on the netlists before the cmfb's slow path, the res_high_po ladder and the hvt switches, and were not made again for this release.
+The crossings record (`make crossings`) and the model records (`make records`) were made again on this release's netlists. The crossings record reads 48.4 mV of headroom at ff_hot_1v62 and code 15 on the OTA's pMOS input, 1.6 mV short of the project's 50 mV row at that crossing, which CI's corners do not cover (design notes, pMOS input out of room at ff and 1.62 V). The transistor THD curve (`make thd-curve`) was made on the netlists before the cmfb's slow path, the res_high_po ladder and the hvt switches, and was not made again for this release.
+
+The gain modulation under 100 mVpp of 50 Hz common mode depends on the common mode's value when settle falls, because the OTA's gates keep that level for seconds and the OTA's gain bends about it. The sidebands of a 1 mVpp 100 Hz tone are -49.1 dB of the tone with settle released at the common mode's mean and -37.8 dB at its peak (`make cm-modulation`, tt, code 8, records/cm_modulation.csv), against -54.5 dB before the slow path, which removed a track-level term that had cancelled most of the OTA's (design notes, gain modulation rose with the slow path).
 
 ### Simulation cost
 
@@ -165,7 +167,7 @@ CI runs `.ci/run`, which calls `make test` in a fresh clone. The following targe
 | `make thd-curve` | Whole-channel THD at tt and the trimmed code from 0.5 mVpp to 4 mVpp, written to `records/thd_amplitude_transistors.csv` |
 | `make openinput-mismatch` | Open-input loop gain over 10 fixed-seed mismatch samples at tt, written to `records/openinput_mismatch.csv` |
 | `make cpu-parts` | Channel transient CPU time at tt with one part made ideal in each copy, written to `records/cpu_parts.csv` |
-| `make cm-modulation` | Sidebands of a 1 mVpp 100 Hz tone under 100 mVpp of 50 Hz common mode at tt and code 8, written to `records/cm_modulation.csv` |
+| `make cm-modulation` | Sidebands of a 1 mVpp 100 Hz tone under 100 mVpp of 50 Hz common mode at tt and code 8, with settle released at the common mode's mean and at its peak, written to `records/cm_modulation.csv` |
 | `make plots` | Datasheet curves in `doc/` from `records/`, with `SIGNOFF_RUN` and `RUN_NAME` naming a sign-off run for the transistor points |
 
 ## Layout of the repository
