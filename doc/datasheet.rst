@@ -54,7 +54,7 @@ ss_cold ss      1.62 V 0 C         high
 ff_hot  ff      1.98 V 70 C        low
 ======= ======= ====== =========== ============================
 
-The figures in sections 3.2 to 3.5 come from one sign-off run, ``.ci/run`` on a clean clone of commit "List the rejection rows as pending with their measurement bound, close the trim range, and record the crossings on the current netlists" (``signoff run`` on every configuration), unless the text says otherwise.
+The figures in sections 3.2 to 3.5 come from one sign-off run, ``.ci/run`` on a clean clone of commit "Run the loop deck from the levels of a run that starts in settle, since its op at ss_cold came from ngspice's fallback" (``signoff run`` on every configuration, SIGNOFF PASS on all four), unless the text says otherwise.
 
 3.2 Channel
 -----------
@@ -74,19 +74,19 @@ Demodulator gain, stretch (dB)        at least 8       7.87     7.53     8.20   
 Largest trim step (dB)                at most 1        0.59     0.79     0.62     codes       met
 Trim range (dB)                       at least 6       6.81     6.65     6.69     codes       met
 THD, 100 Hz, 2 mVpp (dB)              below -40        -78.8    -65.1    -69.5    trim        met
-Input noise, 0.5 Hz to 150 Hz (uVrms) at most 5        2.13     n/m      2.25     noise       pending at ss_cold
-Input noise, stretch (uVrms)          at most 3        2.13     n/m      2.25     noise       pending at ss_cold
+Input noise, 0.5 Hz to 150 Hz (uVrms) at most 5        2.13     2.08     2.25     noise       met
+Input noise, stretch (uVrms)          at most 3        2.13     2.08     2.25     noise       met
 Input impedance, 100 Hz (MOhm)        at least 30      61.3     56.3     65.1     zin         met
 Supply current (uA)                   at most 5        3.52                       channel     met
-Phase margin, differential loop (deg) at least 60      90.7     90.6     90.6     loop        met
+Phase margin, differential loop (deg) at least 60      90.7     90.9     90.6     loop        met
 Phase margin, common-mode loop (deg)  at least 45      62.9     67.5     59.4     cmloop      met
 Settling after power-up (ms)          at most 10       0        0        0        startup     met
-Model against transistors (dB)        at most 0.5      0.05     n/m      0.07     model       pending at ss_cold
+Model against transistors (dB)        at most 0.5      0.04     0.03     0.06     model       met
 ===================================== ================ ======== ======== ======== =========== ==============
 
 The model row compares the trimmed gain of the model and of the transistors at the model's own code. The input-referred offset, untrimmed, lies between -8.1 uV and +7.9 uV over the 10 fixed-seed mismatch samples at tt (offset bench, limit +-100 uV). The noise is an estimate, because ngspice has no periodic noise analysis. The noise bench runs .noise with the chopper and switches held in one phase, and the project's folding model chops, folds (Eq. 9 of the reference, Section III-B) and integrates it. The source resistors are noiseless in that run, and their own noise over the band is 0.70 uVrms at tt.
 
-The trim range is at least 6.65 dB with whole steps and a res_high_po ladder (design notes, trim range with whole steps and one resistor type). Noise and the model's agreement were not measured at ss_cold in that run (n/m), because their decks found no operating point with the cmfb's slow path, and both stand in the pending list.
+The trim range is at least 6.65 dB with whole steps and a res_high_po ladder (design notes, trim range with whole steps and one resistor type). The noise, model and loop decks start their operating point from the node levels at the end of a run of the same circuit that begins in settle, as the channel does (design notes, noise and model decks without an operating point at ss_cold).
 
 3.3 Clock generator
 -------------------
@@ -209,7 +209,7 @@ The input chopper is drawn by ``layout/chopper_in.tcl``, with its outputs facing
 7 Typical characteristics
 =========================
 
-The curves are made by ``make records`` and ``make plots`` from the model. The model's parameters come from block runs at each corner with the core, array and chopper extracted. The points on the gain curve are the transistor readings of the codes bench (extracted), taken from the sign-off run named in records/codes_signoff.csv. The records, the curves and the transistor THD curve were made on the netlists before the cmfb's slow path, the res_high_po ladder and the hvt switches of the core, and were not made again for this release.
+The curves are made by ``make records`` and ``make plots`` from the model. The model's parameters come from block runs at each corner with the core, array and chopper extracted. The points on the gain curve are the transistor readings of the codes bench (extracted), taken from the sign-off run named in records/codes_signoff.csv. The model records and curves were made on this release's netlists. The transistor THD curve was made on the netlists before the cmfb's slow path, the res_high_po ladder and the hvt switches of the core, and was not made again for this release.
 
 Gain against trim code, with the trimmed band of 47 dB to 49 dB shaded:
 

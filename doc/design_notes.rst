@@ -118,7 +118,7 @@ The output common mode then sits on vcm at every code, about 30 mV higher at ss_
 
 The OTA's term depends on the common mode at the instant settle falls. The gates keep that level, and the pseudo-resistors take it back to the bias only over seconds, so during a 22 ms run the gates swing about a level that the release set. The modulation bench had released settle with the common mode 41 mV above its mean. Front-end copies with ideal clocks (chopper, array, OTA and cmfb, tt, code 8, outside the sign-off) read -4.0% for a release 41 mV below the mean, -0.25% for one 8 mV above and +1.95% for one 41 mV above, so the OTA's gain is curved against the gates' common mode about the release level. That fits a gate common mode that moves one input pair's source by up to 47 mV against the 55 mV of headroom at tt, but which device bends the gain was not isolated. The electrode imbalance and the demodulator's switching made no difference in those copies. The modulation bench now runs two pairs, one released at the common mode's mean and one at its peak, and reads -49.1 dB and -49.5 dB for the release at the mean and -37.8 dB and -38.0 dB at the peak (make cm-modulation on commit 93be14c, whose only local change was to these notes, tt, code 8, core, array and chopper extracted, records/cm_modulation.csv). The first is the figure once the pseudo-resistors have settled. The second holds for up to seconds after a reset or code change at the worst instant of the mains. More room on the OTA's input pairs would cut both, and it shares the supply with the cascodes (next note).
 
-**pMOS input out of room at ff and 1.62 V.** The crossings record reads 48.4 mV of headroom at ff_hot_1v62 and code 15 on the OTA's pMOS input pair (50.7 mV at code 0 and 49.9 mV at code 8), against the project's 50 mV row, and 50.3 mV at ff_hot_rc_high and code 15 (make crossings, schematic, on this release's netlist). The record before the slow path read 54.6 mV to 57.2 mV at ff_hot_1v62. The input's Vsd is about the Vsg of the cascode line's diode less that of the pMOS gate line's diode, so it falls at ff and hot, while the cascode's margin falls at ss_cold and the high codes, where the output common mode now sits on vcm (54.6 mV at ss_cold and code 15). The shortened cascode diode above gave the cascode those 10 mV at ss_cold and took them from the input at ff, and a fixed offset between the two diodes cannot give both 55 mV. The sign-off corners keep the row (50.6 mV at ff_hot in the last CI run), and the crossing stays short. The fix is a cascode line whose drop tracks the input's Vdsat, such as a diode stack with a replica of the input device, and it is not built.
+**pMOS input out of room at ff and 1.62 V.** The crossings record reads 48.4 mV of headroom at ff_hot_1v62 and code 15 on the OTA's pMOS input pair (50.7 mV at code 0 and 49.9 mV at code 8), against the project's 50 mV row, and 50.3 mV at ff_hot_rc_high and code 15 (make crossings, schematic, on this release's netlist). The record before the slow path read 54.6 mV to 57.2 mV at ff_hot_1v62. The input's Vsd is about the Vsg of the cascode line's diode less that of the pMOS gate line's diode, so it falls at ff and hot, while the cascode's margin falls at ss_cold and the high codes, where the output common mode now sits on vcm (54.6 mV at ss_cold and code 15). The shortened cascode diode above gave the cascode those 10 mV at ss_cold and took them from the input at ff, and a fixed offset between the two diodes cannot give both 55 mV. The sign-off corners keep the row (50.6 mV at ff_hot, headroom bench, CI run of commit "Run the loop deck from the levels of a run that starts in settle, since its op at ss_cold came from ngspice's fallback"), and the crossing stays short. The fix is a cascode line whose drop tracks the input's Vdsat, such as a diode stack with a replica of the input device, and it is not built.
 
 **Common mode held off its level during settle.** The first slow path joined int to its diode while settle was high, so that the sink sat at its nominal 10 nA. The fast path alone then held the OTA output common mode 20 mV below its final level at tt and 42 mV below at ss_cold (operating point of the cmreject deck with settle high, run outside the sign-off). The start-up bench takes its reference from the operating point in reset, where settle is high, and after a code change the common mode would have moved again once settle fell. int is now left free during settle, and the slow path's time constant of about 0.1 ms fits inside the settle phase. The start-up bench reads 0 ms at tt and ff_hot (schematic), and 0 ms at ss_cold with the w = 1 um load units. In a copy of the start-up deck with the supply up, the code stepped from 8 to 15 inside the settle phase after reset and from 15 to 0 at 3 ms (tt, schematic, run outside the sign-off), the replica average is back within 1 mV of its final level 0.25 ms after each change, and the OTA output common mode is within 0.05 mV of its final level 0.75 ms after the change, when the codes bench starts its steps.
 
@@ -450,9 +450,11 @@ The ripple pair adds about 1,860 s of CPU at ss_cold to each sign-off run of the
 
 **Slow path crossing read at 24 MHz.** The cmloop deck read the slow path's crossing where the cmfb's phase last rose through -45 degrees, which fell at 24 MHz above the fast path's own poles, and it printed the figure after a second AC run had made a new plot, so the vector was lost and the row was not measured (cmloop bench, tt). The deck now takes the first rise through -45 degrees and prints the figure in the plot that made it.
 
-**Noise and model decks without an operating point at ss_cold.** In the CI run of the first cut of this release (its commit did not land) the noise deck (held phases, code 8) and the model's block_loop deck found no operating point at ss_cold, where gmin and source stepping failed, so noise and model_agreement were not measured there. Both decks hold the cmfb with its slow path, and neither started int inside its span, as the cmloop, cmreject and headroom decks do. With int started at 0.45 V the noise deck then passed code 8 and failed at code 15, and the block_loop deck still failed (noise and model benches, ss_cold, runs outside the sign-off). The loop deck, which had met its row on ngspice's transient fallback, gives 90.64 degrees with the nodeset. Both rows stand in the pending list until the two decks are given an operating point that starts the slow path on its level. Nodesetting int alone cannot do it, because Newton from ngspice's default start still has to find every other node of the loop, and the held-phase decks never pass through the state from which the channel itself starts. The noise bench and the model's loop deck now first run the same circuit for 2 ms with settle high for the first 200 us and the phases held, as the channel starts after reset, and their .op, .ac and .noise start from the node levels at the end of that run (luzpar/simulate.py, settled_nodesets). int is then within 1 uV of its level, and Newton converges from there without gmin or source stepping. The model's ladder and track levels at each code are read at the end of such a run, with no operating point sought with settle low. Noise is then 2.08 uVrms at ss_cold (code 0, 1.84 at code 8, 1.57 at code 15) and 2.13 uVrms at tt, as before, and the model bench's agreement is 0.034 dB at ss_cold (noise and model benches, runs outside the sign-off).
+**Mismatch run refused its own folder.** `make openinput-mismatch` wrote its commit stamp into the run folder before calling signoff, which refuses a folder holding files that it did not write, so a second run on a clean build stopped before simulating. The stamp now lies beside the run folder, in build/openinput_mismatch.commit.
 
-**Loop deck on ngspice's fallback at ss_cold.** The CI run of commit "Record the gain modulation at both releases, and note its cause and the pMOS input's room at ff and 1.62 V" met loop_pm at ss_cold with 90.65 degrees, but the loop deck's op had come from ngspice's transient fallback, which left the OTA at 23.5 uA with its outputs at 0.34 V, so that figure described no real operating point (signoff noted the fallback). int started at 0.45 V had been enough in a single run before, not in that one. The loop bench is now a command, luzpar/bench_loop.py, which runs benches/loop.sp as written from the node levels at the end of a run of its circuit that starts in settle, as the noise and model decks do, and fails on any fallback. It reads 90.67 degrees at tt, 90.90 degrees at ss_cold with the OTA at 1.96 uA and its outputs at 1.124 V, and 90.57 degrees at ff_hot (loop bench, chopper and array extracted, runs outside the sign-off).
+**Noise and model decks without an operating point at ss_cold.** In the CI run of the first cut of this release (its commit did not land) the noise deck (held phases, code 8) and the model's block_loop deck found no operating point at ss_cold, where gmin and source stepping failed, so noise and model_agreement were not measured there. Both decks hold the cmfb with its slow path, and neither started int inside its span, as the cmloop, cmreject and headroom decks do. With int started at 0.45 V the noise deck then passed code 8 and failed at code 15, and the block_loop deck still failed (noise and model benches, ss_cold, runs outside the sign-off). The loop deck, which had met its row on ngspice's transient fallback, gives 90.64 degrees with the nodeset. Both rows stand in the pending list until the two decks are given an operating point that starts the slow path on its level. Nodesetting int alone cannot do it, because Newton from ngspice's default start still has to find every other node of the loop, and the held-phase decks never pass through the state from which the channel itself starts. The noise bench and the model's loop deck now first run the same circuit for 2 ms with settle high for the first 200 us and the phases held, as the channel starts after reset, and their .op, .ac and .noise start from the node levels at the end of that run (luzpar/simulate.py, settled_nodesets). int is then within 1 uV of its level, and Newton converges from there without gmin or source stepping. The model's ladder and track levels at each code are read at the end of such a run, with no operating point sought with settle low. Noise is then 2.08 uVrms at ss_cold (code 0, 1.84 at code 8, 1.57 at code 15) and 2.13 uVrms at tt, as before, and the model bench's agreement is 0.034 dB at ss_cold (noise and model benches, runs outside the sign-off). The CI run of commit "Run the loop deck from the levels of a run that starts in settle, since its op at ss_cold came from ngspice's fallback" gives the same: noise 2.13, 2.08 and 2.25 uVrms and model_agreement 0.04, 0.03 and 0.06 dB at tt, ss_cold and ff_hot.
+
+**Loop deck on ngspice's fallback at ss_cold.** The CI run of commit "Record the gain modulation at both releases, and note its cause and the pMOS input's room at ff and 1.62 V" met loop_pm at ss_cold with 90.65 degrees, but the loop deck's op had come from ngspice's transient fallback, which left the OTA at 23.5 uA with its outputs at 0.34 V, so that figure described no real operating point (signoff noted the fallback). int started at 0.45 V had been enough in a single run before, not in that one. The loop bench is now a command, luzpar/bench_loop.py, which runs benches/loop.sp as written from the node levels at the end of a run of its circuit that starts in settle, as the noise and model decks do, and fails on any fallback. It reads 90.67 degrees at tt, 90.90 degrees at ss_cold with the OTA at 1.96 uA and its outputs at 1.124 V, and 90.57 degrees at ff_hot (loop bench, chopper and array extracted, runs outside the sign-off). The ota_op deck, which no row reads and CI does not run, still took the fallback at ss_cold and ss_cold_rc_low in the crossings record, so its figures there describe no real operating point.
 
 1.5 Demodulator core layout
 ---------------------------

@@ -232,27 +232,27 @@ With every row of the specification met and the input network drawn, the cmfb, t
      - The ladder's span resistor and upper string are res_xhigh_po, which the block list does not name and whose model has no temperature coefficient.
      - Every resistor of the block res_high_po, with the same resistances at tt, so the resistor corner and temperature coefficient still cancel.
      - codes, trim and headroom benches at every corner
-     - Met: every resistor of the ladder is res_high_po, the range is 6.81 dB at tt, 6.65 dB at ss_cold and 6.69 dB at ff_hot with a largest step of 0.79 dB, and headroom is 50.6 mV at its least, at ff_hot (codes and headroom benches, (CI run of commit "Merge branch 'rejection'")). trimmed_gain is 47.87 dB to 48.57 dB (trim bench). model_agreement is 0.05 dB at tt and 0.07 dB at ff_hot and was not measured at ss_cold, where the model's deck found no operating point (pending).
+     - Met: every resistor of the ladder is res_high_po, the range is 6.81 dB at tt, 6.65 dB at ss_cold and 6.69 dB at ff_hot with a largest step of 0.79 dB, and headroom is 50.6 mV at its least, at ff_hot (codes and headroom benches, CI run of commit "Run the loop deck from the levels of a run that starts in settle, since its op at ss_cold came from ngspice's fallback"). trimmed_gain is 47.87 dB to 48.57 dB (trim bench). model_agreement is 0.04 dB, 0.03 dB and 0.06 dB at tt, ss_cold and ff_hot (model bench).
    * - R27
      - A quarter top step hides a limit at ff_hot, where code 15 with a whole step read 1.57 dB below code 14.
      - The fall was located at the core's off pMOS switches, which leak once a boosted gate nears vdd. They are hvt now, the top step is whole, and the range has a row of the project's own at 6.3 dB.
      - codes bench (trim_range_margin, trim_step, code_fall) at every corner
-     - Met: code_fall is 0.001 dB at most and the top step is whole, with the range at least 6.65 dB against the 6.3 dB row (codes bench, (CI run of commit "Merge branch 'rejection'")). The fall came from the off pMOS switches' leak near vdd (design notes, top code fell at ff_hot).
+     - Met: code_fall is 0.001 dB at most and the top step is whole, with the range at least 6.65 dB against the 6.3 dB row (codes bench, CI run of commit "Run the loop deck from the levels of a run that starts in settle, since its op at ss_cold came from ngspice's fallback"). The fall came from the off pMOS switches' leak near vdd (design notes, top code fell at ff_hot).
    * - R28
      - The extracted input network took a third of zin's margin (35.4 MOhm at ss_cold) and the open-input loop gain fell to 0.74.
      - Cpf sized on the extracted array (6.55 um by 7.4 um, about 0.95 Cf), the openinput row at every corner and a zin row of the project's own at 45 MOhm.
      - openinput and zin benches at every corner, 10 mismatch samples of the openinput bench (`make openinput-mismatch`)
-     - Met: the open-input loop gain is 0.842, 0.846 and 0.834 and zin 61.3, 56.3 and 65.1 MOhm at tt, ss_cold and ff_hot (openinput and zin benches, (CI run of commit "Merge branch 'rejection'")). The 10 mismatch samples at tt read 0.8416 to 0.8436 (`make openinput-mismatch`, commit "Size Cpf on the extracted array for an open-input loop gain near 0.85, run the openinput row at every corner, and add the zin margin row").
+     - Met: the open-input loop gain is 0.842, 0.846 and 0.834 and zin 61.3, 56.3 and 65.1 MOhm at tt, ss_cold and ff_hot (openinput and zin benches, CI run of commit "Run the loop deck from the levels of a run that starts in settle, since its op at ss_cold came from ngspice's fallback"). The 10 mismatch samples at tt read 0.8416 to 0.8436 (`make openinput-mismatch`, commit "Size Cpf on the extracted array for an open-input loop gain near 0.85, run the openinput row at every corner, and add the zin margin row").
    * - R29
      - The rejection bench measured its own reference tone, whose products with the common mode fall on and beside 50 Hz and 100 Hz.
      - Inverted pairs with no differential signal and a separate gain run, started together, with a row on the move of either figure when the window starts 2 ms later. The common mode and the ripple are in separate pairs, because the common-mode response, about 30 times the ripple's, leaked into the 100 Hz fit over a window of 0.6 of a 50 Hz period.
      - rejection bench at every corner, its measurement tests
-     - Met: cmrr is 97.2, 97.0 and 97.5 dB and psrr 105.4, 105.0 and 105.7 dB, and the window moves either by 0.04 dB at most (rejection bench, (CI run of commit "Merge branch 'rejection'")).
+     - Met: cmrr is 97.2, 97.0 and 97.5 dB and psrr 105.4, 105.0 and 105.7 dB, and the window moves either by 0.04 dB at most (rejection bench, CI run of commit "Run the loop deck from the levels of a run that starts in settle, since its op at ss_cold came from ngspice's fallback").
    * - R30
      - The input common mode moves the varactors' track level (9.5 mV on the OTA outputs for 100 mVpp at tt).
      - A slow cmfb path of high DC gain beside the fast one, and a row on the OTA output common mode at 50 Hz.
      - rejection bench (ota_cm_50hz), cmreject and cmloop benches, `make cm-modulation`
-     - Met: the OTA output common mode at 50 Hz is 0.32, 0.37 and 0.39 mV for 100 mVpp on both inputs (rejection bench, (CI run of commit "Merge branch 'rejection'")). The sidebands of a 1 mVpp tone read -49.1 dB of the tone with settle released at the common mode's mean and -37.8 dB at its peak (`make cm-modulation`, tt, code 8), worse than the -54.5 dB before the slow path, because the slow path removed a track-level term that cancelled most of the OTA's own gain modulation (R36).
+     - Met: the OTA output common mode at 50 Hz is 0.32, 0.37 and 0.39 mV for 100 mVpp on both inputs (rejection bench, CI run of commit "Run the loop deck from the levels of a run that starts in settle, since its op at ss_cold came from ngspice's fallback"). The sidebands of a 1 mVpp tone read -49.1 dB of the tone with settle released at the common mode's mean and -37.8 dB at its peak (`make cm-modulation`, tt, code 8), worse than the -54.5 dB before the slow path, because the slow path removed a track-level term that cancelled most of the OTA's own gain modulation (R36).
    * - R31
      - The added loop gain must be sized at ff_hot and 60 Hz.
      - The slow path is sized for 0.5 mV at 60 Hz at ff_hot and code 8, crossing the fast path between 1.7 kHz and 3.2 kHz.
@@ -262,7 +262,7 @@ With every row of the specification met and the input network drawn, the cmfb, t
      - Cascoded tails do not fit on the nMOS side at code 0 and ff_hot.
      - No cascoded tail. The slow path is the route.
      - headroom bench at codes 0, 8 and 15 and code 0 at 1.62 V
-     - Met: headroom is 55.1, 54.6 and 50.6 mV at tt, ss_cold and ff_hot (headroom bench, (CI run of commit "Merge branch 'rejection'")), with no cascoded tail.
+     - Met: headroom is 55.1, 54.6 and 50.6 mV at tt, ss_cold and ff_hot (headroom bench, CI run of commit "Run the loop deck from the levels of a run that starts in settle, since its op at ss_cold came from ngspice's fallback"), with no cascoded tail.
    * - R33
      - A high DC gain in the cmfb moves every code by up to the former replica error.
      - The cmfb change landed before the ladder was fitted, and the headroom bench prints the replica average less vcm at codes 0, 8 and 15.
@@ -272,7 +272,7 @@ With every row of the specification met and the input network drawn, the cmfb, t
      - Three rejection runs for each corner threaten CI's 75 minutes.
      - The bench's runs are separate processes started together, the gain run is a 3.75 ms step, the channel's CPU was measured part by part, and the ladder's res_high_po resistors cut it by 21%.
      - CI's time on a clean clone, `make cpu-parts`
-     - Met for CI's time: the CI run on a clean clone of commit "Merge branch 'rejection'" took 69 minutes 39 seconds, within 75 minutes, with the rejection bench's five runs per corner and the openinput bench at every corner. The channel costs 76.2 s of CPU for each simulated ms in the base copy, 85% of it in the clock generator's kit cells (`make cpu-parts`), so the plan's 12 s stays open.
+     - Met for CI's time: the CI run on a clean clone of commit "Run the loop deck from the levels of a run that starts in settle, since its op at ss_cold came from ngspice's fallback" took 61 minutes 0 seconds, within 75 minutes, with the rejection bench's five runs per corner and the openinput bench at every corner. The channel costs 76.2 s of CPU for each simulated ms in the base copy, 85% of it in the clock generator's kit cells (`make cpu-parts`), so the plan's 12 s stays open.
    * - R35
      - With the servo on, the positive feedback no longer raises the DC input impedance, so a preset for the full electrode offset saturates.
      - A preset for the offset that reaches the chopper (plan, section 8.4).

@@ -55,7 +55,8 @@ def main():
 
     command = ["signoff", "sim", CONFIG, "openinput", "--corner", "tt", "--samples", str(arguments.samples),
                "-j", str(arguments.j), "--out", OUT]
-    stamp = ROOT / OUT / "commit.txt"
+    # beside the run folder, since signoff refuses a folder with files that it did not write
+    stamp = ROOT / f"{OUT}.commit"
     if not arguments.read_only:
         stamp.parent.mkdir(parents=True, exist_ok=True)
         stamp.write_text(commit() + "\n")

@@ -18,7 +18,7 @@ The datasheet is [doc/datasheet.rst](doc/datasheet.rst). It gives the pins, the 
 
 ## Results
 
-The table gives every row of the locked specification and the project's own rows at each corner that the row names. Every figure comes from one CI run (`.ci/run`, which runs `signoff run` on each configuration) on a clean clone of commit "Merge branch 'rejection'", with the demodulator core, the capacitor array and the input chopper extracted from their layouts (capacitance only), every other analog block as its schematic and the clock generator as kit cells. It took 69 minutes 39 seconds on the eight cores. It ended with SIGNOFF PASS for the core, the array and the chopper, and SIGNOFF FAIL for the channel: the noise and model benches found no operating point at ss_cold, so noise and model_agreement were not measured there, while every row that was measured was met. The cmfb's slow path leaves a node of very high DC gain that those two decks did not start inside its span. The commit after that run gives the node a starting level in both decks and in the loop deck, which did not mend them, and the two rows stand in `signoff/pending` with their figures. CI was not run again on it.
+The table gives every row of the locked specification and the project's own rows at each corner that the row names. Every figure comes from one CI run (`.ci/run`, which runs `signoff run` on each configuration) on a clean clone of commit "Run the loop deck from the levels of a run that starts in settle, since its op at ss_cold came from ngspice's fallback", with the demodulator core, the capacitor array and the input chopper extracted from their layouts (capacitance only), every other analog block as its schematic and the clock generator as kit cells. It took 61 minutes 0 seconds on the eight cores and ended with SIGNOFF PASS for all four configurations, with nothing in `signoff/pending`. The noise, model and loop decks start their operating point from the node levels at the end of a run of the same circuit that begins in settle, as the channel does, because the cmfb's slow path leaves a node of very high DC gain where Newton from ngspice's default start failed at ss_cold (design notes, noise and model decks without an operating point at ss_cold, and loop deck on ngspice's fallback at ss_cold).
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench | Status |
 |---|---|---|---|---|---|---|
@@ -30,15 +30,15 @@ The table gives every row of the locked specification and the project's own rows
 | trim_step | at most 1 dB | 0.59 | 0.79 | 0.62 | codes | met |
 | trim_range | at least 6 dB | 6.81 | 6.65 | 6.69 | codes | met |
 | thd | below -40 dB | -78.8 | -65.1 | -69.5 | trim | met |
-| noise (estimate) | at most 5 uVrms | 2.13 | not measured | 2.25 | noise | not measured at ss_cold in CI, see below |
-| noise_stretch (estimate) | at most 3 uVrms | 2.13 | not measured | 2.25 | noise | stretch, as above |
+| noise (estimate) | at most 5 uVrms | 2.13 | 2.08 | 2.25 | noise | met |
+| noise_stretch (estimate) | at most 3 uVrms | 2.13 | 2.08 | 2.25 | noise | stretch, met |
 | offset | within +-100 uV | -8.1 to +7.9 (10 of 10 samples) | | | offset | met |
 | zin | at least 30 MOhm | 61.3 | 56.3 | 65.1 | zin | met |
 | supply_current | at most 5 uA | 3.52 | | | channel | met |
-| loop_pm | at least 60 deg | 90.7 | 90.6 | 90.6 | loop | met |
+| loop_pm | at least 60 deg | 90.7 | 90.9 | 90.6 | loop | met |
 | cmloop_pm | at least 45 deg | 62.9 | 67.5 | 59.4 | cmloop | met |
 | startup | at most 10 ms | 0 | 0 | 0 | startup | met |
-| model_agreement | at most 0.5 dB | 0.05 | not measured | 0.07 | model | not measured at ss_cold in CI, see below |
+| model_agreement | at most 0.5 dB | 0.04 | 0.03 | 0.06 | model | met |
 | logic_bench | 0 | 0 | | | logic | met |
 | logic_reset | 0 | 0 | | | logic | met |
 | setup_slack | at least 0 ns | 18746.21 | | | flow (slow and fast Liberty) | met |
@@ -65,8 +65,6 @@ The table gives every row of the locked specification and the project's own rows
 | array_ratio (cap_array) | 39.9 to 40.1 dB | 39.972 | 39.976 | 39.968 | array | met |
 | chopper_injection (chopper_in) | at most 0.2 fC | 0.0103 | 0.0111 | 0.0157 | injection | met |
 | core_gain (demod_core) | at least 6 dB | 8.10 | 7.81 | 8.41 | core | met |
-
-On the commit after the CI run, single-bench runs at ss_cold (`signoff sim`, outside the sign-off) gave loop_pm 90.64 degrees with int started inside its span, while the noise deck still failed at code 15 and the model's block_loop deck found no operating point.
 
 The trim procedure chose code 8 at tt and code 9 at ss_cold and ff_hot, at 27 C and 1.8 V on the corner's process, and the part then kept that code at the corner's own temperature and supply. At tt its reading (DC steps) and the 100 Hz gain at 1 mVpp differ by 0.013 dB. The planted faults were caught in that run: the read switch on the wrong hold node (LVS) and the exchanged track phases (core_gain) in the core's configuration, the two faults of the array and the two of the chopper in theirs, and a varactor unit dropped from A1 (demod_thd) and ch1 open during reset (logic_bench) in the channel's.
 
@@ -97,7 +95,7 @@ The channel's transient CPU time is given in the following table, for the channe
 | Core, array and chopper extracted | ff_hot | 45.5 | 10 runs | codes bench alone, outside the sign-off |
 | Core, array and chopper extracted | tt | 53.2 | 10 runs | rejection bench alone, outside the sign-off |
 
-The figures move with the load on the machine by up to half, so only rows taken side by side compare. KLU cut the channel's time by a quarter with the gain unchanged to 0.001 dB. A 5 us largest step cut a further 10% (gain within 0.001 dB, side by side with 1 us). The clock generator's own bench costs 62 s to 74 s for each ms, so it is still most of the channel's cost, and the channel stays about seven times over the plan. Copies of the channel with one part made ideal in each (`make cpu-parts`, 4 ms at tt, three at once, outside the sign-off) took 76.2 s for each ms as drawn, 11.5 s with the clock generator replaced by sources of its recorded phases, 52.6 s with the ladder held at its levels and 70.6 s with the drawn cells as schematics (design notes, channel cost part by part). The clock generator must stay as kit cells in every bench, so the cut taken is the ladder's res_high_po resistors, 21% against the res_xhigh_po ladder side by side. The CI run named under Results, with the rejection bench's five runs per corner and the openinput bench at every corner, took 69 minutes 39 seconds on eight cores, within the 75 minutes allowed, while the channel's CPU budget of 12 s for each ms remains open.
+The figures move with the load on the machine by up to half, so only rows taken side by side compare. KLU cut the channel's time by a quarter with the gain unchanged to 0.001 dB. A 5 us largest step cut a further 10% (gain within 0.001 dB, side by side with 1 us). The clock generator's own bench costs 62 s to 74 s for each ms, so it is still most of the channel's cost, and the channel stays about seven times over the plan. Copies of the channel with one part made ideal in each (`make cpu-parts`, 4 ms at tt, three at once, outside the sign-off) took 76.2 s for each ms as drawn, 11.5 s with the clock generator replaced by sources of its recorded phases, 52.6 s with the ladder held at its levels and 70.6 s with the drawn cells as schematics (design notes, channel cost part by part). The clock generator must stay as kit cells in every bench, so the cut taken is the ladder's res_high_po resistors, 21% against the res_xhigh_po ladder side by side. The CI run named under Results, with the rejection bench's five runs per corner and the openinput bench at every corner, took 61 minutes 0 seconds on eight cores, within the 75 minutes allowed (the CI run of the commit before it took 52 minutes 44 seconds with the same benches, so the time moves with the machine by about a sixth), while the channel's CPU budget of 12 s for each ms remains open.
 
 ## Demodulator core layout
 
