@@ -114,6 +114,8 @@ The replica average less vcm is now about -1 mV at every code, and the headroom 
 
 The output common mode then sits on vcm at every code, about 30 mV higher at ss_cold code 15 than with the fast path alone, where the OTA's pMOS cascode then kept 41.3 mV (headroom deck with the former cascode line, run outside the sign-off). The pMOS cascode line's upper device is now L = 17 um instead of 20 um, which moves about 10 mV from the pMOS input to the cascode. The smallest margin is now the pMOS input at ff_hot and code 15. Every code moves against the ladder's fit by up to the former replica error. The channel bench reads 48.06 dB and 3.53 uA of supply current at tt (schematic), against 3.52 uA before.
 
+**Top code adds nothing at ss_cold.** The codes bench reads 49.357 dB at code 14 and 49.355 dB at code 15 at ss_cold, where the model gives 49.48 dB and 49.76 dB, while the top step is 0.30 dB at tt and ff_hot (codes bench, CI run of commit "Run the loop deck from the levels of a run that starts in settle, since its op at ss_cold came from ngspice's fallback", records/codes_signoff.csv). The rows hold: the range is 6.65 dB against 6.3 dB, the largest step 0.79 dB, and the trim procedure picks code 9 there. The pMOS cascode has its least room at ss_cold and code 15 (54.6 mV, headroom bench), which may limit the OTA there, but the cause was not located.
+
 **Gain modulation rose with the slow path.** With the slow path the sidebands of a 1 mVpp 100 Hz tone under 100 mVpp of 50 Hz common mode read -40.7 dB and -40.3 dB of the tone at tt and code 8, against -54.5 dB and -57.0 dB on the netlist before it (cm_modulation bench, core, array and chopper extracted, runs outside the sign-off). A copy of the same pair with the slow sink's gate held at its operating level read -54.0 dB and -52.5 dB, so the slow path alone made the difference. Inner nodes saved in both pairs show that the tone at the OTA outputs, demodulated by the chopping square wave, carries +2.0% of amplitude modulation for +50 mV of common mode in both, while the output carries +1.9% with the slow path and +0.4% without it. The OTA's own gain therefore moves with the common mode, and the track level, which moved 9.1 mV at 50 Hz without the slow path and 0.38 mV with it, took about -1.7% off that through the boost gain's slope. The slow path removed a term that had cancelled most of the OTA's.
 
 The OTA's term depends on the common mode at the instant settle falls. The gates keep that level, and the pseudo-resistors take it back to the bias only over seconds, so during a 22 ms run the gates swing about a level that the release set. The modulation bench had released settle with the common mode 41 mV above its mean. Front-end copies with ideal clocks (chopper, array, OTA and cmfb, tt, code 8, outside the sign-off) read -4.0% for a release 41 mV below the mean, -0.25% for one 8 mV above and +1.95% for one 41 mV above, so the OTA's gain is curved against the gates' common mode about the release level. That fits a gate common mode that moves one input pair's source by up to 47 mV against the 55 mV of headroom at tt, but which device bends the gain was not isolated. The electrode imbalance and the demodulator's switching made no difference in those copies. The modulation bench now runs two pairs, one released at the common mode's mean and one at its peak, and reads -49.1 dB and -49.5 dB for the release at the mean and -37.8 dB and -38.0 dB at the peak (make cm-modulation on commit 93be14c, whose only local change was to these notes, tt, code 8, core, array and chopper extracted, records/cm_modulation.csv). The first is the figure once the pseudo-resistors have settled. The second holds for up to seconds after a reset or code change at the worst instant of the mains. More room on the OTA's input pairs would cut both, and it shares the supply with the cascodes (next note).

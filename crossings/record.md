@@ -6,11 +6,11 @@ The corners are defined in crossings/crossings.toml. Every row that a bench feed
 ## Printed by signoff
 
 ```
-loop ss_cold: ota_idd_ua=-23.494, ota_out_cm=0.33801, ugf=9.4324, phase_at_ugf=-89.36, loop_gain_4k_db=-52.546, phase_margin_deg=90.64, loop_ugf_khz=0.0094324
-loop ss_cold_1v98: ota_idd_ua=2.0186, ota_out_cm=1.1235, ugf=76440, phase_at_ugf=-89.197, loop_gain_4k_db=25.202, phase_margin_deg=90.803, loop_ugf_khz=76.441
-loop ff_hot_1v62: ota_idd_ua=2.0074, ota_out_cm=1.0253, ugf=76200, phase_at_ugf=-89.164, loop_gain_4k_db=25.982, phase_margin_deg=90.836, loop_ugf_khz=76.2
-loop ss_cold_rc_low: ota_idd_ua=-23.947, ota_out_cm=0.34734, ugf=9.8426, phase_at_ugf=-89.315, loop_gain_4k_db=-52.157, phase_margin_deg=90.685, loop_ugf_khz=0.0098426
-loop ff_hot_rc_high: ota_idd_ua=2.0548, ota_out_cm=1.0245, ugf=65106, phase_at_ugf=-88.795, loop_gain_4k_db=24.942, phase_margin_deg=91.205, loop_ugf_khz=65.106
+loop ss_cold: ota_idd_ua=1.9581, ota_out_cm=1.1242, ugf=73916, phase_at_ugf=-89.095, phase_margin_deg=90.905, loop_ugf_khz=73.916, loop_gain_4k_db=24.88
+loop ss_cold_1v98: ota_idd_ua=2.0186, ota_out_cm=1.1234, ugf=76440, phase_at_ugf=-89.193, phase_margin_deg=90.807, loop_ugf_khz=76.44, loop_gain_4k_db=25.199
+loop ff_hot_1v62: ota_idd_ua=2.0074, ota_out_cm=1.0253, ugf=76222, phase_at_ugf=-89.155, phase_margin_deg=90.845, loop_ugf_khz=76.222, loop_gain_4k_db=25.984
+loop ss_cold_rc_low: ota_idd_ua=1.9581, ota_out_cm=1.1242, ugf=88433, phase_at_ugf=-89.928, phase_margin_deg=90.072, loop_ugf_khz=88.433, loop_gain_4k_db=26.056
+loop ff_hot_rc_high: ota_idd_ua=2.0548, ota_out_cm=1.0245, ugf=65121, phase_at_ugf=-88.788, phase_margin_deg=91.212, loop_ugf_khz=65.121, loop_gain_4k_db=24.944
 cmloop ss_cold: sf_in_cm_err_mv=-1.1344, rep_err_mv=-1.1971, int_v=0.43685, slow_cross=3197.5, slow_cross_khz=3.1975, ugf=2.4932e+05, phase_at_ugf=-112.49, phase_margin_deg=67.507, cm_ugf_khz=249.32, cm_dc_gain_db=88.274
 cmloop ss_cold_1v98: sf_in_cm_err_mv=-0.88442, rep_err_mv=-0.932, int_v=0.42811, slow_cross=2536.9, slow_cross_khz=2.5369, ugf=2.7503e+05, phase_at_ugf=-114.03, phase_margin_deg=65.974, cm_ugf_khz=275.03, cm_dc_gain_db=87.355
 cmloop ff_hot_1v62: sf_in_cm_err_mv=-1.5123, rep_err_mv=-1.2739, int_v=0.30368, slow_cross=2196, slow_cross_khz=2.196, ugf=3.033e+05, phase_at_ugf=-118.97, phase_margin_deg=61.032, cm_ugf_khz=303.3, cm_dc_gain_db=81.512
@@ -56,7 +56,7 @@ cmsense ss_cold_1v98: rest_ota=1.1234, swing_ota=1.1234..1.1234, rest_sfin=0.599
 cmsense ff_hot_1v62: rest_ota=1.0253, swing_ota=1.0243..1.0251, rest_sfin=0.59849, late_sfin_a=0.59735..0.59832, late_sfin_b=0.5973..0.59831, diff_top=0.097269..0.19339, ota_cm_shift_mv_side50=-0.155, sfin_cm_shift_mv_side50=-0.17395, ota_swing_mv_side50=48.635, ota_cm_shift_mv_side100=-1.022, sfin_cm_shift_mv_side100=-1.1654, ota_swing_mv_side100=96.694, release_error=-0.0013056, avg_release_mv=-1.3055
 cmsense ss_cold_rc_low: rest_ota=1.1243, swing_ota=1.1244..1.1244, rest_sfin=0.59887, late_sfin_a=0.59897..0.59898, late_sfin_b=0.59898..0.59898, diff_top=0.097848..0.19555, ota_cm_shift_mv_side50=0.086, sfin_cm_shift_mv_side50=0.1045, ota_swing_mv_side50=48.924, ota_cm_shift_mv_side100=0.08, sfin_cm_shift_mv_side100=0.10245, ota_swing_mv_side100=97.774, release_error=-0.001444, avg_release_mv=-1.444
 cmsense ff_hot_rc_high: rest_ota=1.0245, swing_ota=1.0236..1.0243, rest_sfin=0.59887, late_sfin_a=0.59793..0.59873, late_sfin_b=0.59789..0.59873, diff_top=0.097766..0.19493, ota_cm_shift_mv_side50=-0.127, sfin_cm_shift_mv_side50=-0.1421, ota_swing_mv_side50=48.883, ota_cm_shift_mv_side100=-0.843, sfin_cm_shift_mv_side100=-0.962, ota_swing_mv_side100=97.467, release_error=-0.0015125, avg_release_mv=-1.5125
-row loop_pm, met on the schematic: 90.64014 deg (at least 60) at ss_cold; 5 values from 90.64 to 91.205
+row loop_pm, met on the schematic: 90.0723 deg (at least 60) at ss_cold_rc_low; 5 values from 90.072 to 91.212
 row cmloop_pm, met on the schematic: 61.0318 deg (at least 45) at ff_hot_1v62; 5 values from 61.032 to 67.507
 row cin_over_cf, met: 40 dB (at least 39.99, at most 40.01) at ss_cold; 5 values from 40 to 40
 row sfin_bandwidth, met on the schematic: 17.77236 kHz (at least 16, at most 28) at ff_hot_rc_high; 5 values from 17.772 to 26.056
@@ -72,7 +72,7 @@ Not a sign-off. Schematic of bias, ota, cmfb, sf_in, sf_out and 2 more; runs in 
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Phase margin of the OTA's differential capacitive feedback loop | at least 60 | 90.64 | deg | ss_cold | 90.64 | 91.205 | met on the schematic |
+| Phase margin of the OTA's differential capacitive feedback loop | at least 60 | 90.072 | deg | ss_cold_rc_low | 90.072 | 91.212 | met on the schematic |
 | Phase margin of the common-mode feedback loop | at least 45 | 61.032 | deg | ff_hot_1v62 | 61.032 | 67.507 | met on the schematic |
 | Cin/Cf from the kit's MIM model (design review R10) | at least 39.99, at most 40.01 | 40 | dB | ss_cold | 40 | 40 | met |
 | sf_in bandwidth with the tracking varactor of the mid code | at least 16, at most 28 | 17.772 | kHz | ff_hot_rc_high | 17.772 | 26.056 | met on the schematic |
