@@ -242,7 +242,7 @@ With every row of the specification met and the input network drawn, the cmfb, t
      - The extracted input network took a third of zin's margin (35.4 MOhm at ss_cold) and the open-input loop gain fell to 0.74.
      - Cpf sized on the extracted array (6.55 um by 7.4 um, about 0.95 Cf), the openinput row at every corner and a zin row of the project's own at 45 MOhm.
      - openinput and zin benches at every corner, 10 mismatch samples of the openinput bench (`make openinput-mismatch`)
-     - Met: the open-input loop gain is 0.842, 0.846 and 0.834 and zin 61.3, 56.3 and 65.1 MOhm at tt, ss_cold and ff_hot (openinput and zin benches, CI run of commit "Run the loop deck from the levels of a run that starts in settle, since its op at ss_cold came from ngspice's fallback"). The 10 mismatch samples at tt read 0.8416 to 0.8436 (`make openinput-mismatch`, commit "Size Cpf on the extracted array for an open-input loop gain near 0.85, run the openinput row at every corner, and add the zin margin row").
+     - Met: the open-input loop gain is 0.842, 0.846 and 0.834 and zin 61.3, 56.3 and 65.1 MOhm at tt, ss_cold and ff_hot (openinput and zin benches, CI run of commit "Run the loop deck from the levels of a run that starts in settle, since its op at ss_cold came from ngspice's fallback"). The 10 mismatch samples at tt read 0.8408 to 0.8456 (`make openinput-mismatch`, commit "Give the figures of the CI run with the settled operating points, and keep the mismatch run's commit stamp beside its run folder").
    * - R29
      - The rejection bench measured its own reference tone, whose products with the common mode fall on and beside 50 Hz and 100 Hz.
      - Inverted pairs with no differential signal and a separate gain run, started together, with a row on the move of either figure when the window starts 2 ms later. The common mode and the ripple are in separate pairs, because the common-mode response, about 30 times the ripple's, leaked into the 100 Hz fit over a window of 0.6 of a 50 Hz period.

@@ -68,7 +68,7 @@ The table gives every row of the locked specification and the project's own rows
 
 The trim procedure chose code 8 at tt and code 9 at ss_cold and ff_hot, at 27 C and 1.8 V on the corner's process, and the part then kept that code at the corner's own temperature and supply. At tt its reading (DC steps) and the 100 Hz gain at 1 mVpp differ by 0.013 dB. The planted faults were caught in that run: the read switch on the wrong hold node (LVS) and the exchanged track phases (core_gain) in the core's configuration, the two faults of the array and the two of the chopper in theirs, and a varactor unit dropped from A1 (demod_thd) and ch1 open during reset (logic_bench) in the channel's.
 
-The common-mode path has a slow integrator beside the cmfb's fast pair (design notes, input common mode on the track level), which holds the OTA output common mode within 0.39 mV for 100 mVpp of 50 Hz on both inputs, against 9.5 mV before. The rejection bench starts five runs together: a common-mode pair and a ripple pair, each inverted in its second run and with no differential signal, and a short gain run from a differential DC step. Every rejection figure moves by at most 0.04 dB when the fit window starts 2 ms later. The trim ladder is res_high_po throughout with a whole top step, and the core's track and read pMOS switches are hvt, because a standard pMOS leaked from a boosted gate near vdd and cost 1.57 dB at the top code at ff_hot (design notes, top code fell at ff_hot). Cpf was sized on the extracted array, and zin is at least 56.3 MOhm. A run of the openinput bench over 10 fixed-seed mismatch samples at tt (`make openinput-mismatch`, outside CI) gives loop gains from 0.8416 to 0.8436.
+The common-mode path has a slow integrator beside the cmfb's fast pair (design notes, input common mode on the track level), which holds the OTA output common mode within 0.39 mV for 100 mVpp of 50 Hz on both inputs, against 9.5 mV before. The rejection bench starts five runs together: a common-mode pair and a ripple pair, each inverted in its second run and with no differential signal, and a short gain run from a differential DC step. Every rejection figure moves by at most 0.04 dB when the fit window starts 2 ms later. The trim ladder is res_high_po throughout with a whole top step, and the core's track and read pMOS switches are hvt, because a standard pMOS leaked from a boosted gate near vdd and cost 1.57 dB at the top code at ff_hot (design notes, top code fell at ff_hot). Cpf was sized on the extracted array, and zin is at least 56.3 MOhm. A run of the openinput bench over 10 fixed-seed mismatch samples at tt (`make openinput-mismatch`, outside CI) gives loop gains from 0.8408 to 0.8456 (run on commit "Give the figures of the CI run with the settled operating points, and keep the mismatch run's commit stamp beside its run folder", records/openinput_mismatch.csv).
 
 The noise figure is an estimate: ngspice has no periodic noise analysis, so the bench runs .noise on the channel core (core, array and chopper extracted, the other blocks as schematics) with the chopper and switches held in one phase, and the project's folding model moves, folds and integrates it (noise bench). The source resistors are noiseless in that run, and their own noise over the band is 0.70 uVrms at tt (noise bench).
 
