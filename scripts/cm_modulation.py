@@ -19,6 +19,7 @@ import sys
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
+from luzpar import stamp  # noqa: E402
 from luzpar import rejection  # noqa: E402
 from luzpar.bench_modulation import CODE, RELEASES  # noqa: E402
 
@@ -38,12 +39,6 @@ def figures(log, release):
     return [float(values[name]) for name in names]
 
 
-def commit():
-    done = subprocess.run(["git", "log", "-1", "--format=%h %s"], cwd=ROOT, capture_output=True, text=True)
-    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT, capture_output=True, text=True)
-    return done.stdout.strip() + (" with local changes" if dirty.stdout.strip() else "")
-
-
 def main():
     command = ["signoff", "sim", CONFIG, "cm_modulation", "--corner", "tt", "--out", OUT]
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
@@ -61,7 +56,7 @@ def main():
         writer.writerow([f"# cm_modulation.csv, written by scripts/cm_modulation.py from a cm_modulation run "
                          f"(whole channel, tt, code {CODE}, core, array and chopper extracted, 1 mVpp at {test:g} Hz "
                          f"differential, {common:.1f} mVpp at {cm:g} Hz common mode through the electrode imbalance, "
-                         f"settle released with the common mode at its mean and at its peak) of commit {commit()}"])
+                         f"settle released with the common mode at its mean and at its peak) of commit {stamp.commit()}"])
         writer.writerow(["release", "frequency_hz", "relative_to_tone_db", "tone_out_mv"])
         for release, (_, tone, lower, upper) in results.items():
             writer.writerow([release, f"{test - cm:g}", f"{lower:.2f}", f"{tone:.4f}"])

@@ -19,17 +19,15 @@ import subprocess
 import sys
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from luzpar import stamp  # noqa: E402
+
 CONFIG = "signoff/luzpar.toml"
 OUT = "build/openinput_mismatch"
 ROW = "open_input_loop_gain"
 LIMIT = 0.9
 RECORD = ROOT / "records" / "openinput_mismatch.csv"
-
-
-def commit():
-    done = subprocess.run(["git", "log", "-1", "--format=%h %s"], cwd=ROOT, capture_output=True, text=True)
-    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT, capture_output=True, text=True)
-    return done.stdout.strip() + (" with local changes" if dirty.stdout.strip() else "")
 
 
 def sample_gains(folder, samples):
@@ -56,10 +54,10 @@ def main():
     command = ["signoff", "sim", CONFIG, "openinput", "--corner", "tt", "--samples", str(arguments.samples),
                "-j", str(arguments.j), "--out", OUT]
     # beside the run folder, since signoff refuses a folder with files that it did not write
-    stamp = ROOT / f"{OUT}.commit"
+    stamp_file = ROOT / f"{OUT}.commit"
     if not arguments.read_only:
-        stamp.parent.mkdir(parents=True, exist_ok=True)
-        stamp.write_text(commit() + "\n")
+        stamp_file.parent.mkdir(parents=True, exist_ok=True)
+        stamp_file.write_text(stamp.commit() + "\n")
         result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
         print(result.stdout.rstrip())
         if result.returncode != 0:
@@ -71,7 +69,7 @@ def main():
         writer = csv.writer(handle)
         writer.writerow([f"# openinput_mismatch.csv, written by scripts/openinput_mismatch.py from an openinput run "
                          f"(whole channel, tt, code 8, {arguments.samples} fixed-seed mismatch samples, core, array "
-                         f"and chopper extracted) of commit {stamp.read_text().strip()}"])
+                         f"and chopper extracted) of commit {stamp_file.read_text().strip()}"])
         writer.writerow(["sample", "pfl_loop_gain", "at_most_0_9"])
         for where, gain in gains.items():
             writer.writerow([where, f"{gain:.4f}", "met" if gain <= LIMIT else "missed"])

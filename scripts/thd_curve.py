@@ -21,6 +21,8 @@ import sys
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
+from luzpar import stamp  # noqa: E402
+
 CONFIG = "scripts/thd_curve.toml"
 AMPLITUDES = ["0.5", "1", "2", "3", "4"]
 OUT = "build/thd_curve"
@@ -34,12 +36,6 @@ def figures(log):
     if missing:
         raise SystemExit(f"thd_curve: {log} lacks {', '.join(missing)}")
     return [float(values[name]) for name in FIGURES]
-
-
-def commit():
-    done = subprocess.run(["git", "log", "-1", "--format=%h %s"], cwd=ROOT, capture_output=True, text=True)
-    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT, capture_output=True, text=True)
-    return done.stdout.strip() + (" with local changes" if dirty.stdout.strip() else "")
 
 
 def main():
@@ -69,7 +65,7 @@ def main():
     with RECORD.open("w", newline="") as handle:
         writer = csv.writer(handle)
         writer.writerow([f"# thd_amplitude_transistors.csv, written by scripts/thd_curve.py from a thd_curve run "
-                         f"(whole channel, tt, trimmed code {codes[0]}, core, array and chopper extracted) of commit {commit()}"])
+                         f"(whole channel, tt, trimmed code {codes[0]}, core, array and chopper extracted) of commit {stamp.commit()}"])
         writer.writerow(["amplitude_mvpp", "gain_db", "thd_db", "ota_cm_2f_mv"])
         for row in rows:
             writer.writerow([f"{row[0]:.2f}", f"{row[2]:.4f}", f"{row[3]:.3f}", f"{row[4]:.4f}"])

@@ -1,24 +1,43 @@
 # ----------------------------------------------------------------------------
 # test_simulate.py   Tests of the run helpers that need no simulator
 # ----------------------------------------------------------------------------
-import pathlib
-
 import pytest
 
 from luzpar import simulate
 
-CASES = pathlib.Path(__file__).parent / "cases"
+# two points of a held-phase run in ngspice's ascii raw form, typed here
+HEAD = """Title: * held-phase run
+Plotname: Transient Analysis
+Flags: real
+No. Variables: 5
+No. Points: 2
+Variables:
+\t0\ttime\ttime
+\t1\tv(vdd)\tvoltage
+\t2\ti(vdd)\tcurrent
+\t3\tv(xcore.xcmfb.int)\tvoltage
+\t4\tv(xcore.xota.m1#dbody)\tvoltage
+Values:
+"""
+POINTS = " 0\t1.99e-03\n\t1.8\n\t-3.4e-06\n\t0.4360\n\t0.1\n 1\t2.0e-03\n\t1.8\n\t-3.4e-06\n\t0.4361\n\t0.1\n"
 
 
-def test_last_levels_keeps_node_voltages_of_the_last_point():
-    levels = simulate.last_levels(CASES / "settled_ok.raw")
+def write(folder, text):
+    path = folder / "settled.raw"
+    path.write_text(text)
+    return path
+
+
+def test_last_levels_keeps_node_voltages_of_the_last_point(tmp_path):
+    levels = simulate.last_levels(write(tmp_path, HEAD + POINTS))
     assert levels == {"v(vdd)": 1.8, "v(xcore.xcmfb.int)": 0.4361}
 
 
-@pytest.mark.parametrize("name", ["settled_no_values.raw", "settled_short.raw", "absent.raw"])
-def test_last_levels_refuses_a_raw_file_without_whole_points(name):
+@pytest.mark.parametrize("text", [HEAD, HEAD + POINTS.rsplit("\t", 1)[0] + "\n", None])
+def test_last_levels_refuses_a_raw_file_without_whole_points(tmp_path, text):
+    path = tmp_path / "absent.raw" if text is None else write(tmp_path, text)
     with pytest.raises(simulate.SimulationError):
-        simulate.last_levels(CASES / name)
+        simulate.last_levels(path)
 
 
 def test_held_phases_start_in_settle_only_when_settling():
