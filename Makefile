@@ -12,7 +12,7 @@ export PATH := $(abspath $(VENV))/bin:$(PATH)
 # a value single-quoted for the shell, so that a run name may hold any quote
 quote = '$(subst ','\'',$(1))'
 
-.PHONY: all channel test pytest signoff crossings records thd-curve openinput-mismatch cpu-parts cm-modulation servo-records plots clean
+.PHONY: all channel test pytest signoff crossings records thd-curve openinput-mismatch cpu-parts cm-modulation plots clean
 
 all: clockgen layout
 
@@ -75,11 +75,6 @@ cpu-parts: all $(PYTHON)
 # tt and the rejection bench's code, in records/, two runs at once
 cm-modulation: all $(PYTHON)
 	python3 scripts/cm_modulation.py
-
-# the servo runs at ss_cold and ff_hot, 50 mV behind 100 kOhm at tt, and the
-# trim and rejection benches with dsl_en high, in records/, three runs at once
-servo-records: all $(PYTHON)
-	python3 scripts/servo_records.py -j 3
 
 # datasheet curves from records/; SIGNOFF_RUN names a sign-off run folder
 # (build/signoff/luzpar) whose codes bench gives the transistor points, and

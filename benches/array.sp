@@ -6,9 +6,7 @@
 * Each gate node sits on a 0 V source, so only the capacitance between the
 * driven nodes and the gates is read, as the OTA's virtual ground would see
 * it. Copy xin drives both chopper-side plates, xf both OTA outputs, and
-* xplate the p side's plate alone, whose other load is its parasitic. The
-* hp nodes stay at 0 V in those copies, so C_hp only loads. Copies xhp_p
-* and xhp_m each drive one hp plate alone and read C_hp at its gates.
+* xplate the p side's plate alone, whose other load is its parasitic.
 
 vdrive  drive 0 dc 0 ac 1
 
@@ -16,34 +14,23 @@ vin_np  in_np 0 dc 0
 vin_pp  in_pp 0 dc 0
 vin_nm  in_nm 0 dc 0
 vin_pm  in_pm 0 dc 0
-xin drive drive in_np in_pp in_nm in_pm 0 0 0 0 0 cap_array
+xin drive drive in_np in_pp in_nm in_pm 0 0 0 cap_array
 
 vf_np   f_np  0 dc 0
 vf_pp   f_pp  0 dc 0
 vf_nm   f_nm  0 dc 0
 vf_pm   f_pm  0 dc 0
-xf 0 0 f_np f_pp f_nm f_pm drive drive 0 0 0 cap_array
+xf 0 0 f_np f_pp f_nm f_pm drive drive 0 cap_array
 
 vplate  drive plate dc 0
 vpl_out pl_out 0 dc 0
-xplate plate 0 0 0 0 0 pl_out 0 0 0 0 cap_array
-
-vhp_p   drive hpp dc 0
-vh_np   h_np  0 dc 0
-vh_pp   h_pp  0 dc 0
-xhp_p 0 0 h_np h_pp 0 0 0 0 hpp 0 0 cap_array
-
-vhp_m   drive hpm dc 0
-vh_nm   h_nm  0 dc 0
-vh_pm   h_pm  0 dc 0
-xhp_m 0 0 0 0 h_nm h_pm 0 0 0 hpm 0 cap_array
+xplate plate 0 0 0 0 0 pl_out 0 0 cap_array
 
 * ----------------------------------------------------------------------------
 * Measurements
 * ----------------------------------------------------------------------------
 
 .control
-set num_threads=1
 ac lin 1 100 100
 let w = 2 * pi * 100
 let cin_p = mag(i(vin_np) + i(vin_pp)) / w
@@ -52,10 +39,6 @@ let cf_p  = mag(i(vf_np) + i(vf_pp)) / w
 let cf_m  = mag(i(vf_nm) + i(vf_pm)) / w
 let cpf   = mag(i(vpl_out)) / w
 let plate = mag(i(vplate)) / w - cin_p - cpf
-let chp_p = mag(i(vh_np) + i(vh_pp)) / w
-let chp_m = mag(i(vh_nm) + i(vh_pm)) / w
-let hp_plate_p = mag(i(vhp_p)) / w - chp_p
-let hp_plate_m = mag(i(vhp_m)) / w - chp_m
 
 let cin_cf_db_p = 20 * log10(cin_p / cf_p)
 let cin_cf_db_m = 20 * log10(cin_m / cf_m)
@@ -65,17 +48,12 @@ let cf_ff_p     = cf_p * 1e15
 let cf_ff_m     = cf_m * 1e15
 let cpf_ff      = cpf * 1e15
 let plate_ff    = plate * 1e15
-let chp_pf_p    = chp_p * 1e12
-let chp_pf_m    = chp_m * 1e12
 
 * the side farther from 40 dB
 let away_p    = abs(cin_cf_db_p - 40)
 let away_m    = abs(cin_cf_db_m - 40)
 let cin_cf_db = cin_cf_db_p * (away_p ge away_m) + cin_cf_db_m * (away_p lt away_m)
 
-* the larger of the two hp plates
-let hp_plate_ff = 1e15 * (hp_plate_p * (hp_plate_p ge hp_plate_m) + hp_plate_m * (hp_plate_p lt hp_plate_m))
-
-print cin_pf_p cin_pf_m cf_ff_p cf_ff_m cpf_ff plate_ff chp_pf_p chp_pf_m hp_plate_ff cin_cf_db_p cin_cf_db_m cin_cf_db
+print cin_pf_p cin_pf_m cf_ff_p cf_ff_m cpf_ff plate_ff cin_cf_db_p cin_cf_db_m cin_cf_db
 .endc
 .end

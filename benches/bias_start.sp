@@ -6,7 +6,7 @@ rlad    ib_lad   0      4.5meg
 rsfi    ib_sfin  0      10meg
 rsfo    ib_sfout 0      10meg
 
-xbias   ibias ib_sfin ib_sfout ib_lad ib_servo vbn vbp vbc vdd 0 bias
+xbias   ibias ib_sfin ib_sfout ib_lad vbn vbp vbc vdd 0 bias
 
 .control
 save v(vbn) v(vbp) v(vbc) v(ib_lad)

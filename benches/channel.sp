@@ -15,7 +15,6 @@
 * a quarter fewer time points, so every whole-channel transient uses it.
 
 .param reset_release = 20u
-.param dsl_level     = 0
 .param code          = 8
 .param amplitude     = 0.5m
 
@@ -25,7 +24,7 @@ vin_m     src_m   0     sin({vdd/2} {-amplitude/2} 100)
 rsrc_p    src_p   in_p  100k
 rsrc_m    src_m   in_m  100k
 
-xdut in_p in_m out_p out_m clk rst_n dsl_en trim0 trim1 trim2 trim3 ibias vdd 0 luzpar
+xdut in_p in_m out_p out_m clk rst_n trim0 trim1 trim2 trim3 ibias vdd 0 luzpar
 
 .control
 save v(src_p) v(src_m) v(out_p) v(out_m) v(xdut.settle) vdd#branch v(xdut.xcore.ota_p) v(xdut.xcore.ota_m)

@@ -12,9 +12,8 @@ module clockgen_check;
     localparam int      SHOWN   = 20;
 
     logic       clk   = 1'b0;
-    logic       rst_n  = 1'b1;
-    logic       dsl_en = 1'b0;
-    logic [3:0] trim   = 4'd8;
+    logic       rst_n = 1'b1;
+    logic [3:0] trim  = 4'd8;
 
     logic [OUTPUTS-1:0] actual, expected;
     string              names [OUTPUTS] = '{"settle_b", "settle", "p4_b", "p4", "p3_b", "p3", "p2_b", "p2",
@@ -23,7 +22,6 @@ module clockgen_check;
     int checks     = 0;
     int mismatches = 0;
     int changes    = 0;
-    int switches   = 0;
     int periods    = 0;
 
     // -----------------------------------------------------------------------
@@ -31,7 +29,7 @@ module clockgen_check;
     // -----------------------------------------------------------------------
 
     clockgen dut (
-        .clk, .rst_n, .dsl_en, .trim,
+        .clk, .rst_n, .trim,
         .ch1(actual[13]), .ch1_b(actual[12]), .ch2(actual[11]), .ch2_b(actual[10]),
         .p1(actual[9]),   .p1_b(actual[8]),   .p2(actual[7]),   .p2_b(actual[6]),
         .p3(actual[5]),   .p3_b(actual[4]),   .p4(actual[3]),   .p4_b(actual[2]),
@@ -39,7 +37,7 @@ module clockgen_check;
     );
 
     clockgen_model model (
-        .clk, .rst_n, .dsl_en, .trim,
+        .clk, .rst_n, .trim,
         .ch1(expected[13]), .ch1_b(expected[12]), .ch2(expected[11]), .ch2_b(expected[10]),
         .p1(expected[9]),   .p1_b(expected[8]),   .p2(expected[7]),   .p2_b(expected[6]),
         .p3(expected[5]),   .p3_b(expected[4]),   .p4(expected[3]),   .p4_b(expected[2]),
@@ -92,35 +90,13 @@ module clockgen_check;
     endtask
 
     // The synchroniser takes the code on the next edge and passes it on at
-    // the one after, so the trim and mode pins change two phases ahead of
-    // landing.
-    task automatic wait_landing(input int landing_phase);
+    // the one after, so the trim pins change two phases ahead of landing.
+    task automatic change_trim(input logic [3:0] code, input int landing_phase);
         wait_phase((landing_phase + 1) % 4 + 1);
         #(PERIOD / 4 - SAMPLE / 2);
-    endtask
-
-    task automatic change_trim(input logic [3:0] code, input int landing_phase);
-        wait_landing(landing_phase);
         trim    = code;
         changes = changes + 1;
         $display("trim %0d at %t, period %0d, lands in p%0d", code, $time, model.period, landing_phase);
-    endtask
-
-    task automatic change_mode(input logic mode, input int landing_phase);
-        wait_landing(landing_phase);
-        dsl_en   = mode;
-        switches = switches + 1;
-        $display("dsl_en %0d at %t, period %0d, lands in p%0d", mode, $time, model.period, landing_phase);
-    endtask
-
-    task automatic change_both(input logic [3:0] code, input logic mode, input int landing_phase);
-        wait_landing(landing_phase);
-        trim     = code;
-        dsl_en   = mode;
-        changes  = changes + 1;
-        switches = switches + 1;
-        $display("trim %0d and dsl_en %0d at %t, period %0d, lands in p%0d",
-                 code, mode, $time, model.period, landing_phase);
     endtask
 
     // -----------------------------------------------------------------------
@@ -173,48 +149,8 @@ module clockgen_check;
         change_trim(4'd0, 1);
         wait_periods(12);
 
-        // mode changes up and down, landing on each phase
-        for (int phase = 1; phase <= 4; phase++) begin
-            change_mode(1'b1, phase);
-            wait_periods(3);
-            change_mode(1'b0, phase);
-            wait_periods(3);
-        end
-
-        // mode changes on the edge of a code change and one phase after it
-        for (int phase = 1; phase <= 4; phase++) begin
-            change_both(4'd4 + phase, 1'b1, phase);
-            wait_periods(4);
-            change_trim(4'd9 + phase, phase);
-            change_mode(1'b0, phase % 4 + 1);
-            wait_periods(4);
-        end
-
-        // a mode change while settle is raised again by a code change
-        change_trim(4'd2, 2);
-        change_mode(1'b1, 1);
-        wait_periods(4);
-
-        // reset asserted with dsl_en high, so the synchroniser changes on
-        // the first edges after release, then mode changes during the
-        // start-up settle, the last at the start of its last period
-        wait_phase(3);
-        #(PERIOD * 3 / 4 - SAMPLE / 2);
-        rst_n = 1'b0;
-        wait_periods(1);
-        release_reset();
-        wait_periods(2);
-        change_mode(1'b0, 2);
-        wait_periods(3);
-        change_mode(1'b1, 3);
-        change_mode(1'b0, 1);
-        wait_periods(4);
-        change_mode(1'b1, 4);
-        wait_periods(4);
-
         $display("chopping periods = %0d", periods);
         $display("trim changes = %0d", changes);
-        $display("mode changes = %0d", switches);
         $display("checks = %0d", checks);
         $display("mismatches = %0d", mismatches);
         $finish;

@@ -7,7 +7,6 @@
 module clockgen_model (
     input  logic       clk,
     input  logic       rst_n,
-    input  logic       dsl_en,
     input  logic [3:0] trim,
     output logic       ch1,
     output logic       ch1_b,
@@ -38,7 +37,6 @@ module clockgen_model (
     int         period;
     int         settle_end;
     logic [3:0] trim_first, trim_code;
-    logic       mode_first, mode;
     logic       chop1, chop2;
 
     // -----------------------------------------------------------------------
@@ -54,8 +52,6 @@ module clockgen_model (
             chop2      = 1'b0;
             trim_first = 4'd0;
             trim_code  = 4'd0;
-            mode_first = 1'b0;
-            mode       = 1'b0;
         end else begin
             phase = phase % 4 + 1;
             if (phase == 1)
@@ -66,14 +62,11 @@ module clockgen_model (
             if (phase == 4)
                 chop2 = 1'b1;
 
-            // code or mode change: settle for the rest of this period and
-            // one more
-            if ((trim_first != trim_code || mode_first != mode) && period + 2 > settle_end)
+            // code change: settle for the rest of this period and one more
+            if (trim_first != trim_code && period + 2 > settle_end)
                 settle_end = period + 2;
             trim_code  = trim_first;
             trim_first = trim;
-            mode       = mode_first;
-            mode_first = dsl_en;
         end
     end
 

@@ -25,16 +25,11 @@ rtrim1  trim1_src trim1  1k
 rtrim2  trim2_src trim2  1k
 rtrim3  trim3_src trim3  1k
 
-* dsl_en low, then high at 2.8 ms, two chopping periods after the code
-* change, so it lands on the same phase once that settle is over
-vdsl    dsl_src   0  pwl(0 0 2.8m 0 2.800005m {vdd})
-rdsl    dsl_src   dsl_en  1k
-
 * ---------------------------------------------------------------------------
 * Clock generator and switch-gate loads
 * ---------------------------------------------------------------------------
 
-xdut clk rst_n dsl_en trim0 trim1 trim2 trim3 ch1 ch1_b ch2 ch2_b p1 p1_b p2 p2_b
+xdut clk rst_n trim0 trim1 trim2 trim3 ch1 ch1_b ch2 ch2_b p1 p1_b p2 p2_b
 +    p3 p3_b p4 p4_b settle settle_b vdd vss clockgen
 
 cch1    ch1       0  0.2p
@@ -57,8 +52,8 @@ csetb   settle_b  0  0.2p
 * ---------------------------------------------------------------------------
 
 .control
-save vdd clk rst_n dsl_en trim0 ch1 ch1_b ch2 ch2_b p1 p1_b p2 p2_b p3 p3_b p4 p4_b settle settle_b i(vdd)
-tran 0.1u 3.3m 0 1u
+save vdd clk rst_n trim0 ch1 ch1_b ch2 ch2_b p1 p1_b p2 p2_b p3 p3_b p4 p4_b settle settle_b i(vdd)
+tran 0.1u 3m 0 1u
 
 let half   = v(vdd)[0] / 2
 let period = 62.5u
@@ -153,36 +148,25 @@ if ch2_in_p4_v <= half or ch2_in_p4_v > vdd_level
 end
 
 * ---------------------------------------------------------------------------
-* Settle after reset release, the code change and the mode change
+* Settle after reset release and after the code change
 * ---------------------------------------------------------------------------
 
 let release = -1
 let trim_edge = -1
-let mode_edge = -1
 let settle_end = -1
 let settle_start = -1
 let settle_end2 = -1
-let settle_start2 = -1
-let settle_end3 = -1
 meas tran release when v(rst_n)=$&half rise=1
 meas tran trim_edge when v(trim0)=$&half rise=1
-meas tran mode_edge when v(dsl_en)=$&half rise=1
 meas tran settle_end when v(settle)=$&half fall=1
 meas tran settle_start when v(settle)=$&half rise=1
 meas tran settle_end2 when v(settle)=$&half fall=2
-meas tran settle_start2 when v(settle)=$&half rise=2
-meas tran settle_end3 when v(settle)=$&half fall=3
 if release < 0 or trim_edge < 0 or settle_end < 0 or settle_start < 0 or settle_end2 < 0
-  let faults = faults + 1
-end
-if mode_edge < 0 or settle_start2 < 0 or settle_end3 < 0 or settle_start2 < mode_edge
   let faults = faults + 1
 end
 let settle_reset_periods = (settle_end - release) / period
 let settle_trim_periods = (settle_end2 - settle_start) / period
 let settle_trim_delay_periods = (settle_start - trim_edge) / period
-let settle_mode_periods = (settle_end3 - settle_start2) / period
-let settle_mode_delay_periods = (settle_start2 - mode_edge) / period
 
 * ---------------------------------------------------------------------------
 * Supply current and result
@@ -204,8 +188,7 @@ let clockgen_faults = faults
 print gap_ch1_ch2_ns gap_ch2_ch1_ns gap_p2_p4_ns gap_p4_p2_ns gap_p2_ch1_ns
 print gap_p4_ch2_ns gap_ch2_p2_ns gap_p2_ch2_ns gap_ch1_p4_ns gap_p4_ch1_ns
 print ch1_in_p2_v ch2_in_p4_v
-print nonoverlap_ns settle_reset_periods settle_trim_periods settle_mode_periods
-print settle_trim_delay_periods settle_mode_delay_periods
+print nonoverlap_ns settle_reset_periods settle_trim_periods settle_trim_delay_periods
 print clockgen_idd_ua clockgen_faults
 rusage totiter traniter trantime
 .endc

@@ -11,9 +11,8 @@ module clockgen_reset;
     localparam int      SHOWN   = 20;
 
     logic       clk   = 1'b0;
-    logic       rst_n  = 1'b1;
-    logic       dsl_en = 1'b1;
-    logic [3:0] trim   = 4'd8;
+    logic       rst_n = 1'b1;
+    logic [3:0] trim  = 4'd8;
 
     logic [13:0] outputs;
 
@@ -27,7 +26,7 @@ module clockgen_reset;
     // -----------------------------------------------------------------------
 
     clockgen dut (
-        .clk, .rst_n, .dsl_en, .trim,
+        .clk, .rst_n, .trim,
         .ch1(outputs[13]), .ch1_b(outputs[12]), .ch2(outputs[11]), .ch2_b(outputs[10]),
         .p1(outputs[9]),   .p1_b(outputs[8]),   .p2(outputs[7]),   .p2_b(outputs[6]),
         .p3(outputs[5]),   .p3_b(outputs[4]),   .p4(outputs[3]),   .p4_b(outputs[2]),
@@ -90,14 +89,10 @@ module clockgen_reset;
         #(PERIOD / 4);
         rst_n = 1'b1;
 
-        // start-up with dsl_en high from reset, a code change and a mode
-        // change after settle, then a steady run
+        // start-up, a code change after settle, then a steady run
         repeat (4 * 12) @(posedge clk);
         #(PERIOD / 4);
         trim = 4'd3;
-        repeat (4 * 6) @(posedge clk);
-        #(PERIOD / 4);
-        dsl_en = 1'b0;
         repeat (4 * 20) @(posedge clk);
 
         $display("unknown outputs before reset = %0d", unknown_before);

@@ -12,7 +12,6 @@
 .option klu
 
 .param reset_release = 20u
-.param dsl_level     = 0
 .param step          = 0.5m
 .param slot          = 1.75m
 .param first         = 2m
@@ -39,7 +38,7 @@ vminus_m  src_m   mid_m  pulse(0 {step/2}  {first + zero + hold} 10u 10u {hold -
 rsrc_p    src_p   in_p   100k
 rsrc_m    src_m   in_m   100k
 
-xdut in_p in_m out_p out_m clk rst_n dsl_en trim0 trim1 trim2 trim3 ibias vdd 0 luzpar
+xdut in_p in_m out_p out_m clk rst_n trim0 trim1 trim2 trim3 ibias vdd 0 luzpar
 
 .control
 save v(out_p) v(out_m) v(xdut.settle)

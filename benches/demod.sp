@@ -109,7 +109,7 @@ rsm  ims im 10k
 * Signal path
 * ----------------------------------------------------------------------------
 
-xsfi  ip im fp fm ibi 0 vdd 0 sf_in
+xsfi  ip im fp fm ibi vdd 0 sf_in
 xcore fp fm hp hm p2 p2_b p4 p4_b ch1_b ch2_b vdd 0 demod_core
 xsfo  hp hm out_p out_m ibo vdd 0 sf_out
 xlad  trim0 trim1 trim2 trim3 ibl vcm vdd 0 trim_ladder

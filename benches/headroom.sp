@@ -23,7 +23,6 @@ vp4        p4        0      0
 vp4_b      p4_b      0      {vdd}
 vsettle    settle    0      0
 vsettle_b  settle_b  0      {vdd}
-vdsl       dsl_en    0      0
 
 * ----------------------------------------------------------------------------
 * Input, channel and load
@@ -34,7 +33,7 @@ rsrc_p     src       in_p   100k
 rsrc_m     src       in_m   100k
 
 xcore in_p in_m out_p out_m ch1 ch1_b ch2 ch2_b p2 p2_b p4 p4_b settle settle_b
-+ dsl_en trim0 trim1 trim2 trim3 ibias vdd 0 luzpar_core
++ trim0 trim1 trim2 trim3 ibias vdd 0 luzpar_core
 
 cload_p    out_p     0      2p
 cload_m    out_m     0      2p

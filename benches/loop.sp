@@ -18,11 +18,11 @@ iib     0        ibias  100n
 vlad    ib_lad   0      0.9
 vsfo    ib_sfout 0      0.9
 
-xbias   ibias ib_sfin ib_sfout ib_lad ib_servo vbn vbp vbc vdd 0 bias
+xbias   ibias ib_sfin ib_sfout ib_lad vbn vbp vbc vdd 0 bias
 xota    gn_p gp_p gn_m gp_m oa_p oa_m vcmfb settle settle_b vbn vbp vbc vdd_ota 0 ota
 xcmfb   o_p o_m vcm vcmfb settle settle_b vbn vbp vdd 0 cmfb
 
-xsfin   o_p o_m sf_p sf_m ib_sfin 0 vdd 0 sf_in
+xsfin   o_p o_m sf_p sf_m ib_sfin vdd 0 sf_in
 
 * ---------------------------------------------------------------------------
 * Input side, chopper in one phase
@@ -38,8 +38,7 @@ rsp     inc      in_p   100k
 rsm     inc      in_m   100k
 
 xchop   in_p in_m cp cm ch1 ch1_b ch2 ch2_b settle settle_b vdd 0 chopper_in
-* C_hp's plates on vss, where the servo holds them still with dsl_en low
-xcaps   cp cm gn_p gp_p gn_m gp_m o_p o_m 0 0 0 cap_array
+xcaps   cp cm gn_p gp_p gn_m gp_m o_p o_m 0 cap_array
 
 * ---------------------------------------------------------------------------
 * Loop break

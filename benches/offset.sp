@@ -12,7 +12,6 @@
 
 .param mc_mm_switch  = 1
 .param reset_release = 20u
-.param dsl_level     = 0
 .param code          = 8
 .param step          = 0.5m
 
@@ -21,7 +20,7 @@ vin_m     src_m   0     pwl(0 {vdd/2} 3m {vdd/2} 3.01m {vdd/2 - step/2})
 rsrc_p    src_p   in_p  100k
 rsrc_m    src_m   in_m  100k
 
-xdut in_p in_m out_p out_m clk rst_n dsl_en trim0 trim1 trim2 trim3 ibias vdd 0 luzpar
+xdut in_p in_m out_p out_m clk rst_n trim0 trim1 trim2 trim3 ibias vdd 0 luzpar
 
 .control
 save v(out_p) v(out_m) v(xdut.settle)

@@ -11,7 +11,6 @@
 .option klu
 
 .param reset_release = 20u
-.param dsl_level     = 0
 .param code          = 8
 
 * ----------------------------------------------------------------------------
@@ -22,7 +21,7 @@ vin       src       0         {vdd/2}
 rsrc_p    src       in_p      1g
 rsrc_m    src       in_m      1g
 
-xdut in_p in_m out_p out_m clk rst_n dsl_en trim0 trim1 trim2 trim3 ibias vdd 0 luzpar
+xdut in_p in_m out_p out_m clk rst_n trim0 trim1 trim2 trim3 ibias vdd 0 luzpar
 
 * ----------------------------------------------------------------------------
 * Plate kick

@@ -14,7 +14,7 @@ iib     0        ibias  100n
 vlad    ib_lad   0      0.9
 vsfo    ib_sfout 0      0.9
 
-xbias   ibias ib_sfin ib_sfout ib_lad ib_servo vbn vbp vbc vdd 0 bias
+xbias   ibias ib_sfin ib_sfout ib_lad vbn vbp vbc vdd 0 bias
 
 * ---------------------------------------------------------------------------
 * Closed-loop copy for the operating point
@@ -22,7 +22,7 @@ xbias   ibias ib_sfin ib_sfout ib_lad ib_servo vbn vbp vbc vdd 0 bias
 
 xota    gn_p gp_p gn_m gp_m o_p o_m vcmfb settle settle_b vbn vbp vbc vdd_ota 0 ota
 xcmfb   o_p o_m vcm vcmfb settle settle_b vbn vbp vdd_cmfb 0 cmfb
-xsfin   o_p o_m sf_p sf_m ib_sfin 0 vdd 0 sf_in
+xsfin   o_p o_m sf_p sf_m ib_sfin vdd 0 sf_in
 cgnp    gn_p     0      5p
 cgpp    gp_p     0      5p
 cgnm    gn_m     0      5p

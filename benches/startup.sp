@@ -20,8 +20,6 @@ vclk      clk_src 0     pulse(0 {vdd} 10u 1n 1n 31.249u 62.5u)
 rclk      clk_src clk   1k
 vrst      rst_src 0     pwl(0 0 {reset_release} 0 {reset_release + 5n} {vdd})
 rrst      rst_src rst_n 1k
-vdsl      dsl_src 0     0
-rdsl      dsl_src dsl_en 1k
 cload_p   out_p   0     2p
 cload_m   out_m   0     2p
 
@@ -30,7 +28,7 @@ vin_m     src_m   0     {vdd/2}
 rsrc_p    src_p   in_p  100k
 rsrc_m    src_m   in_m  100k
 
-xdut in_p in_m out_p out_m clk rst_n dsl_en trim0 trim1 trim2 trim3 ibias vdd 0 luzpar
+xdut in_p in_m out_p out_m clk rst_n trim0 trim1 trim2 trim3 ibias vdd 0 luzpar
 
 .control
 op

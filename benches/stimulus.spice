@@ -1,9 +1,8 @@
 * ----------------------------------------------------------------------------
 * stimulus.spice   Supply, clock, reset and bias of the channel testbenches
 * ----------------------------------------------------------------------------
-* Needs .param reset_release (time rst_n rises) and .param dsl_level (dsl_en,
-* 0 or vdd). Drives the nets vdd, clk, rst_n, dsl_en and ibias, and loads
-* out_p and out_m with the next stage's 2 pF.
+* Needs .param reset_release (time rst_n rises). Drives the nets vdd, clk,
+* rst_n and ibias, and loads out_p and out_m with the next stage's 2 pF.
 
 vdd       vdd     0     {vdd}
 iibias    vdd     ibias 100n
@@ -17,10 +16,6 @@ rclk      clk_src clk   1k
 * reset
 vrst      rst_src 0     pwl(0 0 {reset_release} 0 {reset_release + 5n} {vdd})
 rrst      rst_src rst_n 1k
-
-* servo mode
-vdsl      dsl_src 0     {dsl_level}
-rdsl      dsl_src dsl_en 1k
 
 * sampling load
 cload_p   out_p   0     2p

@@ -11,7 +11,6 @@
 .option klu
 
 .param reset_release = 20u
-.param dsl_level     = 0
 .param code          = 8
 .param amplitude     = 1m
 
@@ -20,7 +19,7 @@ vin_m     src_m   0     sin({vdd/2} {-amplitude/2} 100)
 rsrc_p    src_p   in_p  100k
 rsrc_m    src_m   in_m  100k
 
-xdut in_p in_m out_p out_m clk rst_n dsl_en trim0 trim1 trim2 trim3 ibias vdd 0 luzpar
+xdut in_p in_m out_p out_m clk rst_n trim0 trim1 trim2 trim3 ibias vdd 0 luzpar
 
 .control
 save v(src_p) v(in_p) v(in_m) v(xdut.settle)

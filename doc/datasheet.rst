@@ -32,7 +32,6 @@ in_p, in_m   input     Differential input, up to 2 mVpp from 0.5 Hz to 150 Hz, e
 out_p, out_m output    Differential output into a 2 pF sampling load on each pin
 clk          input     16 kHz clock, 1 ns edges through 1 kOhm in the testbenches
 rst_n        input     Asynchronous reset, active low
-dsl_en       input     DC servo loop for electrode offset, on while high (section 8)
 trim0-trim3  input     Gain-trim code, trim3 the most significant bit
 ibias        input     Bias current of 100 nA, sunk by an nMOS diode to vss
 vdd          supply    1.62 V to 1.98 V
@@ -242,26 +241,3 @@ Sideband (Hz)  Released at the mean (dB)       Released at the peak (dB)
 ============== =============================== ===============================
 
 The OTA's gain bends with its gates' common mode about the level that the release set, and the slow path, which holds the track level within 0.4 mV, removed a track-level term of opposite sign that had cancelled most of it (design notes, gain modulation rose with the slow path).
-
-8 DC servo loop
-===============
-
-With dsl_en high, a servo loop takes electrode offset out of the input. It senses the output, integrates it, chops the integrator's state onto C_hp (2.54 pF a side, 24 MIM units on each gate) and returns to the OTA gates the charge that the offset brings through Cin. Seen from the input, the loop is a first-order high-pass filter whose corner is f_hp = G (C_hp / Cin) f_int, with G the channel's gain. While the output difference is beyond the fast-settle threshold, f_int rises about eightyfold. Each change of dsl_en restarts the settle sequence, as a code change does, and loses no clock state. With dsl_en low, C_hp stays on the gates with its plates at vss.
-
-The loop's characteristics are given in the following table (servo_block and servo_loop benches, model with its parameters from block runs at each corner, runs outside the sign-off on this release's netlists).
-
-=================================== ========= ========= ========= ==========
-Characteristic                      tt        ss_cold   ff_hot    Limit
-=================================== ========= ========= ========= ==========
-High-pass corner f_hp (Hz)          0.288     0.279     0.246     0.5
-Offset range (mV)                   323.5     325.2     305.7     300
-Settling, 300 mV lead-on step (s)   3.18      3.85      2.67      2
-Noise with the loop on (uVrms)      2.59      2.59      2.83      3
-Integrator f_int (mHz)              4.58      4.28      3.98
-Fast-settle threshold (V)           0.42      0.47      0.36
-Servo current (uA)                  0.229     0.216     0.243
-=================================== ========= ========= ========= ==========
-
-The settling does not meet its 2 s, because the integrator's input pair is linear only to about 70 mV of output difference, so below the fast-settle release the state ramps at about 2 mV/s. The noise is the noise bench's estimate with the servo's share at its hp plates added, 0.79 uVrms at ss_cold and 0.83 uVrms at tt. Each electrode carries a DC current of 27.0 nA at tt, 31.0 nA at ss_cold and 23.3 nA at ff_hot at 300 mV of offset, 2 fchop Cin V_eos, because the source's time constant with Cin (about 11 us behind 1 MOhm) settles within every chopper phase. For the same reason the whole offset, not a share set by the input impedance, reaches the chopper and must be cancelled.
-
-At tt and the trimmed code, the 100 Hz gain at 2 mVpp is 0.093 dB lower with the loop on than off, with THD of -74.8 dB and a supply current of 3.83 uA. With 300 mV of offset behind 1 MOhm per side it is 0.035 dB higher, and THD is -35.5 dB, above the -43 dB that the mode aims for (trim bench, runs outside the sign-off on this release's netlists). The curve of gain against frequency with the loop on is not given yet. The fast-settle state follows the output's level only, and is not held for a set time after reset or a rise of dsl_en.

@@ -523,24 +523,3 @@ The extracted ratio is 39.976 dB at ss_cold and 39.968 dB at ff_hot (array bench
 **zin lower after this round.** The CI run with the array and chopper extracted reads zin at 39.1 MOhm at tt, 35.4 MOhm at ss_cold and 42.5 MOhm at ff_hot (zin bench), against 54.7 MOhm, 47.4 MOhm and 61.5 MOhm in the previous CI run with the core alone extracted, and the open-input loop gain fell from 0.81 to 0.74 (openinput bench, tt). The positive-feedback loop, which raises zin by about 1/(1 - loop gain), lost gain. Between the two runs the array and chopper were drawn and extracted (225 fF on the chopper-side plates that the schematic did not hold), the cmfb's sense was changed and the ladder was changed, and which of them took the loop gain was not isolated. zin keeps 5.4 MOhm of margin at ss_cold.
 
 **Cpf sized on the extracted array.** Cpf was drawn at 6.55 um square, sized on the schematic, where the chopper-side plates carried no parasitic. The 225 fF that the extracted array puts on each of them (array bench) shares the charge that Cpf returns, so the loop gain fell to 0.74. Cpf is now 6.55 um by 7.4 um, 101.17 fF on the schematic and 106.18 fF extracted (caps and array benches, tt), about 0.95 Cf. Its lower edge keeps 1.725 um from the link's via stack (capm.11), and the array keeps its outline. The open-input loop gain is 0.842 at tt, 0.846 at ss_cold and 0.834 at ff_hot, and zin is 61.7 MOhm, 56.3 MOhm and 65.3 MOhm (openinput and zin benches, core, array and chopper extracted, runs outside the sign-off on an earlier commit of this release that the history does not keep). Both stay within their rows at every corner, the loop gain below 0.9 and zin above 45 MOhm.
-
-1.8 DC servo loop
------------------
-
-The servo block (spice/servo.spice) is a Gm-C integrator whose pMOS pair runs on a 0.17 nA tail and feeds a current divider of about 1:3500 on each side, into a driver that is an inverter in Miller feedback around its own 20 pF MIM capacitor. The drivers' outputs (int_p and int_m) are chopped onto C_hp by ch1 and ch2. A threshold pair on lvt followers of the outputs moves the divider to a higher ratio while the output is at its limit. The block bench reads f_int at 4.28 mHz to 4.58 mHz and the fast-settle ratio at 82 to 104 over the corners (servo_block bench, schematic).
-
-**Servo's charge too fast for sf_in.** An ideal servo (a behavioural integrator and chopped source on C_hp) on the channel core with ideal phases, 300 mV behind 1 MOhm per side at tt, code 8, left the OTA outputs at their limits for about 20 us after each chopper edge, because Cin's charge arrives through the source in about 11 us while C_hp's arrives at once. sf_in followed the rise at once and then brought the tracking varactor down at 4.6 mV/us, so at the end of the track phase sf_m sat 0.6 V above its settled level (design review R21). sf_in now has a pull-down booster for each side, on only while dsl_en is high: a replica follower at a fifth of the current senses when the follower's current collapses, and a pull-down of about 1 uA then runs until the follower conducts again. In the same experiment the followers then reached their settled level within about 5 us of the OTA's recovery. These runs were hand-written decks outside the sign-off, and they are not kept.
-
-**Preset for the offset that reaches the chopper.** The plan preset the integrator for V_eos Z_dc / (Z_dc + 2 R_s), about 258 mV at 300 mV behind 1 MOhm (design review R35). In the ideal-servo experiment above that preset left the OTA outputs at about 0.54 V of chopped error, because the source's time constant with Cin (about 11 us) is short against the 94 us that each chopper phase is closed, so the plates settle to the whole offset at every edge. Z_dc describes the electrodes' average current, about 25 nA at 300 mV, but not the charge that the OTA must cancel. The trim bench therefore takes the preset from two short runs with the integrator's capacitor scaled down (3e-2, then 2e-3), the first from Cin / C_hp times the whole offset.
-
-**Preset accuracy sets THD.** In the same experiment a preset that left 172 mV of DC at the output read THD -41.0 dB and a gain 0.30 dB below the run with dsl_en low, and one that left 40 mV read -50.7 dB and 0.19 dB, against -50.6 dB with no offset and dsl_en low (ideal phases, so these figures do not compare with the channel's). The output's DC must therefore be taken down to tens of mV before the measured period, which the preset runs do.
-
-**Current tolerance.** The integrator's input carries femtoamperes. At ngspice's default abstol of 1 pA a block run read f_int at 0.86 mHz against 15 mHz at 1e-16 A (servo block, hand-written deck). Every deck that runs with dsl_en high sets abstol=1e-16. With dsl_en low the integrator is cleared and its nodes are held at vss, so the decks of the locked rows keep the default.
-
-**No timer for the fast-settle state after reset.** A six-stage ripple counter appended to the clock generator raised its transient's CPU time from 42.7 s to 65.8 s for 1.5 ms at tt (two hand-written copies of the clockgen_phases deck run side by side), and every channel transient carries that cost. dsl_en alone, synchronised by two more flops and folded into the restart, raised the phases bench's time by 7% to 15% (clockgen_phases bench, tt, runs side by side). The fast-settle state therefore follows the output's level only, and the state for a set time after reset or a rise of dsl_en (design review R23) is not built.
-
-**Model read C_hp as no load.** The model's feedback factor was Cf / (Cin + Cf), and with C_hp on the gates the model bench's agreement fell from 0.04 dB to 0.24 dB at tt. The factor now holds C_hp, read from the array in the model's capacitor run, and the agreement is 0.22 dB at tt (model bench, run outside the sign-off on this release's netlists). The rest of the gap was not located. The row's limit is 0.5 dB.
-
-**C_hp costs the mode-off channel gain and noise.** C_hp adds 2.7 pF to each side's gate node (extracted), which lowers the OTA's loop gain at 4 kHz to 23.4 dB and loop_pm to 86.9 deg at tt (loop bench), the channel's gain at code 8 from 47.87 dB to 47.60 dB (channel bench, tt), and raises the noise estimate from 2.13 uVrms to 2.46 uVrms at tt (noise bench), all runs outside the sign-off on this release's netlists. The trim then picks code 9 at tt, where the 100 Hz gain at 1 mVpp is 47.94 dB and THD at 2 mVpp -73.2 dB (trim bench, tt).
-
-**Offset run's THD.** With 300 mV behind 1 MOhm per side, the trim bench's offset run at tt (code 9, probe correction 8.96 mV of state, 44 mV of DC left at the output) reads a gain of 47.98 dB, 0.035 dB above the run with dsl_en low, and THD -35.5 dB against the row's -43 dB, with the second harmonic at -38.9 dB and every harmonic to the eighth between -44 dB and -50 dB (run outside the sign-off on this release's netlists). The run with dsl_en high and no offset reads 47.85 dB, 0.093 dB below dsl_en low, and THD -74.8 dB, at 3.83 uA. The ideal servo on ideal phases read -50.7 dB with 40 mV left, so the clock generator's phases or the servo's drivers, which settle an hp plate in about 8 us, add the distortion. That was not located, and the row is pending after its first attempt.

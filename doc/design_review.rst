@@ -192,17 +192,17 @@ With every row of the specification met except the trim range at ff_hot, the lan
      - The servo's charge at each chopper edge arrives faster than Cin's, so sf_in cannot pull the varactor down within a track phase above about 20 mV of offset.
      - A faster sf_in pull-down or a smaller jump (plan, section 8.4).
      - channel run with the integrator preset
-     - Built: sf_in has a pull-down booster while dsl_en is high, and with it the followers reach their level within about 5 us of the OTA's recovery (design notes, DC servo loop).
+     - Open: the servo mode is not built.
    * - R22
      - A switched-capacitor integrator on a 17 Hz clock aliases the signal band into tones of -43 dB to -52 dB.
      - Sampling at the chopping rate with a capacitive charge divider, or a continuous-time integrator (plan, section 8.4).
      - channel run with the servo on
-     - Built as a continuous-time integrator with a current divider of about 1:3500. The tone row is open (R42).
+     - Open: the servo mode is not built.
    * - R23
      - Recovery after lead-on is slew-limited and takes 23 s to 45 s for 300 mV.
      - A fast-settle state while the output is at its limit (plan, section 8.4).
      - integrator block bench, model
-     - Built for the output's level, with a ratio of 82 to 104. The settling row is open (R41), and the set-time state is not built (R40).
+     - Open: the servo mode is not built.
    * - R24
      - Separate cmrr, psrr and servo runs would take CI to about 90 minutes.
      - One rejection bench holds both tones in one transient, each fitted over 0.6 of a 50 Hz period. The channel's CPU for each simulated ms was measured with the input network extracted before the bench was added to CI.
@@ -277,7 +277,7 @@ With every row of the specification met and the input network drawn, the cmfb, t
      - With the servo on, the positive feedback no longer raises the DC input impedance, so a preset for the full electrode offset saturates.
      - A preset for the offset that reaches the chopper (plan, section 8.4).
      - the servo's channel runs
-     - Replaced by R38: the whole offset reaches the chopper.
+     - Open: the servo mode is not built.
    * - R36
      - The sidebands of a tone under 100 mVpp of 50 Hz common mode rose from -54.5 dB to -40.7 dB with the slow path, with no cause known.
      - Located, not mended: the OTA's gain bends with its gates' common mode about the level held when settle fell, by +2.0% for +50 mV with a release 41 mV above the mean, with or without the slow path, and the track level's term of opposite sign (-1.7%) went with the slow path. The bench now releases one pair at the common mode's mean and one at its peak. More room on the OTA's input pairs would cut the term.
@@ -288,53 +288,3 @@ With every row of the specification met and the input network drawn, the cmfb, t
      - Not mended: a cascode line whose drop tracks the input's Vdsat, not built.
      - headroom bench at every corner, `make crossings`
      - Open at a crossing: 48.4 mV at ff_hot_1v62 and code 15 on the pMOS input, against the project's 50 mV (crossings record, schematic); the sign-off corners meet the row.
-
-6 Findings on the DC servo loop
-===============================
-
-The servo mode was built to the plan's section 8.4, and the plan was read again against what was built: the block bench, the loop model from block runs, hand-written runs of the channel core with an ideal servo and ideal phases, and the channel with the servo at tt. The findings are given in the following table.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 4 30 22 22 22
-
-   * - Id
-     - Failing case
-     - Fix
-     - Covered by
-     - Result now
-   * - R38
-     - The whole electrode offset reaches the chopper, because the source's time constant with Cin (about 11 us behind 1 MOhm) settles within each 94 us chopper phase, so R35's preset leaves about 42 mV uncancelled and saturates the OTA.
-     - The preset starts from Cin / C_hp times the whole offset and is set right by a probe run of the same deck, from the output's DC.
-     - trim bench's servo runs at tt
-     - Gain met (0.035 dB from dsl_en low), THD open at -35.5 dB against -43 dB, first attempt (design notes, offset run's THD).
-   * - R39
-     - The integrator's input carries femtoamperes, which ngspice's default abstol of 1 pA leaves unresolved (f_int read 0.86 mHz against 15 mHz).
-     - abstol=1e-16 in every deck with dsl_en high.
-     - servo_block, servo_loop, servo_tone, noise and trim benches
-     - Met in every servo deck. The decks with dsl_en low keep the default, with the integrator cleared.
-   * - R40
-     - A timer for the fast-settle state after reset or a rise of dsl_en costs every channel transient: a six-stage counter raised the clock generator's CPU time by 54%.
-     - Not built. The fast-settle state follows the output's level only.
-     - clockgen_phases bench
-     - Open: the set-time state of the plan's section 8.4 is not built.
-   * - R41
-     - Settling from a 300 mV lead-on step takes 2.67 s to 3.85 s against 2 s, because the integrator's pair is linear only to about 70 mV and the fast-settle state releases at 0.19 V to 0.35 V.
-     - A pair with a wider linear range in the normal state, or a release threshold near 70 mV.
-     - servo_loop bench (model)
-     - Open, first attempt: pending row with these figures.
-   * - R42
-     - The loop adds harmonics of -41.8 dB to -45.5 dB at a 1 mVpp tone with the integrator's capacitor scaled for a 6 Hz corner.
-     - Not located: the pair sees +-125 mV at 1 mVpp against its +-70 mV linear range, and the scaled loop is still settling in the window.
-     - servo_tone bench
-     - Open, first attempt: pending row with these figures.
-   * - R43
-     - C_hp on the gates lowers the OTA's loop gain by about 2 dB and the channel's gain by 0.27 dB at code 8, raises the noise by about 15% and lowers the open-input loop gain from 0.842 to 0.776 at tt.
-     - The trim takes the gain back, and the model's feedback factor now holds C_hp.
-     - channel, loop, noise, openinput, zin and model benches
-     - Met: 47.60 dB at code 8, loop_pm 86.9 deg, noise 2.46 uVrms, open-input loop gain 0.776 at tt and zin 51.4 MOhm at ss_cold (runs outside the sign-off on this release's netlists).
-   * - R44
-     - C_hp wired to the other side's servo output turns the loop positive.
-     - The servo model's coupling is signed and read from the channel core, so f_hp comes out negative.
-     - planted fault on servo_fhp
-     - Planted in the channel's configuration.

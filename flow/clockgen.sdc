@@ -22,16 +22,16 @@ set_input_transition 1.0 [all_inputs]
 # switch gates of the chopper and demodulator
 set_load 0.05 [all_outputs]
 
-set async_inputs [get_ports {rst_n dsl_en trim[*]}]
+set async_inputs [get_ports {rst_n trim[*]}]
 
 set_input_delay  -clock clk -max [expr {0.2 * $period}] $async_inputs
 set_input_delay  -clock clk -min 0.0                    $async_inputs
 set_output_delay -clock clk -max [expr {0.2 * $period}] [all_outputs]
 set_output_delay -clock clk -min 0.0                    [all_outputs]
 
-# trim and dsl_en are asynchronous and pass two synchroniser flops, and the
-# first edge after rst_n rises changes only the run flop and the first
-# synchroniser stage, so none of these inputs needs a hold or removal check
+# trim is asynchronous and passes two synchroniser flops, and the first edge
+# after rst_n rises changes only the run flop and the first synchroniser
+# stage, so neither input needs a hold or removal check
 set_false_path -hold -from $async_inputs
 
 # ---------------------------------------------------------------------------

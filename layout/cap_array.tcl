@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# cap_array.tcl   Magic layout of the channel's MIM capacitor array
+# cap_array.tcl   Magic layout of the Cin, Cf and Cpf MIM array
 # ----------------------------------------------------------------------------
 
 # ----------------------------------------------------------------------------
@@ -17,13 +17,11 @@ set cpf_length 7.40
 set pitch_x    8.2
 set pitch_y    6.6
 set rows       25
-set hp_rows    6
 
 # Columns of one side, left (chopper) to right (OTA outputs). A units go to
 # the nMOS gate, B units to the pMOS gate, and F holds the two Cf units at
 # the centre with fill units above and below. ABBA on each side of F puts
-# the centroid of both Cin halves on the centre column. The C_hp rows
-# take the same columns, so the two C_hp halves share that centroid too.
+# the centroid of both Cin halves on the centre column.
 set columns {A B B A F B A A B}
 set cf_row_n 11
 set cf_row_p 13
@@ -143,26 +141,16 @@ proc join_up {x y} {
 # ----------------------------------------------------------------------------
 # One side
 # ----------------------------------------------------------------------------
-# Cin rows 0 to rows-1 and columns 0 to 8 sit inside a ring of dummies,
-# and so do the C_hp rows beyond one end of them. A ring row between the
-# two blocks keeps dummies beside the outer Cin units and keeps the hp
-# plates off the chopper-side plates. The p side has its C_hp rows above
-# and the m side below, so each hp plate reaches an outer edge. The nets
-# are those of the p side, renamed for the m side.
+# Rows 0 to rows-1 and columns 0 to 8 are inside the ring of dummies at
+# row -1, row rows, column -1 and column 9. The nets are those of the p
+# side, renamed for the m side.
 
 set last_column [expr {[llength $columns] - 1}]
+set last_row    [expr {$rows - 1}]
 
 proc kind {column row} {
-    global columns last_column rows cf_row_n cf_row_p sep_row hp_lo hp_hi
-    if {$column < 0 || $column > $last_column || $row == $sep_row} { return ring }
-    if {$row >= $hp_lo && $row <= $hp_hi} {
-        switch [lindex $columns $column] {
-            A { return hp_n }
-            B { return hp_p }
-            default { return fill_hp }
-        }
-    }
-    if {$row < 0 || $row >= $rows} { return ring }
+    global columns last_column rows cf_row_n cf_row_p
+    if {$column < 0 || $column > $last_column || $row < 0 || $row >= $rows} { return ring }
     set kind [lindex $columns $column]
     if {$kind ne "F"} { return $kind }
     if {$row == $cf_row_n} { return cf_n }
@@ -176,35 +164,17 @@ proc bottom {kind} {
     switch $kind {
         A - B - fill_plate { return plate }
         cf_n - cf_p - fill_out { return out }
-        hp_n - hp_p - fill_hp { return hp }
         ring { return ring }
     }
 }
 
-proc side {prefix y0 direction} {
-    global pitch_x pitch_y rows hp_rows last_column top_half via_x plate_y
-    global cf_row_n cf_row_p sep_row hp_lo hp_hi
-
-    # row plan
-    if {$direction > 0} {
-        set sep_row $rows
-        set hp_lo   [expr {$rows + 1}]
-        set hp_hi   [expr {$rows + $hp_rows}]
-        set row_lo  -1
-        set row_hi  [expr {$hp_hi + 1}]
-        set hp_edge $hp_hi
-    } else {
-        set sep_row -1
-        set hp_lo   [expr {-$hp_rows - 1}]
-        set hp_hi   -2
-        set row_lo  [expr {$hp_lo - 1}]
-        set row_hi  $rows
-        set hp_edge $hp_lo
-    }
+proc side {prefix y0} {
+    global pitch_x pitch_y rows last_row last_column top_half via_x plate_y
+    global cf_row_n cf_row_p
 
     # units and their plate joins
     for {set column -1} {$column <= $last_column + 1} {incr column} {
-        for {set row $row_lo} {$row <= $row_hi} {incr row} {
+        for {set row -1} {$row <= $rows} {incr row} {
             set x [expr {$column * $pitch_x}]
             set y [expr {$y0 + $row * $pitch_y}]
             set kind [kind $column $row]
@@ -212,63 +182,31 @@ proc side {prefix y0 direction} {
             if {$column <= $last_column && [bottom [kind [expr {$column + 1}] $row]] eq [bottom $kind]} {
                 join_right $x $y
             }
-            if {$row < $row_hi && [bottom [kind $column [expr {$row + 1}]]] eq [bottom $kind]} {
+            if {$row < $rows && [bottom [kind $column [expr {$row + 1}]]] eq [bottom $kind]} {
                 join_up $x $y
             }
         }
     }
 
-    # Top plate strips, A up and B down, each in two pieces that a metal5
-    # jumper joins over the separating ring row. A via4 in the gap before
-    # the outer ring takes each strip over it on metal5 to its bus, because
-    # any metal3 pad of a stack there would sit too close to a capacitor.
+    # Top plate strips, A up and B down. A via4 in the gap before the ring
+    # takes each strip over the ring on metal5 to its bus, because any
+    # metal3 pad of a stack there would sit too close to a capacitor.
+    set gate_top    [expr {$y0 + ($rows - 0.5) * $pitch_y}]
+    set gate_bottom [expr {$y0 - 0.5 * $pitch_y}]
     global bus_${prefix}_n bus_${prefix}_p
-    set bus_n   [set bus_${prefix}_n]
-    set bus_p   [set bus_${prefix}_p]
-    set jump_lo [expr {$y0 + ($sep_row - 0.5) * $pitch_y}]
-    set jump_hi [expr {$y0 + ($sep_row + 0.5) * $pitch_y}]
+    set bus_n [set bus_${prefix}_n]
+    set bus_p [set bus_${prefix}_p]
     for {set column 0} {$column <= $last_column} {incr column} {
         set x [expr {$column * $pitch_x}]
         switch [kind $column 0] {
-            A {
-                set low  [expr {$row_lo + 1}]
-                set high [expr {$row_hi - 0.5}]
-                set end  $high
-                set bus  $bus_n
-            }
-            B {
-                set low  [expr {$row_lo + 0.5}]
-                set high [expr {$row_hi - 1}]
-                set end  $low
-                set bus  $bus_p
-            }
+            A { set end $gate_top;    set bus $bus_n }
+            B { set end $gate_bottom; set bus $bus_p }
             default { continue }
         }
-        foreach {from to} [list $low [expr {$sep_row - 0.5}] [expr {$sep_row + 0.5}] $high] {
-            rect metal4 [expr {$x - 0.5}] [expr {$y0 + $from * $pitch_y}] [expr {$x + 0.5}] [expr {$y0 + $to * $pitch_y}]
-        }
-        via4 $x $jump_lo
-        via4 $x $jump_hi
-        rect metal5 [expr {$x - 0.8}] $jump_lo [expr {$x + 0.8}] $jump_hi
-        set end [expr {$y0 + $end * $pitch_y}]
+        rect metal4 [expr {$x - 0.5}] [expr {min($end, $y0)}] [expr {$x + 0.5}] [expr {max($end, $y0 + $last_row * $pitch_y)}]
         via4 $x $end
         rect metal5 [expr {$x - 0.8}] [expr {min($end, $bus)}] [expr {$x + 0.8}] [expr {max($end, $bus)}]
     }
-
-    # hp plate out past the outer ring on metal2, to a metal3 bus clear of
-    # the gate bus over that ring
-    global bus_hp_${prefix} hp_columns
-    set bus [set bus_hp_${prefix}]
-    set y [expr {$y0 + $hp_edge * $pitch_y}]
-    foreach column $hp_columns {
-        set x [expr {$column * $pitch_x + $via_x}]
-        via2 $x $y
-        wire2 $x $y $x $bus
-        via2 $x $bus
-    }
-    set first [expr {[lindex $hp_columns 0] * $pitch_x + $via_x}]
-    set last  [expr {[lindex $hp_columns end] * $pitch_x + $via_x}]
-    rect metal3 [expr {$first - 0.4}] [expr {$bus - 0.4}] [expr {$last + 0.4}] [expr {$bus + 0.4}]
 
     # Cf units to the strips beside them, in the gap above or below
     set column [lsearch [set ::columns] F]
@@ -325,21 +263,16 @@ proc side {prefix y0 direction} {
 # Floorplan
 # ----------------------------------------------------------------------------
 # The m side sits below the p side, their rings sharing a double row. The
-# gate buses run on metal5 over the outer ring rows, the chopper-side buses
-# on the left and the OTA output buses on the right, the nearer being
-# ota_p. The hp buses lie beyond the C_hp rows at the top and bottom edges,
-# away from both.
+# gate buses run on metal5 over the ring rows, the chopper-side buses on
+# the left and the OTA output buses on the right, the nearer being ota_p.
 
 set y_m          0
 set y_p          [expr {$y_m + ($rows + 2) * $pitch_y}]
 
-set bus_m_p      [expr {$y_m - ($hp_rows + 2) * $pitch_y}]
+set bus_m_p      [expr {$y_m - $pitch_y}]
 set bus_m_n      [expr {$y_m + $rows * $pitch_y}]
 set bus_p_p      [expr {$y_p - $pitch_y}]
-set bus_p_n      [expr {$y_p + ($rows + $hp_rows + 1) * $pitch_y}]
-set bus_hp_m     [expr {$bus_m_p - 5.0}]
-set bus_hp_p     [expr {$bus_p_n + 5.0}]
-set hp_columns   {1 4 7}
+set bus_p_n      [expr {$y_p + $rows * $pitch_y}]
 
 set x_ring_right [expr {($last_column + 1) * $pitch_x}]
 set bus_near     [expr {$x_ring_right + 9.0 + 5.9}]
@@ -350,8 +283,8 @@ set bus_cpf_p    $bus_near
 set bus_cpf_m    $bus_far
 set bus_plate    [expr {-$pitch_x - 4.3}]
 
-side p $y_p  1
-side m $y_m -1
+side p $y_p
+side m $y_m
 
 # ----------------------------------------------------------------------------
 # Buses
@@ -362,8 +295,8 @@ set bus_right [expr {$last_column * $pitch_x + 0.8}]
 foreach y [list $bus_m_p $bus_m_n $bus_p_p $bus_p_n] {
     rect metal5 $bus_left [expr {$y - 0.8}] $bus_right [expr {$y + 0.8}]
 }
-set bus_bottom [expr {$y_m - $pitch_y - 0.5}]
-set bus_top    [expr {$y_p + $rows * $pitch_y + 0.5}]
+set bus_bottom [expr {$bus_m_p - 0.5}]
+set bus_top    [expr {$bus_p_n + 0.5}]
 foreach x [list $bus_near $bus_far] {
     rect metal4 [expr {$x - 0.5}] $bus_bottom [expr {$x + 0.5}] $bus_top
 }
@@ -393,7 +326,7 @@ via2 $x_vss $tap_y
 # Ports
 # ----------------------------------------------------------------------------
 # In subcircuit order: plates on their metal3 buses, gates on metal5,
-# outputs on metal4, hp on metal3 and vss on the ring link.
+# outputs on metal4 and vss on the ring link.
 
 set plate_mid [expr {($rows / 2) * $pitch_y}]
 set index 1
@@ -406,8 +339,6 @@ foreach {net layer x y} [list \
         gp_m  metal5 0 $bus_m_p \
         ota_p metal4 $bus_near $bus_top \
         ota_m metal4 $bus_far  $bus_top \
-        hp_p  metal3 [expr {4 * $pitch_x + $via_x}] $bus_hp_p \
-        hp_m  metal3 [expr {4 * $pitch_x + $via_x}] $bus_hp_m \
         vss   metal3 $x_vss $tap_y] {
     if {$net in {ota_p ota_m}} { set y [expr {$y - 0.5}] }
     box [grid [expr {$x - 0.2}]]um [grid [expr {$y - 0.2}]]um [grid [expr {$x + 0.2}]]um [grid [expr {$y + 0.2}]]um

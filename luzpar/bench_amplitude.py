@@ -25,7 +25,6 @@ def amplitude_deck(corner, code, peak):
 .include "{simulate.ROOT / 'benches' / 'stimulus.spice'}"
 .include "{simulate.ROOT / 'benches' / 'trim_code.spice'}"
 .param reset_release = 20u
-.param dsl_level = 0
 .param code = {code}
 vin_p   src_p  0      sin({{vdd/2}} {peak / 2:g} 100 0 0 -90)
 vin_m   src_m  0      sin({{vdd/2}} {-peak / 2:g} 100 0 0 -90)

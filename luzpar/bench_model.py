@@ -24,7 +24,7 @@ START = 2.5e-3
 # and saves 4 ms of the most costly transient in the sign-off run.
 WINDOW = 6e-3
 
-DUT = "xdut in_p in_m out_p out_m clk rst_n dsl_en trim0 trim1 trim2 trim3 ibias vdd 0 luzpar"
+DUT = "xdut in_p in_m out_p out_m clk rst_n trim0 trim1 trim2 trim3 ibias vdd 0 luzpar"
 SAVE = "v(src_p) v(src_m) v(out_p) v(out_m) v(xdut.settle)"
 
 
@@ -34,7 +34,6 @@ def tone_deck(corner, code):
 .include "{simulate.ROOT / 'benches' / 'stimulus.spice'}"
 .include "{simulate.ROOT / 'benches' / 'trim_code.spice'}"
 .param reset_release = 20u
-.param dsl_level = 0
 .param code = {code}
 vin_p   src_p  0      sin({{vdd/2}} {SMALL / 2:g} 100 0 0 -90)
 vin_m   src_m  0      sin({{vdd/2}} {-SMALL / 2:g} 100 0 0 -90)

@@ -11,12 +11,6 @@ and .noise the input-referred density at sf_in's outputs, with noiseless
 source resistors. luzpar.fold then chops, folds and
 adds the read kT/C, at codes 0, 8 and 15, and the worst is the figure. This
 is an estimate, since ngspice has no periodic noise analysis.
-
-With dsl_en high the servo adds the noise of its hp plates through
-C_hp / Cin, from a .noise of the servo block with its drivers held near
-mid-supply at DC, and that share is added to the worst figure. The
-channel's loop, which holds that noise down below f_hp, is left out, so the
-share reads high.
 """
 
 import math
@@ -37,12 +31,6 @@ BAND = (0.5, 150.0)
 HOLD_CAPACITANCE = 0.1e-12
 # read kT/C is referred by Cin/Cf alone, which leaves out the varactor gain and overstates it
 READ_GAIN = 100.0
-# servo: C_hp of one side, Cin / C_hp in MIM units, the output common mode at
-# each corner (channel bench, code 8 or 9) and the drivers' held levels
-CHP = 2.54e-12
-CIN_OVER_CHP = 200 / 48
-SERVO_COMMON_MODE = {"tt": 0.59, "ss_cold": 0.51, "ff_hot": 0.70}
-SERVO_STATE = (0.9, 0.5)
 
 
 def circuit(corner, code, settling=False):
@@ -60,7 +48,7 @@ ein_p    src_p cm    drive 0 0.5
 ein_m    src_m cm    drive 0 -0.5
 rsrc_p   src_p in_p  {SOURCE_RESISTANCE:g} noisy=0
 rsrc_m   src_m in_m  {SOURCE_RESISTANCE:g} noisy=0
-xcore in_p in_m out_p out_m ch1 ch1_b ch2 ch2_b p2 p2_b p4 p4_b settle settle_b dsl_en trim0 trim1 trim2 trim3 ibias vdd 0 luzpar_core
+xcore in_p in_m out_p out_m ch1 ch1_b ch2 ch2_b p2 p2_b p4 p4_b settle settle_b trim0 trim1 trim2 trim3 ibias vdd 0 luzpar_core
 cload_p  out_p 0     2p
 cload_m  out_m 0     2p"""
 
@@ -80,56 +68,6 @@ noise v(xcore.sf_p, xcore.sf_m) vin dec 20 1 1meg
 setplot noise1
 wrdata density.dat inoise_spectrum
 .endc"""
-
-
-def servo_deck(corner):
-    """.noise of the servo block at its hp plates, its integrator held near mid-supply at DC only.
-
-    At DC the integrator sits at a rail, so an ideal loop through an
-    inductor of 1e11 H sets each driver's gate, which holds its output near
-    the level given and leaves every frequency of the band free. The output
-    chopper is held in ch1, so hp is the drivers' output.
-    """
-    return f"""{simulate.preamble(corner)}
-.options sparse abstol=1e-16
-vdd      vdd   0     {{vdd}}
-iib      vdd   ib    50n
-vch1     ch1   0     {{vdd}}
-vch1b    ch1_b 0     0
-vch2     ch2   0     0
-vch2b    ch2_b 0     {{vdd}}
-vset     settle 0    0
-vsetb    settle_b 0  {{vdd}}
-vdsl     dsl_en 0    {{vdd}}
-vout_p   out_p 0     {SERVO_COMMON_MODE[corner.name]:g}
-vout_m   out_m 0     {SERVO_COMMON_MODE[corner.name]:g}
-xservo   out_p out_m hp_p hp_m ch1 ch1_b ch2 ch2_b settle settle_b dsl_en ib vdd 0 servo
-chp_p    hp_p  0     {CHP:g}
-chp_m    hp_m  0     {CHP:g}
-bhold_p  hold_p 0    v=0.37+3*(v(xservo.int_p)-{SERVO_STATE[0]:g})
-lhold_p  hold_p xservo.vg_p 1e11
-bhold_m  hold_m 0    v=0.37+3*(v(xservo.int_m)-{SERVO_STATE[1]:g})
-lhold_m  hold_m xservo.vg_m 1e11
-vnoise   drive 0     dc 0 ac 1
-rnoise   drive 0     1
-.control
-noise v(hp_p, hp_m) vnoise dec 20 0.1 10k
-setplot noise1
-set wr_singlescale
-set wr_vecnames
-wrdata servo_density.dat onoise_spectrum
-.endc"""
-
-
-def servo_share(corner):
-    """Input-referred noise that the servo adds over BAND: its hp noise through C_hp / Cin."""
-    simulate.run(corner, "servo_noise", servo_deck(corner))
-    record = measure.read_record(corner.folder / "servo_density.dat", ["onoise_spectrum"])
-    frequency, density = record["frequency"], record["onoise_spectrum"]
-    inside = (frequency >= BAND[0]) & (frequency <= BAND[1])
-    if inside.sum() < 10:
-        raise MeasureError("the servo's noise record does not cover the band")
-    return math.sqrt(np.trapezoid(density[inside] ** 2, frequency[inside])) / CIN_OVER_CHP
 
 
 def bandwidth(record):
@@ -158,7 +96,6 @@ def main():
             edge = bandwidth(gain)
             results[code] = (edge, fold.estimate(density["frequency"], density["inoise_spectrum"], CHOP_FREQUENCY, TRACK_DUTY,
                                                  edge, HOLD_CAPACITANCE, READ_GAIN, corner.temp, BAND))
-        share = servo_share(corner)
     except (SimulationError, MeasureError, fold.NoiseError) as error:
         print(f"noise: {error}", file=sys.stderr)
         return 1
@@ -173,9 +110,6 @@ def main():
     print(f"read_ktc_uvrms = {middle.read_uvrms:.4f}")
     print(f"source_noise_uvrms = {fold.resistor_noise(corner.temp, 2 * SOURCE_RESISTANCE, BAND) * 1e6:.4f}")
     print(f"noise_uvrms = {worst:.4f}")
-    print(f"servo_share_uvrms = {share * 1e6:.4f}")
-    # the loop's share adds to the channel's own, with C_hp on the gates in both
-    print(f"noise_servo_uvrms = {math.hypot(worst, share * 1e6):.4f}")
     return 0
 
 

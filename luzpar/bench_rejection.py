@@ -11,7 +11,6 @@ same code from a DC step.
 """
 
 import math
-import os
 import sys
 
 from luzpar import measure, post, rejection, simulate
@@ -44,9 +43,7 @@ OPEN = 2.2e-3
 COMMON_PHASE = (90 + math.degrees(math.atan(2 * math.pi * rejection.COMMON_TONE * IMBALANCE_R * IMBALANCE_C))
                 - 360 * rejection.COMMON_TONE * OPEN) % 180
 
-# LUZPAR_DSL_LEVEL=1 holds dsl_en high, for the records made outside CI
-DSL_LEVEL = "{vdd}" if os.environ.get("LUZPAR_DSL_LEVEL") == "1" else "0"
-DUT = "xdut in_p in_m out_p out_m clk rst_n dsl_en trim0 trim1 trim2 trim3 ibias supply 0 luzpar"
+DUT = "xdut in_p in_m out_p out_m clk rst_n trim0 trim1 trim2 trim3 ibias supply 0 luzpar"
 COMMON_SAVE = "v(cm) v(imb_p) v(out_p) v(out_m) v(xdut.xcore.ota_p) v(xdut.xcore.ota_m) v(xdut.settle)"
 RIPPLE_SAVE = "v(supply) v(out_p) v(out_m) v(xdut.settle)"
 GAIN_SAVE = "v(out_p) v(out_m) v(xdut.settle)"
@@ -74,7 +71,6 @@ def head(corner):
 .include "{simulate.ROOT / 'benches' / 'stimulus.spice'}"
 .include "{simulate.ROOT / 'benches' / 'trim_code.spice'}"
 .param reset_release = 20u
-.param dsl_level = {DSL_LEVEL}
 .param code = {CODE}"""
 
 

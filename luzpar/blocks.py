@@ -61,7 +61,6 @@ class Parameters:
     hold_capacitance: float    # F, one hold node
     noise_frequency: list = dataclasses.field(default_factory=list)
     noise_density: list = dataclasses.field(default_factory=list)
-    chp: float = 0.0           # F, C_hp of one side, a load on the gates while dsl_en is low
 
     def save(self, path):
         path.write_text(json.dumps(dataclasses.asdict(self), indent=1))
@@ -166,19 +165,15 @@ vgin_n   gin_n 0     dc 0
 vgin_p   gin_p 0     dc 0
 vgf_n    gf_n  0     dc 0
 vgf_p    gf_p  0     dc 0
-xin      drive 0 gin_n gin_p 0 0 0 0 0 0 0 cap_array
-xf       0 0 gf_n gf_p 0 0 0 drive 0 0 0 cap_array
-vghp_n   ghp_n 0     dc 0
-vghp_p   ghp_p 0     dc 0
-xhp      0 0 ghp_n ghp_p 0 0 0 0 drive 0 0 cap_array
+xin      drive 0 gin_n gin_p 0 0 0 0 0 cap_array
+xf       0 0 gf_n gf_p 0 0 0 drive 0 cap_array
 {mims}
 .control
 ac lin 1 100 100
 let cin = mag(i(vgin_n) + i(vgin_p)) / (2*pi*100)
 let cf = mag(i(vgf_n) + i(vgf_p)) / (2*pi*100)
-let chp = mag(i(vghp_n) + i(vghp_p)) / (2*pi*100)
 {lets}
-print cin cf chp {names}
+print cin cf {names}
 .endc"""
 
 
@@ -195,7 +190,7 @@ ein_p    src_p cm    drive 0 0.5
 ein_m    src_m cm    drive 0 -0.5
 rsrc_p   src_p in_p  100k
 rsrc_m   src_m in_m  100k
-xcore in_p in_m out_p out_m ch1 ch1_b ch2 ch2_b p2 p2_b p4 p4_b settle settle_b dsl_en trim0 trim1 trim2 trim3 ibias vdd 0 luzpar_core
+xcore in_p in_m out_p out_m ch1 ch1_b ch2 ch2_b p2 p2_b p4 p4_b settle settle_b trim0 trim1 trim2 trim3 ibias vdd 0 luzpar_core
 cload_p  out_p 0     2p
 cload_m  out_m 0     2p"""
 
@@ -253,7 +248,7 @@ def sfout_deck(corner):
 {BIAS}
 vin_p    hold_p 0    dc 0.9 ac 1
 vin_m    hold_m 0    dc 0.9
-xbias    ibias ib_sfin ib_sfout ib_lad ib_servo vbn vbp vbc vdd 0 bias
+xbias    ibias ib_sfin ib_sfout ib_lad vbn vbp vbc vdd 0 bias
 vsfin    ib_sfin 0   0.9
 vlad     ib_lad  0   0.9
 xsfo     hold_p hold_m out_p out_m ib_sfout vdd 0 sf_out
@@ -381,7 +376,7 @@ def run(corner):
         raise BlockError("no MIM capacitor on any floating gate of demod_core")
 
     log = simulate.run(corner, "block_caps", caps_deck(corner, sizes))
-    cin, cf, chp = printed(log, "cin"), printed(log, "cf"), printed(log, "chp")
+    cin, cf = printed(log, "cin"), printed(log, "cf")
     mim_values = iter(printed(log, f"cm{index}") for index in range(len(sizes)))
     gate_parasitic = {side: wiring[side] + sum(next(mim_values) for _ in mim_sizes[side]) for side in SIDES}
 
@@ -418,4 +413,4 @@ def run(corner):
         sfin_gain=sfin_gain, sfin_bandwidth=float(frequency[below[0]]),
         sfout_input=list(sfout["v-sweep"]),
         sfout_output=list(sfout["v(out_p)"]), hold_capacitance=hold,
-        noise_frequency=list(density["frequency"]), noise_density=list(density["inoise_spectrum"]), chp=chp)
+        noise_frequency=list(density["frequency"]), noise_density=list(density["inoise_spectrum"]))

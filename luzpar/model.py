@@ -86,14 +86,14 @@ def boost_gain(curve, gate_parasitic, level, amplitude):
 # Loop, followers and read-out
 # ----------------------------------------------------------------------------
 
-def loop_gain(cin, cf, ota_gain, chp=0.0):
-    """Loop gain of the capacitive feedback around the OTA (Cin, Cf and C_hp on each gate)."""
-    return ota_gain * cf / (cin + cf + chp)
+def loop_gain(cin, cf, ota_gain):
+    """Loop gain of the capacitive feedback around the OTA (Cin and Cf on each gate)."""
+    return ota_gain * cf / (cin + cf)
 
 
-def closed_loop_gain(cin, cf, ota_gain, chp=0.0):
+def closed_loop_gain(cin, cf, ota_gain):
     """Cin/Cf, lowered by the finite loop gain."""
-    loop = loop_gain(cin, cf, ota_gain, chp)
+    loop = loop_gain(cin, cf, ota_gain)
     return cin / cf * loop / (1 + loop)
 
 
@@ -146,8 +146,8 @@ def front_end(parameters):
     ota = np.asarray(parameters.ota_gain)
     low = (frequency >= 10) & (frequency <= 1e3)
     ota_gain = float(ota[low].max())
-    crossing = unity_frequency(frequency, loop_gain(parameters.cin, parameters.cf, ota, parameters.chp))
-    return (closed_loop_gain(parameters.cin, parameters.cf, ota_gain, parameters.chp) * parameters.sfin_gain
+    crossing = unity_frequency(frequency, loop_gain(parameters.cin, parameters.cf, ota))
+    return (closed_loop_gain(parameters.cin, parameters.cf, ota_gain) * parameters.sfin_gain
             * settled(TRACK_TIME, crossing, parameters.sfin_bandwidth))
 
 
@@ -260,7 +260,7 @@ def read_gain(parameters, code=8):
     It counts sf_out, whose gain is below one, so the read noise comes out
     slightly high.
     """
-    return (closed_loop_gain(parameters.cin, parameters.cf, np.max(parameters.ota_gain), parameters.chp) * parameters.sfin_gain
+    return (closed_loop_gain(parameters.cin, parameters.cf, np.max(parameters.ota_gain)) * parameters.sfin_gain
             * 10 ** (boost_read_gain_db(parameters, code) / 20))
 
 

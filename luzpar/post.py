@@ -81,13 +81,6 @@ def tone(folder, name, start):
     }
 
 
-def supply_current(folder, name, start, stop):
-    """Average current from vdd over a window, in uA."""
-    record = measure.read_record(folder / f"{name}.dat", ["vdd#branch", "v(xdut.settle)"])
-    released(record, start, stop)
-    return -measure.window_average(record["time"], record["vdd#branch"], start, stop) * 1e6
-
-
 def ota_common_mode(folder, name, start):
     """200 Hz on the mean of the OTA outputs over the THD's 100 Hz period, in mV peak.
 

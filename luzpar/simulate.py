@@ -18,9 +18,8 @@ FAILURE = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too 
 SIMULATOR = ["ngspice", "-b"]
 
 # Phases of the channel core held by DC sources: chopper in ch1, varactors A1
-# and B1 tracking (p2 high), settle low, servo off
-HELD_PHASES = {"ch1": 1, "ch1_b": 0, "ch2": 0, "ch2_b": 1, "p2": 1, "p2_b": 0, "p4": 0, "p4_b": 1, "settle": 0, "settle_b": 1,
-               "dsl_en": 0}
+# and B1 tracking (p2 high), settle low
+HELD_PHASES = {"ch1": 1, "ch1_b": 0, "ch2": 0, "ch2_b": 1, "p2": 1, "p2_b": 0, "p4": 0, "p4_b": 1, "settle": 0, "settle_b": 1}
 # A held-phase run that starts as the channel does: settle high for
 # SETTLE_END, then the phases above until SETTLED, by when the cmfb's slow
 # path has reached its level (within 1 uV at ss_cold and code 15)

@@ -5,7 +5,6 @@
 module clockgen (
     input  logic       clk,
     input  logic       rst_n,
-    input  logic       dsl_en,
     input  logic [3:0] trim,
     output logic       ch1,
     output logic       ch1_b,
@@ -102,39 +101,32 @@ module clockgen (
     assign p4_raw = ~phase0 & phase1 & ch2;
 
     // -----------------------------------------------------------------------
-    // Trim and mode synchroniser, settle counter
+    // Trim synchroniser and settle counter
     // -----------------------------------------------------------------------
 
-    // dsl_en takes one more bit of the trim synchroniser. The servo block
-    // reads the raw pin, so only its change is used here.
     logic [3:0] trim_meta, trim_sync;
-    logic       dsl_meta, dsl_sync;
-    logic       restart;
+    logic       trim_change;
 
     // The first stage is compared with the second, so the restart happens on
-    // the edge where the synchronised code or mode changes.
-    assign restart = |({dsl_meta, trim_meta} ^ {dsl_sync, trim_sync});
+    // the edge where the synchronised code changes.
+    assign trim_change = |(trim_meta ^ trim_sync);
 
     always_ff @(posedge clk_core or negedge rst_n) begin
         if (!rst_n) begin
             trim_meta <= 4'd0;
             trim_sync <= 4'd0;
-            dsl_meta  <= 1'b0;
-            dsl_sync  <= 1'b0;
         end else begin
             trim_meta <= trim;
             trim_sync <= trim_meta;
-            dsl_meta  <= dsl_en;
-            dsl_sync  <= dsl_meta;
         end
     end
 
     // Chopping periods since reset, counted at the end of p4 up to 8, which
-    // is 32 clk periods. A code or mode change sets the count back to 6 at
-    // most, so settle rises again for the rest of the period and one more,
-    // and a change during start-up never shortens settle. A change on the
-    // edge where the count would leave 6 holds it at 6, because counting on
-    // to 7 there ends settle one period early.
+    // is 32 clk periods. A code change sets the count back to 6 at most, so
+    // settle rises again for the rest of the period and one more, and a
+    // change during start-up never shortens settle. A change on the edge
+    // where the count would leave 6 holds it at 6, because counting on to 7
+    // there ends settle one period early.
     logic [3:0] count;
     logic       count_enable;
 
@@ -143,7 +135,7 @@ module clockgen (
     always_ff @(posedge clk_core or negedge rst_n) begin
         if (!rst_n)
             count <= 4'd0;
-        else if (restart && count >= 4'd6)
+        else if (trim_change && count >= 4'd6)
             count <= 4'd6;
         else if (!count[3] && count_enable)
             count <= count + 4'd1;

@@ -102,7 +102,7 @@ def ideal_ladder_cells(cells, vcm_level, tap_level):
 
 def ideal_clock_head(head, phases):
     """The channel with the clockgen's kit cells replaced by sources of its recorded phases."""
-    lines = [".subckt clockgen clk rst_n dsl_en trim0 trim1 trim2 trim3 " + " ".join(PHASES) + " vdd vss"]
+    lines = [".subckt clockgen clk rst_n trim0 trim1 trim2 trim3 " + " ".join(PHASES) + " vdd vss"]
     for name, points in phases.items():
         pairs = " ".join(f"{time:.9g} {level:.6g}" for time, level in points)
         lines.append(f"v{name} {name} vss pwl({pairs})")

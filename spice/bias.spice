@@ -2,7 +2,7 @@
 * bias.spice   Bias lines and sourced currents from ibias
 * ---------------------------------------------------------------------------
 
-.subckt bias ibias ib_sfin ib_sfout ib_lad ib_servo vbn vbp vbc vdd vss
+.subckt bias ibias ib_sfin ib_sfout ib_lad vbn vbp vbc vdd vss
 
 * ---------------------------------------------------------------------------
 * Input diode and sinks
@@ -56,6 +56,5 @@ xmo3    ib_lad   vbp  vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=20 as=0.12 ad
 xmo4    ib_lad   vbp  vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=20 as=0.12 ad=0.12 ps=1.42 pd=1.42
 xmo5    ib_lad   vbp  vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=20 as=0.12 ad=0.12 ps=1.42 pd=1.42
 xmo6    ib_lad   vbp  vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=20 as=0.12 ad=0.12 ps=1.42 pd=1.42
-xmo7    ib_servo vbp  vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=20 as=0.12 ad=0.12 ps=1.42 pd=1.42
 
 .ends bias

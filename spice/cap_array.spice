@@ -1,10 +1,9 @@
 * ----------------------------------------------------------------------------
-* cap_array.spice   Input, feedback, positive-feedback and servo MIM capacitors
+* cap_array.spice   Input, feedback and positive-feedback MIM capacitors
 * ----------------------------------------------------------------------------
 * The MIM top plate (c0) faces the OTA gate, where parasitics cost gain, and
-* the bottom plate faces the chopper, the OTA output or the servo's hp node.
-* The layout's dummy units have both plates on one net, so LVS drops them
-* and they are left out.
+* the bottom plate faces the chopper or the OTA output. The layout's dummy
+* units have both plates on one net, so LVS drops them and they are left out.
 
 * ----------------------------------------------------------------------------
 * MIM units
@@ -29,16 +28,6 @@ x8 top bottom cap_unit
 x9 top bottom cap_unit
 .ends
 
-* C_hp half, 24 units, 1.27 pF
-.subckt cap_bank24 top bottom
-x0 top bottom cap_bank10
-x1 top bottom cap_bank10
-x2 top bottom cap_unit
-x3 top bottom cap_unit
-x4 top bottom cap_unit
-x5 top bottom cap_unit
-.ends
-
 * Cin half, 100 units, 5.3 pF
 .subckt cap_bank100 top bottom
 x0 top bottom cap_bank10
@@ -57,7 +46,7 @@ x9 top bottom cap_bank10
 * Capacitor network
 * ----------------------------------------------------------------------------
 
-.subckt cap_array cp cm gn_p gp_p gn_m gp_m ota_p ota_m hp_p hp_m vss
+.subckt cap_array cp cm gn_p gp_p gn_m gp_m ota_p ota_m vss
 
 * Cin, 10.6 pF a side, half on each gate
 xcin_np  gn_p cp cap_bank100
@@ -76,11 +65,5 @@ xcf_pm   gp_m ota_p cap_unit
 * open-input loop gain, for a loop gain near 0.85 at tt (design review R28)
 xcpf_p   cp ota_p sky130_fd_pr__cap_mim_m3_1 w=6.55 l=7.4
 xcpf_m   cm ota_m sky130_fd_pr__cap_mim_m3_1 w=6.55 l=7.4
-
-* C_hp, 2.54 pF a side from the servo, half on each gate like Cin
-xchp_np  gn_p hp_p cap_bank24
-xchp_pp  gp_p hp_p cap_bank24
-xchp_nm  gn_m hp_m cap_bank24
-xchp_pm  gp_m hp_m cap_bank24
 
 .ends cap_array

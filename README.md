@@ -95,8 +95,6 @@ The channel's transient CPU time is given in the following table, for the channe
 | Core, array and chopper extracted | ff_hot | 45.5 | 10 runs | codes bench alone, outside the sign-off |
 | Core, array and chopper extracted | tt | 53.2 | 10 runs | rejection bench alone, outside the sign-off |
 
-The servo adds to CI's time in three ways. Its two flops in the clock generator raised the clock generator's transient time by 7% to 15% (clockgen_phases bench at tt, runs side by side), and that share reaches every channel transient. The trim bench at tt runs three more whole-channel transients, the run with dsl_en high (12.5 ms), a probe run (3.5 ms) and the run with the offset (12.5 ms), beside its tone run, and servo_tone runs 16.5 ms at tt. Run at every corner, the trim bench's servo runs would add about 57 ms of channel transient, near 50 minutes of CPU, so they run at tt in CI and at the other corners in `make servo-records`.
-
 The figures move with the load on the machine by up to half, so only rows taken side by side compare. KLU cut the channel's time by a quarter with the gain unchanged to 0.001 dB. A 5 us largest step cut a further 10% (gain within 0.001 dB, side by side with 1 us). The clock generator's own bench costs 62 s to 74 s for each ms, so it is still most of the channel's cost, and the channel stays about seven times over the plan. Copies of the channel with one part made ideal in each (`make cpu-parts`, 4 ms at tt, three at once, outside the sign-off) took 76.2 s for each ms as drawn, 11.5 s with the clock generator replaced by sources of its recorded phases, 52.6 s with the ladder held at its levels and 70.6 s with the drawn cells as schematics (design notes, channel cost part by part). The clock generator must stay as kit cells in every bench, so the cut taken is the ladder's res_high_po resistors, 21% against the res_xhigh_po ladder side by side. The CI run named under Results, with the rejection bench's five runs per corner and the openinput bench at every corner, took 61 minutes 0 seconds on eight cores, within the 75 minutes allowed (the CI run of the commit before it took 52 minutes 44 seconds with the same benches, so the time moves with the machine by about a sixth), while the channel's CPU budget of 12 s for each ms remains open.
 
 ## Demodulator core layout
@@ -133,37 +131,17 @@ The channel bench took 1,449 s of transient analysis with the extracted core and
 
 ## Input network layout
 
-The capacitor array (Cin, Cf, Cpf and the servo's C_hp) and the input chopper are drawn by the Magic scripts `layout/cap_array.tcl` and `layout/chopper_in.tcl` from the kit's MIM and transistor generators, and `make layout` writes them to `build/layout/`.
+The capacitor array (Cin, Cf and Cpf) and the input chopper are drawn by the Magic scripts `layout/cap_array.tcl` and `layout/chopper_in.tcl` from the kit's MIM and transistor generators, and `make layout` writes them to `build/layout/`.
 
 ![Capacitor array layout](doc/cap_array_layout.png)
 
-Every unit of the array is one 5 um MIM cell on one pitch, dummies included, in a ring of dummies, so every Cin and Cf unit has the same neighbours. The two halves of each Cin (to the nMOS and the pMOS gate) are interleaved in ABBA columns on each side of the central Cf column, and the top plates run to the gate nodes away from the OTA outputs. C_hp (24 units to each gate, 2.54 pF a side on the schematic and 2.70 pF extracted at tt) sits in six rows of the same column pattern beyond each side's Cin, behind a row of dummies tied to vss, so every Cin and Cf unit keeps its neighbours and the hp plates never face the chopper side. The array is 104.1 um by 453.0 um (47,157 um2).
+Every unit of the array is one 5 um MIM cell on one pitch, dummies included, in a ring of dummies, so every Cin and Cf unit has the same neighbours. The two halves of each Cin (to the nMOS and the pMOS gate) are interleaved in ABBA columns on each side of the central Cf column, and the top plates run to the gate nodes away from the OTA outputs. The array covers 36,976 um2.
 
 ![Input chopper layout](doc/chopper_in_layout.png)
 
 The chopper's four switches and the 40 um plate short, split into eight devices, sit in one row whose outputs face the array's chopper-side edge. It covers 878.44 um2 (49.02 um by 17.92 um).
 
 Each has its own configuration of kind analog. `signoff run signoff/cap_array.toml` gives SIGNOFF PASS with zero DRC errors, LVS matched, Cin/Cf of 39.972 dB at tt, 39.976 dB at ss_cold and 39.968 dB at ff_hot on the extracted array (array bench, limit 39.9 dB to 40.1 dB), and both planted faults caught: a Cf top plate joined to the wrong gate in the layout (LVS) and a fill unit wired into Cf in schematic and layout alike (array_ratio). `signoff run signoff/chopper_in.toml` gives SIGNOFF PASS with zero DRC errors, LVS matched, a differential injection into a balanced 10 pF load of 0.0103 fC at tt, 0.0111 fC at ss_cold and 0.0157 fC at ff_hot (injection bench, limit 0.2 fC), and both planted faults caught: the plate short's pMOS half on the wrong phase in the layout (LVS) and one switch's pMOS half drawn at half width in schematic and layout alike (chopper_injection). The channel configuration simulates both layouts extracted, with the core.
-
-## DC servo loop
-
-With dsl_en high, the servo block senses the output, integrates it, chops its state with ch1 and ch2 onto the bottom plates of C_hp, and C_hp returns to each OTA gate the charge that the electrode offset puts there through Cin, after "A Discrete-Time MOS Parametric Amplifier-Based Chopped Signal Demodulator", Section II-B. The integrator is a Gm-C stage whose 0.17 nA pair feeds a current divider of about 1:3500 into two drivers, each an inverter in Miller feedback around its own 20 pF MIM capacitor. A threshold pair on the outputs raises f_int about eightyfold while the output is at its limit. sf_in has a pull-down booster, on only while dsl_en is high, which brings the tracking varactor down after each chopper edge. With dsl_en low the integrator is cleared, C_hp's plates sit at vss, and the clock generator restarts settle on every change of dsl_en, as on a code change.
-
-The servo's figures are given in the following table (servo_block and servo_loop benches, runs outside the sign-off on this release's netlists, servo and booster as schematics, core, array and chopper extracted).
-
-| Figure | tt | ss_cold | ff_hot | Row |
-|---|---|---|---|---|
-| f_int, normal (mHz) | 4.58 | 4.28 | 3.98 | |
-| Fast-settle ratio | 83 | 82 | 104 | |
-| Fast-settle on and off (V, output difference) | 0.42, 0.28 | 0.47, 0.35 | 0.36, 0.19 | |
-| Coupling C_hp / Cin at the OTA, signed, code 8 | 0.251 | 0.254 | 0.240 | |
-| f_hp (Hz), model at 48 dB | 0.288 | 0.279 | 0.246 | servo_fhp, at most 0.5, met |
-| Offset range (mV) | 323.5 | 325.2 | 305.7 | |
-| Settling after a 300 mV lead-on step (s), model | 3.18 | 3.85 | 2.67 | servo_settle, at most 2, pending |
-| Noise with dsl_en high (uVrms, estimate) | 2.59 | 2.59 | 2.83 | servo_noise, at most 3, met |
-| Servo current (uA) | 0.229 | 0.216 | 0.243 | |
-
-The trim bench's runs at tt and code 9 (outside the sign-off on this release's netlists) read a 100 Hz gain at 2 mVpp of 47.945 dB with dsl_en low, 47.852 dB with dsl_en high (0.093 dB lower, THD -74.8 dB, supply current 3.83 uA), and 47.981 dB with 300 mV of electrode offset behind 1 MOhm per side (0.035 dB higher), whose THD of -35.5 dB misses its -43 dB and is pending. The settling misses its row because the integrator's pair is linear only to about 70 mV of output, so once the fast-settle state releases the last millivolt of input is taken out at about 2 mV/s of state (design notes, DC servo loop). The electrodes carry 27.0 nA each at 300 mV of offset at tt (31.0 nA at ss_cold, 23.3 nA at ff_hot, servo_loop bench from the extracted Cin), the charge that Cin swings at each chopper edge. The servo's whole-channel runs sit in the trim bench, which alone knows the trimmed code, and run at tt in CI: the loop's share of CI's time is given under Simulation cost. `make servo-records` runs them at ss_cold and ff_hot, with 50 mV behind 100 kOhm at tt, and runs the trim and rejection benches with dsl_en high, into `records/servo_runs.csv`. That target was not run for this release.
 
 ## Use
 
@@ -188,7 +166,6 @@ CI runs `.ci/run`, which calls `make test` in a fresh clone. The following targe
 | `make openinput-mismatch` | Open-input loop gain over 10 fixed-seed mismatch samples at tt, written to `records/openinput_mismatch.csv` |
 | `make cpu-parts` | Channel transient CPU time at tt with one part made ideal in each copy, written to `records/cpu_parts.csv` |
 | `make cm-modulation` | Sidebands of a 1 mVpp 100 Hz tone under 100 mVpp of 50 Hz common mode at tt and code 8, with settle released at the common mode's mean and at its peak, written to `records/cm_modulation.csv` |
-| `make servo-records` | The servo's whole-channel runs at ss_cold and ff_hot, 50 mV behind 100 kOhm at tt, and the trim and rejection benches with dsl_en high, written to `records/servo_runs.csv` |
 | `make plots` | Datasheet curves in `doc/` from `records/`, with `SIGNOFF_RUN` and `RUN_NAME` naming a sign-off run for the transistor points |
 
 ## Layout of the repository
