@@ -523,3 +523,14 @@ The extracted ratio is 39.976 dB at ss_cold and 39.968 dB at ff_hot (array bench
 **zin lower after this round.** The CI run with the array and chopper extracted reads zin at 39.1 MOhm at tt, 35.4 MOhm at ss_cold and 42.5 MOhm at ff_hot (zin bench), against 54.7 MOhm, 47.4 MOhm and 61.5 MOhm in the previous CI run with the core alone extracted, and the open-input loop gain fell from 0.81 to 0.74 (openinput bench, tt). The positive-feedback loop, which raises zin by about 1/(1 - loop gain), lost gain. Between the two runs the array and chopper were drawn and extracted (225 fF on the chopper-side plates that the schematic did not hold), the cmfb's sense was changed and the ladder was changed, and which of them took the loop gain was not isolated. zin keeps 5.4 MOhm of margin at ss_cold.
 
 **Cpf sized on the extracted array.** Cpf was drawn at 6.55 um square, sized on the schematic, where the chopper-side plates carried no parasitic. The 225 fF that the extracted array puts on each of them (array bench) shares the charge that Cpf returns, so the loop gain fell to 0.74. Cpf is now 6.55 um by 7.4 um, 101.17 fF on the schematic and 106.18 fF extracted (caps and array benches, tt), about 0.95 Cf. Its lower edge keeps 1.725 um from the link's via stack (capm.11), and the array keeps its outline. The open-input loop gain is 0.842 at tt, 0.846 at ss_cold and 0.834 at ff_hot, and zin is 61.7 MOhm, 56.3 MOhm and 65.3 MOhm (openinput and zin benches, core, array and chopper extracted, runs outside the sign-off on an earlier commit of this release that the history does not keep). Both stay within their rows at every corner, the loop gain below 0.9 and zin above 45 MOhm.
+
+1.8 DC servo loop, first cut withdrawn
+--------------------------------------
+
+A first cut of the servo mode (a Gm-C integrator with a current divider of about 1:3500 into Miller drivers, C_hp of 24 units on each gate drawn into the array, a pull-down booster in sf_in, and dsl_en in the clock generator) was built and run through CI on a clean clone (commit "Add the DC servo loop under dsl_en: servo block, C_hp in the array, sf_in's pull-down booster, dsl_en in the clock generator, the loop's model, benches and rows", branch servo-first-cut). The run took about 75 minutes and ended with SIGNOFF FAIL for the channel's configuration, so the channel went back to the netlists before it. With dsl_en low the following rows failed:
+
+- At ss_cold, trimmed_gain read 46.73 dB, trim_step 1.30 dB (code 0 to code 1), code_fall 0.32 dB, model_agreement 0.87 dB and rejection_window_shift 2.60 dB. The 100 Hz gain at code 8 (channel bench) was 46.73 dB against 47.50 dB from the DC steps of the codes bench at the same code, so something slower than the steps moved at ss_cold.
+- startup read 10.9 ms at every corner, so some checked node never came within 5 mV of its operating point.
+- The planted fault with C_hp on the wrong side was not caught, because servo_fhp did not go from pass to fail under it.
+
+The cause of each was not located in the time of that round. At tt, on the same run, the servo's own rows read f_hp 0.288 Hz, a gain shift of 0.093 dB with dsl_en high and 0.035 dB with 300 mV behind 1 MOhm, and a supply current of 3.83 uA, and the settling (3.18 s), the tone that the loop adds (-41.8 dB) and THD with the offset (-35.5 dB) missed their rows. Two findings of that round stand for the next cut. The whole electrode offset reaches the chopper, because the source's time constant with Cin (about 11 us behind 1 MOhm) settles within each 94 us chopper phase. And the integrator's input carries femtoamperes, so every deck with the servo on needs abstol of about 1e-16.
