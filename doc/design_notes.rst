@@ -533,4 +533,4 @@ A first cut of the servo mode (a Gm-C integrator with a current divider of about
 - startup read 10.9 ms at every corner, so some checked node never came within 5 mV of its operating point.
 - The planted fault with C_hp on the wrong side was not caught, because servo_fhp did not go from pass to fail under it.
 
-The cause of each was not located in the time of that round. At tt, on the same run, the servo's own rows read f_hp 0.288 Hz, a gain shift of 0.093 dB with dsl_en high and 0.035 dB with 300 mV behind 1 MOhm, and a supply current of 3.83 uA, and the settling (3.18 s), the tone that the loop adds (-41.8 dB) and THD with the offset (-35.5 dB) missed their rows. Two findings of that round stand for the next cut. The whole electrode offset reaches the chopper, because the source's time constant with Cin (about 11 us behind 1 MOhm) settles within each 94 us chopper phase. And the integrator's input carries femtoamperes, so every deck with the servo on needs abstol of about 1e-16.
+The run's own records, read after it, point to one cause for the first two. In settle the servo joined hp_p and hp_m with no DC path, so at the operating point, which every channel deck takes with settle high, C_hp's plates sat at whatever level Newton gave them, while with dsl_en low the transient then held them at vss. The gates' common mode moved with C_hp's share of their capacitance: at the end of the startup run at tt all four gates sat 143 mV to 147 mV below their operating point (startup bench records), and the pseudo-resistors take seconds to bring them back. At ss_cold, where the input pairs have the least room, that shift is taken to have cost the low codes and the 100 Hz gain, which was not confirmed by a run. The next cut holds hp at vss with dsl_en low in every phase, and gives the joined plates a DC path in settle. The fault was not caught because the servo_loop bench's figures are taken as printed, so a negative f_hp (-0.286 Hz under the fault at tt) met a row with a maximum alone. The row needs a minimum too. At tt, on the same run, the servo's own rows read f_hp 0.288 Hz, a gain shift of 0.093 dB with dsl_en high and 0.035 dB with 300 mV behind 1 MOhm, and a supply current of 3.83 uA, and the settling (3.18 s), the tone that the loop adds (-41.8 dB) and THD with the offset (-35.5 dB) missed their rows. Two findings of that round stand for the next cut. The whole electrode offset reaches the chopper, because the source's time constant with Cin (about 11 us behind 1 MOhm) settles within each 94 us chopper phase. And the integrator's input carries femtoamperes, so every deck with the servo on needs abstol of about 1e-16.
