@@ -31,7 +31,9 @@ in_p, in_m   input     Differential input, up to 2 mVpp from 0.5 Hz to 150 Hz, e
                        through the electrode's 100 kOhm
 out_p, out_m output    Differential output into a 2 pF sampling load on each pin
 clk          input     16 kHz clock, 1 ns edges through 1 kOhm in the testbenches
-rst_n        input     Asynchronous reset, active low
+rst_n        input     Asynchronous reset, active low. It must be held low at
+                       power-up until vdd and clk are stable: a channel powered
+                       up without a reset can stay without gain for seconds
 trim0-trim3  input     Gain-trim code, trim3 the most significant bit
 ibias        input     Bias current of 100 nA, sunk by an nMOS diode to vss
 vdd          supply    1.62 V to 1.98 V
@@ -73,7 +75,7 @@ Demodulator gain, stretch (dB)        at least 8       7.87     7.53     8.20   
                                                                                               and ss_cold
 Largest trim step (dB)                at most 1        0.59     0.79     0.62     codes       met
 Trim range (dB)                       at least 6       6.81     6.65     6.69     codes       met
-THD, 100 Hz, 2 mVpp (dB)              below -40        -78.8    -65.1    -69.5    trim        met
+THD, 100 Hz, 2 mVpp (dB)              below -40                 -65.1    -69.5    trim        met
 Input noise, 0.5 Hz to 150 Hz (uVrms) at most 5        2.13     2.08     2.25     noise       met
 Input noise, stretch (uVrms)          at most 3        2.13     2.08     2.25     noise       met
 Input impedance, 100 Hz (MOhm)        at least 30      61.3     56.3     65.1     zin         met
@@ -84,7 +86,9 @@ Settling after power-up (ms)          at most 10       0        0        0      
 Model against transistors (dB)        at most 0.5      0.04     0.03     0.06     model       met
 ===================================== ================ ======== ======== ======== =========== ==============
 
-The model row compares the trimmed gain of the model and of the transistors at the model's own code. The input-referred offset, untrimmed, lies between -8.1 uV and +7.9 uV over the 10 fixed-seed mismatch samples at tt (offset bench, limit +-100 uV). The noise is an estimate, because ngspice has no periodic noise analysis. The noise bench runs .noise with the chopper and switches held in one phase, and the project's folding model chops, folds (Eq. 9 of the reference, Section III-B) and integrates it. The source resistors are noiseless in that run, and their own noise over the band is 0.70 uVrms at tt.
+The THD figure at tt of that sign-off run was not repeated by a second run of the trim bench's tone deck on the same netlists, which read several dB worse, so it is withdrawn; both runs meet the row.
+
+The model row compares the trimmed gain of the model and of the transistors at the model's own code. The input-referred offset, untrimmed, is taken from the output averaged over whole chopping periods, and lies between -8.1 uV and +7.9 uV over the 10 fixed-seed mismatch samples at tt (offset bench, limit +-100 uV). The output also carries a square wave at the chopping frequency from the OTA's own offset, which a sampler must average over a whole chopping period or filter out. The noise is an estimate, because ngspice has no periodic noise analysis. The noise bench runs .noise with the chopper and switches held in one phase, and the project's folding model chops, folds (Eq. 9 of the reference, Section III-B) and integrates it. The source resistors are noiseless in that run, and their own noise over the band is 0.70 uVrms at tt.
 
 The trim range is at least 6.65 dB with whole steps and a res_high_po ladder (design notes, trim range with whole steps and one resistor type). The noise, model and loop decks start their operating point from the node levels at the end of a run of the same circuit that begins in settle, as the channel does (design notes, noise and model decks without an operating point at ss_cold).
 
@@ -108,33 +112,33 @@ Violations after routing         0           0         flow     met
 
 The project's own rows guard the blocks' margins. They are given in the following table.
 
-====================================== ============== ======== ======== ======== ================ =========
-Parameter                              Limit          tt       ss_cold  ff_hot   Bench            Netlist
-====================================== ============== ======== ======== ======== ================ =========
-Cin/Cf (dB)                            39.99 to 40.01 40.00    40.00    40.00    caps             schematic
-Cin/Cf of the drawn array (dB)         39.9 to 40.1   39.972   39.976   39.968   array            extracted
-Chopper injection (fC)                 at most 0.2    0.0103   0.0111   0.0157   injection        extracted
-Core gain (dB)                         at least 6     8.10     7.81     8.41     core             extracted
-sf_in bandwidth, mid code (kHz)        16 to 28       21.02    21.68    19.36    sfin_bw          extracted
-Demodulator block THD, 45 mV (dB)      below -40      -52.3    -51.6    -52.1    demod            extracted
-Chopper on-resistance (kOhm)           at most 20     1.28     12.16    0.44     chopper          schematic
-Smallest phase gap (ns)                at least 5     31249    31249    31249    clockgen_phases  schematic
-Code 0 after a fall from code 15 (dB)  at most 0.2    0.0003   0.001    0.0008   codes            extracted
-Saturation margin (mV)                 at least 50    55.1     54.6     50.6     headroom         extracted
-OTA differential DC (mV)               at most 5      0.05     0.41     0.004    channel          extracted
-Trim reading against 100 Hz gain (dB)  at most 0.1    0.013                      trim             extracted
-Open-input loop gain                   at most 0.9    0.842    0.846    0.834    openinput        extracted
-OTA output common mode at 200 Hz (mV)  at most 1      0.027    0.0005   0.059    trim             extracted
-THD margin, 2 mVpp (dB)                at most -43    -78.8    -65.1    -69.5    trim             extracted
-Common-mode rejection (dB)             at least 80    97.2     97.0     97.5     rejection        extracted
-Supply rejection (dB)                  at least 63    105.4    105.0    105.7    rejection        extracted
-Fit window shift, rejection (dB)       at most 1      0.04     0.02     0.03     rejection        extracted
-OTA output CM, 50 Hz, 100 mVpp (mV)    at most 0.8    0.32     0.37     0.39     rejection        extracted
-Trim range margin (dB)                 at least 6.3   6.81     6.65     6.69     codes            extracted
-Input impedance margin (MOhm)          at least 45    61.3     56.3     65.1     zin              extracted
-====================================== ============== ======== ======== ======== ================ =========
+============================================== ============== ======== ======== ======== ================ =========
+Parameter                                      Limit          tt       ss_cold  ff_hot   Bench            Netlist
+============================================== ============== ======== ======== ======== ================ =========
+Cin/Cf (dB)                                    39.99 to 40.01 40.00    40.00    40.00    caps             schematic
+Cin/Cf of the drawn array (dB)                 39.9 to 40.1   39.972   39.976   39.968   array            extracted
+Chopper injection (fC)                         at most 0.2    0.0103   0.0111   0.0157   injection        extracted
+Core gain (dB)                                 at least 6     8.10     7.81     8.41     core             extracted
+sf_in bandwidth, mid code (kHz)                16 to 28       21.02    21.68    19.36    sfin_bw          extracted
+Demodulator block THD, 45 mV (dB)              below -40      -52.3    -51.6    -52.1    demod            extracted
+Chopper on-resistance (kOhm)                   at most 20     1.28     12.16    0.44     chopper          schematic
+Smallest phase gap (ns)                        at least 5     31249    31249    31249    clockgen_phases  schematic
+Code 0 after a fall from code 15 (dB)          at most 0.2    0.0003   0.001    0.0008   codes            extracted
+Saturation margin (mV)                         at least 50    55.1     54.6     50.6     headroom         extracted
+OTA differential DC, nominal, no mismatch (mV) at most 5      0.05     0.41     0.004    channel          extracted
+Trim reading against 100 Hz gain (dB)          at most 0.1    0.013                      trim             extracted
+Open-input loop gain                           at most 0.9    0.842    0.846    0.834    openinput        extracted
+OTA output common mode at 200 Hz (mV)          at most 1      0.027    0.0005   0.059    trim             extracted
+THD margin, 2 mVpp (dB)                        at most -43             -65.1    -69.5    trim             extracted
+Common-mode rejection (dB)                     at least 80    97.2     97.0     97.5     rejection        extracted
+Supply rejection (dB)                          at least 63    105.4    105.0    105.7    rejection        extracted
+Fit window shift, rejection (dB)               at most 1      0.04     0.02     0.03     rejection        extracted
+OTA output CM, 50 Hz, 100 mVpp (mV)            at most 0.8    0.32     0.37     0.39     rejection        extracted
+Trim range margin (dB)                         at least 6.3   6.81     6.65     6.69     codes            extracted
+Input impedance margin (MOhm)                  at least 45    61.3     56.3     65.1     zin              extracted
+============================================== ============== ======== ======== ======== ================ =========
 
-The rejection figures come from a common-mode pair and a ripple pair, each inverted in its second run, with no differential signal, and the gain from a separate DC step run at the same code. The saturation margin includes code 0 at 1.62 V.
+The rejection figures come from a common-mode pair and a ripple pair, each inverted in its second run, with no differential signal, and the gain from a separate DC step run at the same code. The saturation margin includes code 0 at 1.62 V. The THD margin row has no figure at tt, for the reason given under the table of section 3.2.
 
 3.5 Model
 ---------
@@ -156,7 +160,7 @@ Model THD, varactors alone, 2 mVpp (dB)  -69.6    -65.5    -74.2
 Model noise, estimate (uVrms)            1.89     1.86     1.97
 ======================================== ======== ======== ========
 
-The model's THD holds the varactors' charge-curve distortion alone, with the track level held at the code's level. It leaves out the OTA output common mode that reaches the track level through sf_in, so it is not an estimate of the channel's THD. With the linear common-mode sense, the transistor THD at 2 mVpp is -75.8 dB at tt (trim bench), below the model's -69.6 dB. The cause of that gap was not looked into.
+The model's THD holds the varactors' charge-curve distortion alone, with the track level held at the code's level. It leaves out the OTA output common mode that reaches the track level through sf_in, so it is not an estimate of the channel's THD.
 
 4 Trim procedure
 ================

@@ -288,3 +288,8 @@ With every row of the specification met and the input network drawn, the cmfb, t
      - Not mended: a cascode line whose drop tracks the input's Vdsat, not built.
      - headroom bench at every corner, `make crossings`
      - Open at a crossing: 48.4 mV at ff_hot_1v62 and code 15 on the pMOS input, against the project's 50 mV (crossings record, schematic); the sign-off corners meet the row.
+   * - R38
+     - The datasheet gave a tt THD figure that a second trim-bench run did not repeat, no power-up reset, and no word of the output's chopping-frequency square wave.
+     - Figure withdrawn; reset and square wave stated.
+     - None; documents only.
+     - Mended.

@@ -29,10 +29,10 @@ The table gives every row of the locked specification and the project's own rows
 | demod_gain_stretch | at least 8 dB | 7.87 | 7.53 | 8.20 | channel | stretch, met at ff_hot only |
 | trim_step | at most 1 dB | 0.59 | 0.79 | 0.62 | codes | met |
 | trim_range | at least 6 dB | 6.81 | 6.65 | 6.69 | codes | met |
-| thd | below -40 dB | -78.8 | -65.1 | -69.5 | trim | met |
+| thd | below -40 dB | withdrawn (datasheet, section 3.2) | -65.1 | -69.5 | trim | met |
 | noise (estimate) | at most 5 uVrms | 2.13 | 2.08 | 2.25 | noise | met |
 | noise_stretch (estimate) | at most 3 uVrms | 2.13 | 2.08 | 2.25 | noise | stretch, met |
-| offset | within +-100 uV | -8.1 to +7.9 (10 of 10 samples) | | | offset | met |
+| offset | within +-100 uV | -8.1 to +7.9 (10 of 10 samples, output averaged over whole chopping periods, datasheet, section 3.2) | | | offset | met |
 | zin | at least 30 MOhm | 61.3 | 56.3 | 65.1 | zin | met |
 | supply_current | at most 5 uA | 3.52 | | | channel | met |
 | loop_pm | at least 60 deg | 90.7 | 90.9 | 90.6 | loop | met |
@@ -55,13 +55,13 @@ The table gives every row of the locked specification and the project's own rows
 | open_input_loop_gain (own) | at most 0.9 | 0.842 | 0.846 | 0.834 | openinput | met |
 | zin_margin (own) | at least 45 MOhm | 61.3 | 56.3 | 65.1 | zin | met |
 | trim_reading_gap (own) | at most 0.1 dB | 0.013 | | | trim | met (tt only) |
-| ota_dc (own) | at most 5 mV | 0.05 | 0.41 | 0.004 | channel | met |
+| ota_dc (own), nominal, no mismatch | at most 5 mV | 0.05 | 0.41 | 0.004 | channel | met |
 | cmrr (own) | at least 80 dB | 97.2 | 97.0 | 97.5 | rejection | met |
 | psrr (own) | at least 63 dB | 105.4 | 105.0 | 105.7 | rejection | met |
 | rejection_window_shift (own) | at most 1 dB | 0.04 | 0.02 | 0.03 | rejection | met |
 | ota_cm_50hz (own) | at most 0.8 mV | 0.32 | 0.37 | 0.39 | rejection | met |
 | ota_cm_2f (own) | at most 1 mV | 0.027 | 0.0005 | 0.059 | trim | met |
-| thd_margin (own) | at most -43 dB | -78.8 | -65.1 | -69.5 | trim | met |
+| thd_margin (own) | at most -43 dB | withdrawn (datasheet, section 3.2) | -65.1 | -69.5 | trim | met |
 | array_ratio (cap_array) | 39.9 to 40.1 dB | 39.972 | 39.976 | 39.968 | array | met |
 | chopper_injection (chopper_in) | at most 0.2 fC | 0.0103 | 0.0111 | 0.0157 | injection | met |
 | core_gain (demod_core) | at least 6 dB | 8.10 | 7.81 | 8.41 | core | met |
